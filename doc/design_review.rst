@@ -1,12 +1,18 @@
 Design review table
 ===================
 
-This table tracks every finding against the lo4band plan, together with the test or run that must catch it. The first part holds the nine findings of the plan's design review, and the second part holds the five cases of the second review. For those five, the report *Second review of the lo4band plan: five cases* gives the runs and figures.
+This table tracks every finding against the lo4band plan, together with the test or run that must catch it. Read the last column to see what has to pass before a finding closes.
 
-Where the covering test does not exist yet, the last column names the open row of ``signoff/pending`` that stands for it. A row leaves that list only when its item passes, so a finding stays open here as long as its row does.
+Where the covering test does not exist yet, the last column names the open row of ``signoff/pending`` that stands for it. A row leaves that list only when its item passes, so a finding stays open here as long as its row does. When a finding has several parts, the row names the test of each part that exists and the pending row of each part that does not.
 
 Findings of the design review
 -----------------------------
+
+The table holds the 21 findings of the plan's design review, numbered as there. Findings 1 to 9 were raised before any design work began.
+
+Findings 10 to 14 were raised as the five cases of the second review, in order, so finding 10 is its case 1 and finding 14 its case 5. The report *Second review of the lo4band plan: five cases* gives the runs and figures for these five.
+
+Findings 15 to 21 were raised against the plan as it was changed for those five cases and for the core's measured figures.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +32,7 @@ Findings of the design review
      - Code 11 adds both branches at every vtune, so a single eq. 1 varactor with two additive branches cannot reach four separate bands. Band 1 bottoms out 93 MHz too high. The plan's rule for branch 2 leaves band 2 without a code. The eq. 1 step table passes by construction.
      - Blocks the band-edge rows
      - ``decor size vco`` solves the four code windows at once over corners and a 2 % spread, and fails when no point meets every row. The tuning range is shared out over the branches, so band 4 keeps only a small varactor. ``decor tank`` keeps eq. 1 for the paper and adds a per-code table with the paper plan's 3.62 pF shortfall.
-     - Per-code coverage tests of ``decor size vco`` (``unbuilt:decor:size_vco``), the paper test of ``decor tank`` (``unbuilt:decor:tank``), the eq1_min fault (``unbuilt:fault:eq1_min``) and the eight band-edge rows (``lo4band:spec:b1_low_edge`` to ``lo4band:spec:b4_high_edge``).
+     - Per-code coverage tests of ``decor size vco`` (``unbuilt:decor:size_vco``). ``tests/tank.test`` for ``decor tank``, with the paper's figures, the per-code table and its 3.62 pF, and the "not covered" failure. The eq1_min fault, ``tests/faults/eq1_min.patch``, a fault of ``signoff/lo4band.toml`` whose command ``make test-tank`` must print "not covered". The eight band-edge rows (``lo4band:spec:b1_low_edge`` to ``lo4band:spec:b4_high_edge``).
    * - 3
      - cap_var_lvt near its transition at vtune_lo, 125 C and 1.6 GHz has a Q of about 3.6. Band-1 Rp falls to about 141 ohm, the swing to under 0.7 V and the loop gain to about 2.1 with switch loss.
      - Misses the swing and loop-gain rows
@@ -35,7 +41,7 @@ Findings of the design review
    * - 4
      - In code 00 the switch nodes float, swing below ground at ff and 125 C, and turn the off switch on at the peaks. That adds capacitance and loss that only a transient shows, and b4_fmax falls past its margin.
      - Misses b4_high_edge
-     - A high-value resistor gives every switch node a DC path, to vss when its switch is on. Band 4 is sized from the large-signal osc bench. Case 5 of the second review replaces vdd as the off-state bias.
+     - A high-value resistor gives every switch node a DC path, to vss when its switch is on. Band 4 is sized from the large-signal osc bench. Finding 14 replaces vdd as the off-state bias with about 1.0 V.
      - The osc bench's b4_high_edge at ff_hot (``lo4band:spec:b4_high_edge``). The one-branch off-state transient at ff and 125 C is ``case5_switch.spice`` of ``study/review2/run.sh``, whose node trough stays at 1.28 V (1.8 V bias) or 0.49 V (1.0 V bias).
    * - 5
      - A bench deck netlisted for CACE would carry model lines, CACE tokens or xschem's own lo4band subcircuit. ngspice then either stops on the parameter mismatch or keeps whichever lo4band comes first.
@@ -56,50 +62,72 @@ Findings of the design review
      - The CI budget was set before any bench had been timed. One estimate of the full sign-off on a large extracted netlist runs to about 110 minutes on 2 cores.
      - Costs a release
      - Arrays are drawn as few wide multi-finger devices. Per-run budgets are measured on the first extracted netlist and recorded. signoff's Monte Carlo stays short, and CACE carries the 30-run one. No row, corner or sample is dropped.
-     - ``doc/ci_budget.md`` with the measured runs, written once the block is laid out (``unbuilt:cell:lo4band``), and the CI time of every landing.
+     - The CI budget record with the measured runs, written once the block is laid out (``unbuilt:cell:lo4band``), and the CI time of every landing.
    * - 9
      - The paper's FOM is negative, so the plan's own figure of about -178 dB can never meet a row of at least 175 dB.
      - Minor
      - pnoise prints the positive form. ``decor fom`` keeps the paper's sign for the Table II test, with a test of each sign.
-     - The ``decor fom`` tests (``unbuilt:decor:tank``) and one hand-calculated pnoise case (``unbuilt:decor:noise``, ``lo4band:spec:phase_noise``).
-
-Cases of the second review
---------------------------
-
-.. list-table::
-   :header-rows: 1
-   :widths: 4 24 10 32 30
-
-   * - Case
-     - Failing case
-     - Severity
-     - Fix, or why none
-     - Covered by
-   * - R2-1
+     - ``tests/fom.test`` for ``decor fom``, with both sign conventions and the six rows of the paper's Table II, each implying 8.2 dBm. One hand-calculated pnoise case (``unbuilt:decor:noise``, ``lo4band:spec:phase_noise``).
+   * - 10
      - The marker's pi split puts half the plate on each output, 145 fF differential, while the spiral's graded voltage stores only about 49 fF. Every bench carries about 96 fF that silicon lacks, so band 4 comes out about 97 MHz higher in silicon.
      - Band edges miss in silicon, unseen by sign-off
      - ``decor spiral`` writes a coupled ladder of at least 8 sections. ``benches/run.tcl`` removes the spiral's extracted plate from outp and outn before it inserts the ladder, and fails when a node holds too little to remove. The band-4 budget counts about 0.05 pF for the plate.
-     - ``case1_plate.spice`` and ``hand.tcl`` of ``study/review2/run.sh`` for the figures. The model and its test (``unbuilt:decor:spiral``) and the band-edge rows (``lo4band:spec:b1_low_edge`` to ``lo4band:spec:b4_high_edge``).
-   * - R2-2
+     - ``case1_plate.spice`` and ``hand.tcl`` of ``study/review2/run.sh`` for the figures. ``tests/spiral.test`` for the ladder of at least 8 coupled sections and its plate, 8 against 32 sections by resonance. The band-4 budget (``unbuilt:decor:size_vco``). The plate removal in ``benches/run.tcl`` has no pending row of its own and stays open under the band-edge rows (``lo4band:spec:b1_low_edge`` to ``lo4band:spec:b4_high_edge``).
+   * - 11
      - Current crowding across the 20 um tracks raises the spiral's R at 1.6 GHz and 125 C by about 1.39 times. Band-1 Rp falls from 169 to 133 ohm, and the swing at 3.8 mA from 0.82 to 0.64 V.
      - Misses the swing row
      - Each ladder section carries a fitted crowding term, and ``decor size vco`` budgets Rp from the resistance at the band frequency and 125 C. The spiral must reach 5.7 ohm or less at 1.6 GHz, or the swing row stays open with its best figure.
-     - ``hand.tcl`` of ``study/review2/run.sh`` for the arithmetic. ``unbuilt:decor:spiral``, ``unbuilt:decor:size_vco`` and ``lo4band:spec:swing``.
-   * - R2-3
+     - ``hand.tcl`` of ``study/review2/run.sh`` for the arithmetic. ``tests/spiral.test`` for the crowding term at the band frequency. The budget of ``decor size vco`` (``unbuilt:decor:size_vco``) and the swing row (``lo4band:spec:swing``).
+   * - 12
      - The port table gives outp and outn no load. 40 fF per side moves band 4's top from 2515 to 2492 MHz, below the band itself.
      - Misses b4_high_edge once loaded
-     - The port table states a load per side, 40 fF until the next release's divider is sized. Every bench attaches it, and DECOR sizes with it.
+     - The port table states a load of 0 to 40 fF per side until the next release's divider is sized. The osc bench takes each upper edge at 40 fF and each lower edge at no load, and DECOR sizes for both.
      - ``hand.tcl`` of ``study/review2/run.sh``. ``lo4band:spec:b4_high_edge`` and ``lo4band:spec:b4_high_edge_mc`` through the benches, ``unbuilt:decor:size_vco`` for the sizing and ``unbuilt:release2:divider`` for the final figure.
-   * - R2-4
+   * - 13
      - Capacitance-only extraction leaves the tank leads and the underpass without L or R. The leads add about 0.072 nH, and with the underpass about 0.12 nH. That lowers the bands by 1.0 % to 1.6 % and band-1 Rp from 168 to 161 ohm.
      - Band edges shift past the margin
      - The spiral model takes the leads and the underpass as series ladder sections, with partial-inductance L and square-count R from the drawn geometry. The KLayout square count covers them too.
-     - ``hand.tcl`` of ``study/review2/run.sh``. ``unbuilt:decor:spiral``, ``unbuilt:cell:lo4band`` and the band-edge and swing rows.
-   * - R2-5
+     - ``hand.tcl`` of ``study/review2/run.sh``. ``tests/spiral.test`` for the leads and underpass as series sections, and for L against the current-sheet expression and the sum of partial inductances. The square count on the drawn block (``unbuilt:cell:lo4band``). The band-edge rows (``lo4band:spec:b1_low_edge`` to ``lo4band:spec:b4_high_edge``) and the swing row (``lo4band:spec:swing``).
+   * - 14
      - Off switch nodes biased at vdd rise to 2.32 V at 0.6 V a side (ff, 125 C), past the 1.95 V range of the 1.8 V NMOS from drain to gate and from drain to body. No row measures it.
      - Device over its rating in every off branch
      - Off-state switch nodes are biased at about 1.0 V. That keeps the node between 0.49 V and 1.52 V, with Vgs at -0.49 V or below, and costs about 2 fF per branch. The osc bench measures each device's terminal voltages and exits non-zero above 1.95 V.
      - ``case5_switch.spice`` of ``study/review2/run.sh``. The bias circuit in the block (``unbuilt:cell:lo4band``), the bench and its stress check (``unbuilt:decor:size_vco``) and ``lo4band:spec:b4_high_edge``.
+   * - 15
+     - With crowding, rm5 at 125 C and the plan's 1.8 mS of other band-1 loss, the best square spiral near 3.6 nH leaves band-1 Rp at about 145 ohm. That is 0.66 V of swing at 3.6 mA, and no track width or strapping changes it.
+     - Misses the swing row
+     - L goes up as far as band 4's fixed capacitance allows, which gives about 196 ohm at 4.7 nH. The core's wiring capacitance comes down to make room. When no point meets the swing row, the solve reports its best swing.
+     - The budget table of ``decor size vco`` (``unbuilt:decor:size_vco``) and the swing row (``lo4band:spec:swing``).
+   * - 16
+     - The marker splits the trace, so Magic extracts 50.7 fF straight from outp to outn where the two halves run side by side (4 turns, 260 um outer, 15 um tracks). Silicon's graded voltage leaves about 10 fF of it. The benches carry about 41 fF too much, and band 4 runs 52 MHz to 60 MHz low against silicon.
+     - Band edges miss in silicon
+     - ``benches/run.tcl`` removes all of the spiral's own capacitance, plate and outp-outn coupling alike. It takes them from Magic's extraction of the spiral cell alone, in the block's extraction style. The ladder carries the turn-to-turn coupling between sections that lie side by side.
+     - The check of the spiral's differential capacitance in the assembled deck against a 32-section ladder with turn coupling, within 3 %. No pending row names ``run.tcl``, so the check stays open under the spiral cell of the block (``unbuilt:cell:lo4band``) and the band-edge rows (``lo4band:spec:b1_low_edge`` to ``lo4band:spec:b4_high_edge``).
+   * - 17
+     - cap_mim_m3_1 is 2.00 fF/um2 typical, 2.231 at cap high and 1.778 at cap low. With about 0.6 pF of MIM in band 1, cap low takes the lower edge to about 1594 MHz and cap high takes the upper edge to about 1699 MHz. The locked corners all use typical passives, so they still pass.
+     - Band 1 uncovered at the crossings
+     - The solve holds every band edge at cap high and at cap low, and keeps the 2 % spread for mismatch. The crossings add SS at -40 C with cap low for the lower edges and FF at 125 C with cap high for the upper edges.
+     - The crossings configuration ``signoff/lo4band_crossings.toml``, run with ``signoff sim``, and its report of the crossings (``unbuilt:study:crossings``). The solve at the cap corners (``unbuilt:decor:size_vco``).
+   * - 18
+     - A start with outp at Vcm + A leaves each switch node up to 0.5 V off its 1.0 V bias, behind a time constant of about 35 ns against an 8 ns run. At 0.6 V a side one node reaches 1.98 V, so the stress check fails on the bench alone. At 0.7 V a side the other node dips to -0.11 V.
+     - False failures
+     - Every switch node starts the osc bench at its own bias. A run fails when a switch node's mean over the measured periods lies more than 50 mV from its bias.
+     - Tests of the osc bench with decks just inside and just outside 50 mV. The bench is not written yet, so they stay open under ``unbuilt:decor:size_vco``, which writes the benches, and ``unbuilt:cell:lo4band``, whose osc bench carries the stress check.
+   * - 19
+     - Halving one 0.295 pF unit on one side removes about 37 fF from the branch. Band 1's lower edge then moves by 10 MHz to 14 MHz, inside the 16 MHz that the 2 % spread leaves, so the fault is not caught and fails CI on every landing.
+     - Would fail every landing
+     - The fault draws branch 2's MIM capacitor at half area on both sides. That moves band 1's lower edge far past any margin the solve leaves.
+     - The shrunk_bank_cap fault with ``fails = "spec:b1_low_edge"`` (``unbuilt:fault:shrunk_bank_cap``) and the row it must fail (``lo4band:spec:b1_low_edge``).
+   * - 20
+     - The pair takes 1.587 V at ss_cold and leaves the tail 0.213 V, while a cascode needs 0.284 V with the guard. Buying the 71 mV back from the PMOS pair takes about 280 um of width and 85 fF more across the tank.
+     - Breaks the headroom line
+     - No cascode. The tail takes a longer channel, or a replica diode held at the tail's Vsd, with any amplifier current counted in the 4 mA row. The solve bounds the PMOS width from below by the headroom line, so the core's capacitance must come down mostly from its wiring.
+     - ``benches/core_op.tcl`` at the seven corners, whose headroom margin is judged on the schematic netlist. The solve's headroom line (``unbuilt:decor:size_vco``) and the core-current row (``lo4band:spec:core_current``).
+   * - 21
+     - cap_var_lvt tunes over the whole 0.4 V to 1.4 V only with its n-well on the tank and its gate on vtune. With the gate on the tank, Cmax/Cmin falls to 1.27 at ss and 125 C. The well then loads each tank node with 0.12 fF/um2 of area capacitance in Magic's extraction, and with substrate loss that no model holds. An always-on varactor of about 750 um per side, enough for band 1 on its own, adds tens of fF at band 4 on top of its Cmin.
+     - Eats band 4's budget and band 1's swing
+     - Every varactor is drawn at L 0.18 um, where the worst Q at 1.6 GHz and 125 C is 9.8, against 3.1 at 0.5 um. The tuning range is spread over the branches, so the always-on varactor stays small. The solve counts the well's area capacitance.
+     - The budget table of ``decor size vco`` (``unbuilt:decor:size_vco``). The band-4 edge rows on the extracted block (``lo4band:spec:b4_low_edge``, ``lo4band:spec:b4_high_edge``, ``unbuilt:cell:lo4band``). The tank Q of the pnoise bench (``lo4band:spec:phase_noise``).
 
 Findings of the core's first cut
 --------------------------------
