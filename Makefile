@@ -9,7 +9,7 @@ OUT = build/lo4band
 CORE_GDS = $(OUT)/layout/lo4band_core.gds
 CORE_SPICE = $(OUT)/lo4band_core.spice
 
-.PHONY: all build sizes netlist layout structure core-op core-op-extracted study signoff pending test test-tcl clean
+.PHONY: all build sizes netlist layout structure core-op core-op-extracted study signoff pending test test-tcl test-tank clean
 
 all: build signoff
 
@@ -72,6 +72,14 @@ pending:
 
 test-tcl:
 	tclsh tests/all.tcl
+
+# DECOR's tank arithmetic on the reference paper's plan
+# The eq1_min fault runs this target and must see "not covered".
+PAPER_BANDS = 0.83 0.938 0.943 1.0 1.69 2.21 2.27 3.5
+
+test-tank:
+	bin/decor tank -L 2.3n -bands '$(PAPER_BANDS)' -branches 2 2>&1
+	tclsh tests/all.tcl units.test tank.test fom.test
 
 test: test-tcl structure core-op core-op-extracted study signoff
 

@@ -1,6 +1,6 @@
 # DECOR test runner
 #
-# Runs every tests/*.test file in its own tclsh, reads tcltest's totals and
+# Runs every tests/*.test file, or those named on the command line, in its own tclsh, reads tcltest's totals and
 # the names of failed cases, and ends with one line "N passed, N failed".
 # A failed case listed in tests/known_misses.txt is counted and printed but
 # does not fail the run. A file that crashes or prints no totals fails.
@@ -61,8 +61,22 @@ proc run_file {path} {
     return $result
 }
 
+# Take the named test files, or all of them
 set misses [read_misses [file join $here known_misses.txt]]
-set files [lsort [glob -nocomplain -directory $here *.test]]
+if {[llength $argv]} {
+    set files {}
+    foreach name $argv {
+        set path [file join $here $name]
+        if {![file isfile $path] || [file extension $path] ne ".test"} {
+            puts "all.tcl: no test file $name in $here"
+            puts "0 passed, 1 failed"
+            exit 1
+        }
+        lappend files $path
+    }
+} else {
+    set files [lsort [glob -nocomplain -directory $here *.test]]
+}
 if {![llength $files]} {
     puts "all.tcl: no test files in $here"
     puts "0 passed, 1 failed"

@@ -2,7 +2,7 @@
 
 DECOR sizes a switched-bank LC VCO on SKY130 1.8 V devices from a band plan. It returns sizes, xschem schematics, testbenches and a CACE datasheet, and you call it from tclsh or from the xschem console. Its product is lo4band, a four-band LO core from 1.6 GHz to 2.5 GHz that is laid out whole in Magic Tcl and signed off. The 50 uA charge pump cp50 is the second proof.
 
-This release holds the first cell of lo4band, the complementary cross-coupled core `lo4band_core`, from schematic to a signed-off layout. The DECOR commands, the tank cells and the whole block follow. What is still open is listed in `signoff/pending`.
+This release holds the first cell of lo4band, the complementary cross-coupled core `lo4band_core`, from schematic to a signed-off layout, and the first DECOR commands: `decor tank`, `decor fom` and `decor spiral`. The sizing command, the tank cells and the whole block follow. What is still open is listed in `signoff/pending`.
 
 ## What you need
 
@@ -39,7 +39,21 @@ Other targets are useful while you work.
 | `make core-op` | runs `benches/core_op.tcl`, the core's .op and differential admittance at seven corners |
 | `make core-op-extracted` | extracts the core with `signoff extract` and runs the same bench on it |
 | `make study` | runs `study/review2/run.sh`, the short decks and hand arithmetic of the second review |
+| `make test-tank` | runs the reference paper's `decor tank` call and the units, tank and fom tests |
 | `make pending` | prints the open list |
+
+## DECOR
+
+DECOR is a Tcl package in `lib/decor/`. You can call it from a shell as `bin/decor`, from tclsh after `lappend auto_path lib; package require decor`, or from the xschem console, where the project's `xschem/xschemrc` puts `lib/` on the package path.
+
+| command | what it does | status |
+|---|---|---|
+| `decor tank -L 2.3n -bands {...} -branches 2` | the reference paper's resonator arithmetic, with a step table (eq. 1) and a per-code table | written |
+| `decor fom -pn DBC -f0 HZ -offset HZ -power W` or `-fom DB` | the figure of merit in both sign forms, or the power that a published one implies | written |
+| `decor spiral -turns N -outer UM -width UM -space UM` | the met5 spiral's figures and its ladder model | written |
+| `decor size vco`, `decor noise`, `decor cace`, `decor size cp` | sizing, phase noise, datasheet and charge pump | not written yet, each stops naming its row in `signoff/pending` |
+
+DECOR's options take case-sensitive SI prefixes (f p n u m k M G, and meg). So `-offset 1M` is 1 MHz and `1m` is one thousandth. SPICE's rule that M means milli does not apply to DECOR's options, only inside decks. A bad option stops the command with one line and exit 1. The guide *DECOR user guide* gives the options and the paper's figures, and the guide *decor spiral* gives the spiral model.
 
 ## The core
 
@@ -58,4 +72,11 @@ Other targets are useful while you work.
 
 `tests/all.tcl` runs every `tests/*.test` file and ends with one line `N passed, N failed`. A case that fails and is listed with its reason in `tests/known_misses.txt` is counted but does not fail CI. Test inputs that the project writes are in `tests/cases/`, files taken from elsewhere in `tests/fixtures/`, and the planted faults in `tests/faults/`.
 
-The faults are planted by `signoff` in a copy of the project. `cut_guard_ring` moves one side of the NMOS ring inside the tap-to-diffusion spacing, and DRC must fail.
+`tclsh tests/all.tcl NAME.test ...` runs only the files that you name.
+
+The faults are planted by `signoff` in a copy of the project.
+
+| fault | what the patch does | what must fail |
+|---|---|---|
+| `cut_guard_ring` | moves one side of the NMOS ring inside the tap-to-diffusion spacing | DRC |
+| `eq1_min` | takes the smallest band step for eq. 1 instead of the largest | `make test-tank`, printing "not covered" |
