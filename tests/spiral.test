@@ -1,10 +1,11 @@
 # decor spiral tests
 #
 # The figures of the plan's example are compared with the plan and with hand
-# arithmetic worked here. The written ladder is simulated in ngspice for its
-# L and R at two temperatures, and its differential plate capacitance is
-# taken from a resonance against 32 sections and against the pi model. The
-# input checks each fail with one line and write no file.
+# arithmetic worked here, with and without met4 strapped under the turns.
+# The written ladder is simulated in ngspice for its L and R at two
+# temperatures, strapped and not, and its differential capacitance is taken
+# from a resonance against 32 sections and against the pi model. The input
+# checks each fail with one line and write no file.
 
 package require tcltest
 namespace import ::tcltest::*
@@ -26,6 +27,9 @@ set pi [expr {acos(-1.0)}]
 set mu0 [expr {4e-7 * $pi}]
 set example {-turns 3 -outer 300 -width 20 -space 2}
 set second {-turns 4 -outer 260 -width 15 -space 2}
+
+# The lo4band candidate under another name, since a test body below reuses second
+set candidate $second
 
 proc within {value expected tolerance} {
     return [expr {abs($value - $expected) <= $tolerance * abs($expected)}]
@@ -219,6 +223,201 @@ test spiral-turn-coupling {adjacent turns run 1712 um side by side, 155 aF/um ov
     list [figure $example_figures side_by_side_um] [within [expr {[figure $example_figures c_turns_ff] * 1e-15}] $hand 1e-4] \
         [within [figure $example_figures c_turns_ladder_ff] [figure $example_figures c_turns_ff] 1e-4]
 } -result {1712 1 1}
+
+puts "spiral.test: met4 strap and the underpass crossings against hand arithmetic"
+
+# Hand figures of the example strapped
+# The underpass crosses the three turns. Tracks 20 um wide take met4.5b's
+# 0.4 um wide-metal space on each side of the 20 um underpass.
+set strapped [printed {*}$example -strap 1]
+set strapped_hot [printed {*}$example -strap 1 -freq 1.6G -temp 125]
+set example_cut [expr {3 * (20 + 2 * 0.4)}]
+set example_strap [expr {2810 - $example_cut}]
+
+test spiral-strap-cut {the example's strap is cut for 3 x 20.8 um at the underpass} -body {
+    list [figure $strapped underpass_crossings] [figure $strapped cut_space_um] \
+        [within [figure $strapped cut_length_um] $example_cut 1e-6] [within [figure $strapped strap_length_um] $example_strap 1e-6] \
+        [figure $example_figures strap] [figure $example_figures cut_length_um] [figure $example_figures strap_length_um]
+} -result {3 0.4 1 1 0 0 0}
+
+test spiral-strap-resistance-30c {strapped R at 30 C is the parallel sheet over the strap plus met5 over the cut, within 1 %} -body {
+    set parallel [expr {0.0285 * 0.047 / (0.0285 + 0.047)}]
+    set hand [expr {$example_cut / 20 * 0.0285 + $example_strap / 20 * $parallel}]
+    set candidate_cut [expr {4 * (15 + 2 * 0.4)}]
+    set candidate_hand [expr {$candidate_cut / 15 * 0.0285 + (3087 - $candidate_cut) / 15 * $parallel}]
+    list [within [figure $strapped r_turns_30c_ohm] $hand 0.01] \
+        [within [figure [printed {*}$candidate -strap 1] r_turns_30c_ohm] $candidate_hand 0.01]
+} -result {1 1}
+
+test spiral-strap-resistance-125c {strapped R at 125 C takes each sheet's own tc1 and tc2} -body {
+    set m5 [expr {0.0285 * (1 + 3.5e-3 * 95 - 7.5e-7 * 95 * 95)}]
+    set m4 [expr {0.047 * (1 + 3.424e-3 * 95 - 7.739e-7 * 95 * 95)}]
+    set hand [expr {$example_cut / 20 * $m5 + $example_strap / 20 * $m5 * $m4 / ($m5 + $m4)}]
+    within [figure $strapped_hot r_turns_ohm] $hand 1e-4
+} -result 1
+
+test spiral-strap-crowding {each sheet crowds by its own Kuhn factor, and the strapped R adds them in parallel} -body {
+    set m5 [expr {0.0285 * (1 + 3.5e-3 * 95 - 7.5e-7 * 95 * 95)}]
+    set m4 [expr {0.047 * (1 + 3.424e-3 * 95 - 7.739e-7 * 95 * 95)}]
+    set results {}
+    foreach sheet [list $m5 $m4] name {crowding_m5 crowding_m4} {
+        set omega_crit [expr {3.1 * $sheet * 22e-6 / ($mu0 * 20e-6 * 20e-6)}]
+        set factor [expr {1 + 0.1 * pow(2 * $pi * 1.6e9 / $omega_crit, 2)}]
+        lappend results [within [figure $strapped_hot $name] $factor 1e-4]
+        set crowded($name) [expr {$sheet * $factor}]
+    }
+    set hand [expr {$example_cut / 20 * $crowded(crowding_m5) \
+        + $example_strap / 20 * $crowded(crowding_m5) * $crowded(crowding_m4) / ($crowded(crowding_m5) + $crowded(crowding_m4))}]
+    lappend results [within [figure $strapped_hot r_turns_ac_ohm] $hand 1e-4] \
+        [within [figure $strapped_hot crowding] [expr {$hand / [figure $strapped_hot r_turns_ohm]}] 1e-4]
+} -result {1 1 1 1}
+
+test spiral-strap-lowers-r {a strap lowers R at every temperature and frequency, and the order of calls does not matter} -body {
+    set cases {{-temp 30} {-temp 125} {-temp 125 -freq 1.6G} {-temp -40 -freq 2.5G}}
+    set runs {}
+    foreach order [list [list $example $candidate] [list $candidate $example]] {
+        set figures {}
+        foreach geometry $order {
+            foreach case $cases {
+                set plain [::decor::spiral::compute {*}$geometry {*}$case -sections 0]
+                set strapped_case [::decor::spiral::compute {*}$geometry {*}$case -sections 0 -strap 1]
+                foreach key {r_turns r_turns_ac r_total r_total_ac} {
+                    dict set figures [list $geometry $case $key] [list [dict get $plain $key] [dict get $strapped_case $key]]
+                }
+            }
+        }
+        lappend runs $figures
+    }
+    set higher 0
+    dict for {key pair} [lindex $runs 0] {
+        lassign $pair plain strapped_value
+        if {!($strapped_value < $plain)} {
+            incr higher
+        }
+    }
+    set same 1
+    dict for {key pair} [lindex $runs 0] {
+        if {[dict get [lindex $runs 1] $key] ne $pair} {
+            set same 0
+        }
+    }
+    list [dict size [lindex $runs 0]] $higher $same
+} -result {32 0 1}
+
+test spiral-strap-cut-grows {the cut grows with the turns, one crossing a turn} -body {
+    set lengths {}
+    set crossings {}
+    foreach turns {1 2 3 4 5} {
+        set computed [::decor::spiral::compute -turns $turns -outer 300 -width 20 -space 2 -strap 1 -sections 0]
+        lappend lengths [expr {[dict get $computed cut_length] * 1e6}]
+        lappend crossings [dict get $computed crossings]
+    }
+    set growing 1
+    for {set i 1} {$i < [llength $lengths]} {incr i} {
+        if {!([lindex $lengths $i] > [lindex $lengths [expr {$i - 1}]])} {
+            set growing 0
+        }
+    }
+    # One turn's cut stops at the outer end, so only half the underpass and one space lie on the trace
+    list $crossings $growing [within [lindex $lengths 0] 10.4 1e-6] [within [lindex $lengths 4] [expr {5 * 20.8}] 1e-6]
+} -result {{1 2 3 4 5} 1 1 1}
+
+test spiral-strap-wide-space {the cut takes 0.3 um beside a 3.0 um track and 0.4 um beside a 3.01 um one} -body {
+    set narrow [::decor::spiral::compute -turns 3 -outer 100 -width 3 -space 2 -strap 1 -sections 0]
+    set wide [::decor::spiral::compute -turns 3 -outer 100 -width 3.01 -space 2 -strap 1 -sections 0]
+    list [format %.3g [expr {[dict get $narrow cut_space] * 1e6}]] [within [dict get $narrow cut_length] [expr {3 * 3.6e-6}] 1e-6] \
+        [format %.3g [expr {[dict get $wide cut_space] * 1e6}]] [within [dict get $wide cut_length] [expr {3 * 3.81e-6}] 1e-6]
+} -result {0.3 1 0.4 1}
+
+test spiral-strap-plate {the strapped plate is met4 over the strap and met5 over the cut, within 2 %} -body {
+    set met4 [expr {($example_strap * 20 * 8.42 + 2 * $example_strap * 36.68) * 1e-18}]
+    set met5 [expr {($example_cut * 20 * 6.32 + 2 * $example_cut * 38.85) * 1e-18}]
+    list [within [expr {[figure $strapped c_plate_ff] * 1e-15}] [expr {$met4 + $met5}] 0.02] \
+        [within [expr {[figure $strapped c_plate_m4_ff] * 1e-15}] $met4 1e-4] [within [expr {[figure $strapped c_plate_m5_ff] * 1e-15}] $met5 1e-4] \
+        [figure $example_figures c_plate_m4_ff] [within [figure $example_figures c_plate_m5_ff] [figure $example_figures c_plate_ff] 1e-9]
+} -result {1 1 1 0 1}
+
+test spiral-strap-turn-coupling {the strap adds met4's sidewall term where it runs beside the next turn} -body {
+    # Two pairs of adjacent turns lose one cut each on the crossed side
+    set alongside_m4 [expr {1712 - 2 * $example_cut / 3}]
+    set hand [expr {(155.0 / 2.5 * 1712 + 94.0 / 2.57 * $alongside_m4) * 1e-18}]
+    list [within [figure $strapped side_by_side_m4_um] $alongside_m4 1e-6] \
+        [within [expr {[figure $strapped c_turns_ff] * 1e-15}] $hand 1e-4] \
+        [within [figure $strapped c_turns_ladder_ff] [figure $strapped c_turns_ff] 1e-4]
+} -result {1 1 1}
+
+test spiral-crossing {the underpass's crossings are the met5-over-met4 overlap and edges, within 5 %} -body {
+    # Three 20 um squares of overlap, two met5 edges over the underpass and
+    # two underpass edges under met5, or facing the strap's cut ends
+    set area [expr {3 * 20 * 20 * 68.33e-18}]
+    set plain [expr {$area + 3 * (2 * 20 * 82.82 + 2 * 20 * 46.98) * 1e-18}]
+    set with_strap [expr {$area + 3 * (2 * 20 * 82.82 + 2 * 20 * 94.0 / (0.4 + 0.57)) * 1e-18}]
+    list [within [expr {[figure $example_figures c_cross_area_ff] * 1e-15}] $area 1e-4] \
+        [within [expr {[figure $example_figures c_cross_ff] * 1e-15}] $plain 0.05] \
+        [within [expr {[figure $strapped c_cross_ff] * 1e-15}] $with_strap 0.05] \
+        [within [figure $example_figures c_cross_ladder_ff] [figure $example_figures c_cross_ff] 1e-6] \
+        [within [figure $strapped c_cross_ladder_ff] [figure $strapped c_cross_ff] 1e-6]
+} -result {1 1 1 1 1}
+
+test spiral-strap-inductance {the strap leaves L as it is} -body {
+    set same 1
+    foreach key {l_wheeler_nh l_current_sheet_nh l_partial_nh l_underpass_nh l_total_nh} {
+        if {[figure $strapped $key] != [figure $example_figures $key]} {
+            set same 0
+        }
+    }
+    set same
+} -result 1
+
+test spiral-strap-garbled {-strap 2, yes, 1.0 and an empty value fail with one line, 0 and 1 pass} -body {
+    list [refuse {-strap} {*}$example -strap 2] [refuse {-strap} {*}$example -strap yes] \
+        [refuse {-strap} {*}$example -strap 1.0] [refuse {-strap} {*}$example -strap {}] \
+        [accepted {*}$example -strap 0] [accepted {*}$example -strap 1]
+} -result {{DECOR 1 1 0} {DECOR 1 1 0} {DECOR 1 1 0} {DECOR 1 1 0} 1 1}
+
+puts "spiral.test: lumped figures without the ladder"
+
+test spiral-lumped-same {-sections 0 gives every lumped figure of the full path, strapped and not} -body {
+    set differ {}
+    foreach geometry [list $example $candidate] {
+        foreach strap {0 1} {
+            set lumped [::decor::spiral::compute {*}$geometry -strap $strap -temp 125 -freq 1.6G -sections 0]
+            set full [::decor::spiral::compute {*}$geometry -strap $strap -temp 125 -freq 1.6G]
+            dict for {key value} $lumped {
+                if {$key in {command inputs}} {
+                    continue
+                }
+                if {$value ne [dict get $full $key]} {
+                    lappend differ $key
+                }
+            }
+            foreach key {l_wheeler l_total r_turns_30 r_total r_total_ac crowding c_plate c_turns c_cross q_total} {
+                if {![dict exists $lumped $key]} {
+                    lappend differ "no $key"
+                }
+            }
+            if {[dict exists $lumped netlist] || [dict exists $lumped k_lines]} {
+                lappend differ "ladder in the lumped result"
+            }
+        }
+    }
+    set differ
+} -result {}
+
+test spiral-lumped-report {-sections 0 prints the lumped figures and no ladder figures} -body {
+    set printed_lumped [printed {*}$example -strap 1 -sections 0]
+    list [figure $printed_lumped sections] [within [figure $printed_lumped r_turns_30c_ohm] [figure $strapped r_turns_30c_ohm] 1e-9] \
+        [dict exists $printed_lumped k_lines] [dict exists $printed_lumped c_turns_ladder_ff] [dict exists $printed_lumped c_cross_ladder_ff]
+} -result {0 1 0 0 0}
+
+test spiral-lumped-out {-sections 0 with -out fails with one line and writes nothing} -body {
+    refuse {-sections 0} {*}$example -sections 0
+} -result {DECOR 1 1 0}
+
+# Time the lumped call that decor size vco makes, after one call has read the kit
+::decor::spiral::compute {*}$candidate -sections 0
+set lumped_time [lindex [time {::decor::spiral::compute {*}$candidate -strap 1 -temp 125 -freq 1.6G -sections 0} 20] 0]
+puts [format "spiral.test: a lumped call takes %.1f ms" [expr {$lumped_time / 1000.0}]]
 
 puts "spiral.test: leads and underpass against Grover's formulas"
 
@@ -461,6 +660,56 @@ test spiral-ladder-r-crowded {the ladder's R at 125 C and freq 1.6 GHz is the pr
     within $r_125c [figure $at_125_crowded r_total_ac_ohm] 0.01
 } -result 1
 
+puts "spiral.test: ngspice, L and R of the strapped ladder at 27 C and 125 C"
+
+set strap_ladder [ladder strap {*}$candidate -strap 1 -lead 100 -temp 27]
+set strap_27 [printed {*}$candidate -strap 1 -lead 100 -temp 27]
+set strap_125 [printed {*}$candidate -strap 1 -lead 100 -temp 125]
+set strap_125_crowded [printed {*}$candidate -strap 1 -lead 100 -temp 125 -freq 1.6G]
+lassign [ladder_lr strap_27 $strap_ladder {temp=27 freq=0}] strap_l_27 strap_r_27
+lassign [ladder_lr strap_125 $strap_ladder {temp=125 freq=0}] strap_l_125 strap_r_125
+lassign [ladder_lr strap_125_crowded $strap_ladder {temp=125 freq=1.6e9}] strap_l_125c strap_r_125c
+puts [format "spiral.test: strapped ladder L %.5g nH, R %.5g ohm at 27 C, R %.5g ohm at 125 C, %.5g ohm at 125 C and 1.6 GHz" \
+    [expr {$strap_l_27 * 1e9}] $strap_r_27 $strap_r_125 $strap_r_125c]
+
+test spiral-strap-ladder-l {the strapped ladder's L at 27 C and 125 C is the printed total within 2 %} -body {
+    list [within $strap_l_27 [expr {[figure $strap_27 l_total_nh] * 1e-9}] 0.02] \
+        [within $strap_l_125 [expr {[figure $strap_125 l_total_nh] * 1e-9}] 0.02]
+} -result {1 1}
+
+test spiral-strap-ladder-r {the strapped ladder's R is the printed total within 3 %, at DC and crowded} -body {
+    list [within $strap_r_27 [figure $strap_27 r_total_ohm] 0.03] [within $strap_r_125 [figure $strap_125 r_total_ohm] 0.03] \
+        [within $strap_r_125c [figure $strap_125_crowded r_total_ac_ohm] 0.03]
+} -result {1 1 1}
+
+test spiral-strap-netlist {the strapped ladder's sections and capacitors add up to the figures} -body {
+    set computed [::decor::spiral::compute {*}$candidate -strap 1 -lead 100 -temp 27]
+    set text [dict get $computed netlist]
+    set plate 0.0
+    foreach {- value} [regexp -all -inline -line {^c_plate\S* \S+ 0 (\S+)$} $text] {
+        set plate [expr {$plate + $value}]
+    }
+    set cross 0.0
+    set other 0
+    foreach {- far value} [regexp -all -inline -line {^c_cross\S* \S+ (\S+) (\S+)$} $text] {
+        set cross [expr {$cross + $value}]
+        if {$far ne "m_under"} {
+            incr other
+        }
+    }
+    set squares 0.0
+    foreach {- cut strap} [regexp -all -inline -line {^r_t\d+ \S+ \S+ \{rs_m5\*crowding\*(\S+)\+rs_strap\*(\S+)\}$} $text] {
+        set squares [expr {$squares + $cut + $strap}]
+    }
+    list [within $plate [dict get $computed c_plate] 1e-5] [within $cross [dict get $computed c_cross] 1e-5] $other \
+        [regexp -line {^\.param rs_strap=} $text] [expr {[regexp -all -line {^r_t\d+ .*rs_strap} $text] == 8}] \
+        [expr {$squares > 0 && $squares < [dict get $computed squares]}]
+} -result {1 1 0 1 1 1}
+
+test spiral-pi-no-crossing {the pi model carries no crossing capacitor, the ladder one for every node it touches} -body {
+    list [regexp -all -line {^c_cross} $pi_text] [expr {[regexp -all -line {^c_cross_\S+ \S+ m_under } $eight_text] > 0}]
+} -result {0 1}
+
 puts "spiral.test: ngspice, differential plate by resonance with 1.1 pF"
 
 # Take L and R at 1 MHz, then the zero of the reactance with 1.1 pF across
@@ -504,12 +753,38 @@ set plate_8 [plate_differential plate_8 [ladder ladder8 {*}$example -sections 8]
 set path_32 [ladder ladder32 {*}$example -sections 32]
 set plate_32 [plate_differential plate_32 $path_32]
 
-# Strip the turn-to-turn capacitors to see the plate alone, as the architecture's finding counts it
+# Strip the crossings, then the turn-to-turn capacitors too, to see the plate alone as the architecture's finding counts it
+set no_crossing [file join $rundir ladder32_no_crossing.spice]
+write_text $no_crossing [join [lsearch -all -inline -not -regexp [split [read_text $path_32] \n] {^c_cross}] \n]
+set plate_32_turns [plate_differential plate_32_turns $no_crossing]
 set stripped [file join $rundir ladder32_plate_only.spice]
-write_text $stripped [join [lsearch -all -inline -not -regexp [split [read_text $path_32] \n] {^c_turn}] \n]
+write_text $stripped [join [lsearch -all -inline -not -regexp [split [read_text $path_32] \n] {^c_(turn|cross)}] \n]
 set plate_32_alone [plate_differential plate_32_alone $stripped]
-puts [format "spiral.test: differential plate %.4g fF (pi), %.4g fF (8), %.4g fF (32), %.4g fF (32, plate alone)" \
-    [expr {$plate_1 * 1e15}] [expr {$plate_8 * 1e15}] [expr {$plate_32 * 1e15}] [expr {$plate_32_alone * 1e15}]]
+puts [format "spiral.test: differential C %.4g fF (pi), %.4g fF (8), %.4g fF (32), %.4g fF (32, no crossing), %.4g fF (32, plate alone)" \
+    [expr {$plate_1 * 1e15}] [expr {$plate_8 * 1e15}] [expr {$plate_32 * 1e15}] [expr {$plate_32_turns * 1e15}] [expr {$plate_32_alone * 1e15}]]
+
+# Differential C that the crossings add, by hand
+#
+# Each crossing stores C V^2, where V falls along the trace by the turns'
+# share of L from 1 at p to the underpass's side. positions are the
+# crossings' distances from p along the centre line.
+proc crossing_share {geometry positions strap} {
+    set computed [::decor::spiral::compute {*}$geometry -strap $strap -sections 0]
+    set share [expr {[dict get $computed l_wheeler] / [dict get $computed l_total]}]
+    set each [expr {[dict get $computed c_cross] / [llength $positions]}]
+    set total 0.0
+    foreach position $positions {
+        set voltage [expr {1 - $share * $position / ([dict get $computed trace_length] * 1e6)}]
+        set total [expr {$total + $each * $voltage * $voltage}]
+    }
+    return $total
+}
+
+test spiral-crossing-differential {the example's crossings add C V^2 with the voltage falling along the trace, within 10 %} -body {
+    # The underpass at x = 44 um meets the top side of turn 1 at its start,
+    # of turn 2 after 1098 um and of turn 3, which starts 22 um in, after 2042 um.
+    within [expr {$plate_32 - $plate_32_turns}] [crossing_share $example {44 1142 2064} 0] 0.10
+} -result 1
 
 test spiral-plate-8-32 {8 sections give the differential plate of 32 within 3 %} -body {
     within $plate_8 $plate_32 0.03
@@ -527,7 +802,34 @@ test spiral-plate-pi-factor {the pi model counts the plate about 3 times over} -
 } -result 1
 
 test spiral-plate-pi-whole {the pi model is over twice the 32-section ladder with turn coupling} -body {
-    expr {$plate_1 / $plate_32 > 2.0}
+    expr {$plate_1 / $plate_32_turns > 2.0}
+} -result 1
+
+puts "spiral.test: ngspice, differential C of the lo4band candidate, strapped and not"
+
+# Resonate the candidate's 8-section ladder with and without its crossings
+foreach strap {0 1} {
+    set path [ladder candidate_$strap {*}$candidate -strap $strap]
+    set candidate_whole($strap) [plate_differential candidate_${strap}_whole $path]
+    set trimmed [file join $rundir candidate_${strap}_no_crossing.spice]
+    write_text $trimmed [join [lsearch -all -inline -not -regexp [split [read_text $path] \n] {^c_cross}] \n]
+    set candidate_turns($strap) [plate_differential candidate_${strap}_no_crossing $trimmed]
+    puts [format "spiral.test: candidate with -strap %d, differential C %.4g fF, %.4g fF without the crossings" \
+        $strap [expr {$candidate_whole($strap) * 1e15}] [expr {$candidate_turns($strap) * 1e15}]]
+}
+
+test spiral-candidate-crossing {the candidate's crossings add C V^2 within 10 %, strapped and not} -body {
+    # The underpass at x = 51 um meets the top sides at 51, 1014, 1841 and 2532 um along the trace
+    set results {}
+    foreach strap {0 1} {
+        lappend results [within [expr {$candidate_whole($strap) - $candidate_turns($strap)}] \
+            [crossing_share $candidate {51 1014 1841 2532} $strap] 0.10]
+    }
+    set results
+} -result {1 1}
+
+test spiral-candidate-strap-c {the strap raises the candidate's differential C, by its lower plate and its sidewalls} -body {
+    expr {$candidate_turns(1) > $candidate_turns(0) && $candidate_whole(1) > $candidate_whole(0)}
 } -result 1
 
 puts "spiral.test: input checks, each one line and no file"
@@ -555,11 +857,13 @@ test spiral-turns {a non-integer or zero -turns fails, one turn passes} -body {
         [refuse {-turns} -turns three -outer 300 -width 20 -space 2] [accepted -turns 1 -outer 300 -width 20 -space 2]
 } -result {{DECOR 1 1 0} {DECOR 1 1 0} {DECOR 1 1 0} 1}
 
-test spiral-sections {-sections 0, 3, 7 and 129 fail, 1, 8 and 128 pass} -body {
-    list [refuse {-sections} {*}$example -sections 0] [refuse {-sections} {*}$example -sections 3] \
+test spiral-sections {-sections -1, 2, 3, 7 and 129 fail, 0, 1, 8 and 128 pass} -body {
+    list [refuse {-sections} {*}$example -sections -1] [refuse {-sections} {*}$example -sections 2] \
+        [refuse {-sections} {*}$example -sections 3] \
         [refuse {-sections} {*}$example -sections 7] [refuse {-sections} {*}$example -sections 129] \
-        [accepted {*}$example -sections 1] [accepted {*}$example -sections 8] [accepted {*}$example -sections 128]
-} -result {{DECOR 1 1 0} {DECOR 1 1 0} {DECOR 1 1 0} {DECOR 1 1 0} 1 1 1}
+        [accepted {*}$example -sections 0] [accepted {*}$example -sections 1] [accepted {*}$example -sections 8] \
+        [accepted {*}$example -sections 128]
+} -result {{DECOR 1 1 0} {DECOR 1 1 0} {DECOR 1 1 0} {DECOR 1 1 0} {DECOR 1 1 0} 1 1 1 1}
 
 test spiral-temperature {-temp from -55 C to 175 C passes and 0.1 C past either end fails} -body {
     list [accepted {*}$example -temp -55] [refuse {-temp} {*}$example -temp -55.1] \
@@ -670,6 +974,38 @@ test spiral-kit-zero-sheet {a met5 sheet resistance of zero fails with one line}
         refuse {not a positive value} {*}$example
     }
 } -result {DECOR 1 1 0}
+
+test spiral-kit-missing-overlap {a tech file without the met5-over-met4 overlap fails with one line} -body {
+    set kit [copy_kit kit_no_overlap libs.tech/magic/sky130A.tech {^\s*defaultoverlap\s+allm5\s+metal5\s+allm4\s+metal4\s.*$} {}]
+    with_kit $kit {
+        set status [catch {::decor::spiral::compute {*}$example -strap 1 -sections 0} message options]
+        list [refuse {no value} {*}$example] $status [lindex [dict get $options -errorcode] 0] \
+            [expr {[string first \n $message] < 0}] [regexp {no value} $message]
+    }
+} -result {{DECOR 1 1 0} 1 DECOR 1 1}
+
+test spiral-kit-garbled-met4 {a garbled met4 area capacitance or wide spacing fails with one line} -body {
+    set area [copy_kit kit_garbled_m4 libs.tech/magic/sky130A.tech {^(\s*defaultareacap\s+allm4\s+metal4\s+)\S+} {\1x8.42}]
+    set wide [copy_kit kit_garbled_wide libs.tech/magic/sky130A.tech {^(\s*widespacing\s+allm4,m4fill\s+)3005} {\1wide}]
+    list [with_kit $area {refuse {no value} {*}$example -strap 1}] [with_kit $wide {refuse {no value} {*}$example -strap 1}]
+} -result {{DECOR 1 1 0} {DECOR 1 1 0}}
+
+test spiral-kit-edited {a kit file edited in place after a call gives the new figures} -body {
+    # The edit keeps the file's size, so only its text tells the kit apart
+    set kit [copy_kit kit_edited]
+    set rescap [file join $kit sky130A libs.tech/combined/rescap/res_typical__cap_typical.spice]
+    with_kit $kit {
+        set before [::decor::spiral::compute {*}$example -strap 1 -sections 0]
+        set text [read_text $rescap]
+        if {![regsub -line {^\+ rm4=0\.047$} $text {+ rm4=0.094} text]} {
+            error "no rm4 line to edit"
+        }
+        write_text $rescap $text
+        set after [::decor::spiral::compute {*}$example -strap 1 -sections 0]
+    }
+    list [expr {[dict get $after kit rsheet_m4] / [dict get $before kit rsheet_m4]}] \
+        [expr {[dict get $after r_turns_30] > [dict get $before r_turns_30]}]
+} -result {2.0 1}
 
 puts "spiral.test: bin/decor from the shell"
 

@@ -23,17 +23,48 @@ namespace eval ::decor::spiral {
     variable number {([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)}
     variable options {
         turns {} outer {} width {} space {} sections {8} lead {0} lead_pitch {{}}
-        temp {27} freq {2.0G} name {lo4band_spiral} out {{}}
+        strap {0} temp {27} freq {2.0G} name {lo4band_spiral} out {{}}
     }
+
+    # Last kit read, kept with the text of its files
+    variable kit_cache {}
 }
 
 # Read the kit's values for met4, met5 and via4
+#
+# decor size vco calls compute about a hundred times, and the regular
+# expressions over Magic's tech file cost most of a call. The values are
+# therefore kept with the files' text, and read again whenever any of the
+# texts differs, so an edited or moved kit is never taken from the cache.
 proc ::decor::spiral::read_kit {} {
     variable number
+    variable kit_cache
     set rescap libs.tech/combined/rescap/res_typical__cap_typical.spice
     set resistors libs.tech/combined/continuous/models_resistors.spice
     set nominal libs.tech/combined/continuous/parameters_res_nom.spice
     set tech libs.tech/magic/sky130A.tech
+
+    # Read the four files
+    set texts [dict create]
+    set paths [dict create]
+    foreach file [list $rescap $resistors $nominal $tech] {
+        set path [::decor::kit_file $file]
+        if {[catch {
+            set handle [open $path]
+            set text [read $handle]
+            close $handle
+        } message]} {
+            ::decor::fail "cannot read the kit file $path: $message"
+        }
+        dict set paths $file $path
+        dict set texts $file $text
+    }
+    if {[llength $kit_cache] && [lindex $kit_cache 0] eq $texts} {
+        return [lindex $kit_cache 1]
+    }
+
+    # Take the first line of each value
+    # The first capacitance block of the tech file is the typical one.
     set kit [dict create]
     foreach {key file pattern} [list \
         rsheet_m5 $rescap "^\\+?\\s*rm5\\s*=\\s*$number" \
@@ -51,31 +82,51 @@ proc ::decor::spiral::read_kit {} {
         fringe_cap $tech "^\\s*defaultperimeter\\s+allm5\\s+metal5\\s+$number\\s*$" \
         sidewall_cap $tech "^\\s*defaultsidewall\\s+allm5\\s+metal5\\s+$number\\s+\\S+\\s*$" \
         sidewall_offset $tech "^\\s*defaultsidewall\\s+allm5\\s+metal5\\s+\\S+\\s+$number\\s*$" \
+        area_cap_m4 $tech "^\\s*defaultareacap\\s+allm4\\s+metal4\\s+$number\\s*$" \
+        fringe_cap_m4 $tech "^\\s*defaultperimeter\\s+allm4\\s+metal4\\s+$number\\s*$" \
+        sidewall_cap_m4 $tech "^\\s*defaultsidewall\\s+allm4\\s+metal4\\s+$number\\s+\\S+\\s*$" \
+        sidewall_offset_m4 $tech "^\\s*defaultsidewall\\s+allm4\\s+metal4\\s+\\S+\\s+$number\\s*$" \
+        overlap_cap $tech "^\\s*defaultoverlap\\s+allm5\\s+metal5\\s+allm4\\s+metal4\\s+$number\\s*$" \
+        edge_cap_m5_m4 $tech "^\\s*defaultsideoverlap\\s+allm5\\s+metal5\\s+allm4\\s+metal4\\s+$number\\s*$" \
+        edge_cap_m4_m5 $tech "^\\s*defaultsideoverlap\\s+allm4\\s+metal4\\s+allm5\\s+metal5\\s+$number\\s*$" \
         thick_m5 $tech "^\\s*height\\s+allm5\\s+\\S+\\s+$number\\s*$" \
         thick_m4 $tech "^\\s*height\\s+allm4\\s+\\S+\\s+$number\\s*$" \
         least_width $tech "^\\s*width\\s+allm5,m5fill\\s+$number\\s" \
         least_space $tech "^\\s*spacing\\s+allm5\\s+allm5,obsm5,m5fill\\s+$number\\s" \
+        least_space_m4 $tech "^\\s*spacing\\s+allm4\\s+allm4,obsm4,m4fill\\s+$number\\s" \
+        wide_width_m4 $tech "^\\s*widespacing\\s+allm4,m4fill\\s+$number\\s+allm4,obsm4\\s+\\S+\\s" \
+        wide_space_m4 $tech "^\\s*widespacing\\s+allm4,m4fill\\s+\\S+\\s+allm4,obsm4\\s+$number\\s" \
     ] {
-        dict set kit $key [::decor::kit_value $file $pattern]
+        if {![regexp -line -- $pattern [dict get $texts $file] -> value] || ![string is double -strict $value]} {
+            ::decor::fail "no value for /$pattern/ in [dict get $paths $file]"
+        }
+        dict set kit $key $value
     }
 
     # Convert the tech file's units to SI
     # Magic gives aF/um2, aF/um and um, and DRC widths in nm.
-    dict set kit area_cap [expr {[dict get $kit area_cap] * 1e-18 / 1e-12}]
-    dict set kit fringe_cap [expr {[dict get $kit fringe_cap] * 1e-18 / 1e-6}]
-    dict set kit sidewall_cap [expr {[dict get $kit sidewall_cap] * 1e-18 / 1e-6}]
-    dict set kit sidewall_offset [expr {[dict get $kit sidewall_offset] * 1e-6}]
-    dict set kit thick_m5 [expr {[dict get $kit thick_m5] * 1e-6}]
-    dict set kit thick_m4 [expr {[dict get $kit thick_m4] * 1e-6}]
-    dict set kit least_width [expr {[dict get $kit least_width] * 1e-9}]
-    dict set kit least_space [expr {[dict get $kit least_space] * 1e-9}]
+    foreach key {area_cap area_cap_m4 overlap_cap} {
+        dict set kit $key [expr {[dict get $kit $key] * 1e-18 / 1e-12}]
+    }
+    foreach key {fringe_cap sidewall_cap fringe_cap_m4 sidewall_cap_m4 edge_cap_m5_m4 edge_cap_m4_m5} {
+        dict set kit $key [expr {[dict get $kit $key] * 1e-18 / 1e-6}]
+    }
+    foreach key {sidewall_offset sidewall_offset_m4 thick_m5 thick_m4} {
+        dict set kit $key [expr {[dict get $kit $key] * 1e-6}]
+    }
+    foreach key {least_width least_space least_space_m4 wide_width_m4 wide_space_m4} {
+        dict set kit $key [expr {[dict get $kit $key] * 1e-9}]
+    }
 
     # Refuse values that no kit would hold
-    foreach key {rsheet_m5 rsheet_m4 rsheet_m5_model rvia4 area_cap fringe_cap sidewall_cap thick_m5 thick_m4 least_width least_space} {
+    foreach key {rsheet_m5 rsheet_m4 rsheet_m5_model rvia4 area_cap fringe_cap sidewall_cap
+        area_cap_m4 fringe_cap_m4 sidewall_cap_m4 overlap_cap edge_cap_m5_m4 edge_cap_m4_m5
+        thick_m5 thick_m4 least_width least_space least_space_m4 wide_width_m4 wide_space_m4} {
         if {[dict get $kit $key] <= 0} {
             ::decor::fail "spiral: the kit's $key is [dict get $kit $key], not a positive value"
         }
     }
+    set kit_cache [list $texts $kit]
     return $kit
 }
 
@@ -89,11 +140,16 @@ proc ::decor::spiral::read_options {arguments} {
     set values [::decor::options spiral $options $arguments]
     set inputs [dict create]
     dict set inputs turns [::decor::units::parse_count [dict get $values turns] "spiral: -turns"]
-    set sections [::decor::units::parse_count [dict get $values sections] "spiral: -sections"]
-    if {$sections != 1 && ($sections < $least_sections || $sections > $most_sections)} {
-        ::decor::fail "spiral: -sections $sections must be 1 (the pi model) or from $least_sections to $most_sections"
+    set sections [::decor::units::parse_count [dict get $values sections] "spiral: -sections" 0]
+    if {$sections > 1 && ($sections < $least_sections || $sections > $most_sections)} {
+        ::decor::fail "spiral: -sections $sections must be 0 (figures only), 1 (the pi model) or from $least_sections to $most_sections"
     }
     dict set inputs sections $sections
+    set strap [dict get $values strap]
+    if {$strap ni {0 1}} {
+        ::decor::fail "spiral: -strap '$strap' must be 0 (met5 alone) or 1 (met4 strapped under the turns)"
+    }
+    dict set inputs strap $strap
     foreach name {outer width space lead} {
         dict set inputs $name [::decor::units::parse [dict get $values $name] "spiral: -$name" 1e-6]
     }
@@ -118,6 +174,9 @@ proc ::decor::spiral::read_options {arguments} {
     }
     dict set inputs name $name
     dict set inputs out [dict get $values out]
+    if {$sections == 0 && [dict get $inputs out] ne ""} {
+        ::decor::fail "spiral: -sections 0 gives the figures only and writes no subcircuit, so it takes no -out"
+    }
     return $inputs
 }
 
@@ -339,6 +398,98 @@ proc ::decor::spiral::cut {segments parts} {
     return $pieces
 }
 
+# Number the segments as pieces of one part, with their start along the trace
+proc ::decor::spiral::segment_pieces {segments} {
+    set pieces {}
+    set position 0.0
+    foreach segment $segments {
+        lappend pieces [list 0 {*}$segment $position]
+        set position [expr {$position + [piece_length $segment]}]
+    }
+    return $pieces
+}
+
+# Run the underpass straight on from the inner end
+proc ::decor::spiral::underpass_piece {segments length} {
+    lassign [lindex $segments end] axis fixed from to
+    set sense [expr {$to > $from ? 1.0 : -1.0}]
+    return [list $axis $fixed $to [expr {$to + $sense * $length}]]
+}
+
+# Find where the underpass passes under the turns
+#
+# Returns {segment position} for each turn that it crosses, where position
+# is the distance along the trace from the outer end.
+proc ::decor::spiral::crossings {segments underpass} {
+    lassign $underpass u_axis u_fixed u_from u_to
+    set low [expr {min($u_from, $u_to)}]
+    set high [expr {max($u_from, $u_to)}]
+    set tolerance [expr {1e-9 * ($high - $low)}]
+    set found {}
+    set index 0
+    foreach piece [segment_pieces $segments] {
+        lassign $piece - axis fixed from to start
+        if {$axis ne $u_axis && $fixed > $low + $tolerance && $fixed < $high - $tolerance
+            && $u_fixed >= min($from, $to) - $tolerance && $u_fixed <= max($from, $to) + $tolerance} {
+            lappend found [list $index [expr {$start + abs($u_fixed - $from)}]]
+        }
+        incr index
+    }
+    return $found
+}
+
+# Cut the strap around each crossing
+#
+# Each cut is {axis fixed low high ends} on the crossed segment, the
+# underpass's width plus the met4 space on each side, kept inside the
+# segment. ends counts the strap ends that face the underpass, two unless
+# the cut reaches the end of the segment.
+proc ::decor::spiral::strap_cuts {segments underpass crossings width space} {
+    set centre [lindex $underpass 1]
+    set cuts {}
+    foreach crossing $crossings {
+        lassign [lindex $segments [lindex $crossing 0]] axis fixed from to
+        set low [expr {max(min($from, $to), $centre - $width / 2.0 - $space)}]
+        set high [expr {min(max($from, $to), $centre + $width / 2.0 + $space)}]
+        set ends [expr {($low > min($from, $to)) + ($high < max($from, $to))}]
+        lappend cuts [list $axis $fixed $low $high $ends]
+    }
+    return $cuts
+}
+
+# Remove the cuts from pieces {part axis fixed from to start}
+proc ::decor::spiral::strap_pieces {pieces cuts tolerance} {
+    set result {}
+    foreach piece $pieces {
+        set remaining [list $piece]
+        foreach cut $cuts {
+            lassign $cut c_axis c_fixed c_low c_high
+            set next {}
+            foreach kept $remaining {
+                lassign $kept part axis fixed from to start
+                if {$axis ne $c_axis || abs($fixed - $c_fixed) > $tolerance} {
+                    lappend next $kept
+                    continue
+                }
+                set sense [expr {$to > $from ? 1.0 : -1.0}]
+                set low [expr {min($from, $to)}]
+                set high [expr {max($from, $to)}]
+                foreach {a b} [list $low [expr {min($high, $c_low)}] [expr {max($low, $c_high)}] $high] {
+                    if {$b - $a <= $tolerance} {
+                        continue
+                    }
+                    set first [expr {$sense > 0 ? $a : $b}]
+                    set last [expr {$sense > 0 ? $b : $a}]
+                    lappend next [list $part $axis $fixed $first $last [expr {$start + abs($first - $from)}]]
+                }
+            }
+            set remaining $next
+        }
+        lappend result {*}$remaining
+    }
+    return $result
+}
+
 # Sum the partial inductances of whole segments
 proc ::decor::spiral::partial_sum {segments width thickness} {
     array set cache {}
@@ -554,7 +705,28 @@ proc ::decor::spiral::via_cuts {width} {
     return [expr {$per_side * $per_side}]
 }
 
+# Parallel resistance of met5 and its strap over the cut and strapped squares
+proc ::decor::spiral::turn_resistance {cut_squares strap_squares rsheet_m5 rsheet_m4} {
+    if {$strap_squares == 0} {
+        return [expr {$cut_squares * $rsheet_m5}]
+    }
+    return [expr {$cut_squares * $rsheet_m5 + $strap_squares * $rsheet_m5 * $rsheet_m4 / ($rsheet_m5 + $rsheet_m4)}]
+}
+
+# Sum the lengths of pieces
+proc ::decor::spiral::pieces_length {pieces} {
+    set total 0.0
+    foreach piece $pieces {
+        set total [expr {$total + abs([lindex $piece 4] - [lindex $piece 3])}]
+    }
+    return $total
+}
+
 # Compute every figure and the subcircuit without printing
+#
+# With -sections 0 only the lumped figures are computed. The ladder, its
+# partial-inductance matrix and the subcircuit are skipped, and the result
+# holds no netlist.
 proc ::decor::spiral::compute {args} {
     variable pi
     set inputs [read_options $args]
@@ -563,6 +735,7 @@ proc ::decor::spiral::compute {args} {
     dict with inputs {}
     dict with kit {}
     set pitch [expr {$width + $space}]
+    set tolerance [expr {1e-9 * $pitch}]
     set result [dict create command [list decor spiral {*}$args] inputs $inputs kit $kit]
 
     # Geometry
@@ -577,11 +750,34 @@ proc ::decor::spiral::compute {args} {
     # It ends one space past the outer edge, where a track-wide via landing
     # sits, so it is one pitch longer than the turns it crosses.
     set underpass_length [expr {($turns + 1) * $pitch}]
+    set underpass [underpass_piece $segments $underpass_length]
+    set crossed [crossings $segments $underpass]
     dict set result inner $inner
     dict set result segments [llength $segments]
     dict set result trace_length $length
     dict set result squares $squares
     dict set result underpass_length $underpass_length
+    dict set result crossings [llength $crossed]
+
+    # Cut the strap where the underpass crosses
+    # The strap and the underpass are as wide as the track, so from met4.5b's
+    # width of 3.005 um on, the cut takes the wide-metal space and not the
+    # least space of met4.2.
+    if {$strap} {
+        set cut_space [expr {$width >= $wide_width_m4 * (1.0 - 1e-9) ? $wide_space_m4 : $least_space_m4}]
+        set cuts [strap_cuts $segments $underpass $crossed $width $cut_space]
+        set strapped [strap_pieces [segment_pieces $segments] $cuts $tolerance]
+        set strap_length [pieces_length $strapped]
+    } else {
+        set cut_space 0.0
+        set cuts {}
+        set strapped {}
+        set strap_length 0.0
+    }
+    set met5_length [expr {$length - $strap_length}]
+    dict set result cut_space $cut_space
+    dict set result strap_length $strap_length
+    dict set result cut_length [expr {$strap ? $met5_length : 0.0}]
 
     # Inductance of the turns by three methods
     set l_wheeler [wheeler $turns $outer $inner]
@@ -605,55 +801,117 @@ proc ::decor::spiral::compute {args} {
     dict set result l_total [expr {$l_wheeler + $l_underpass + $l_leads}]
 
     # Resistance at 30 C and at -temp
+    # The strap's via4 arrays join the two layers along the track but carry
+    # no current along it, so they stay out of R.
     set factor_m5 [temperature_factor $tc1_m5 $tc2_m5 $temp $tref]
     set factor_m4 [temperature_factor $tc1_m4 $tc2_m4 $temp $tref]
     set factor_via [temperature_factor $tc1_via4 $tc2_via4 $temp $tref]
+    set factor_m5_30 [temperature_factor $tc1_m5 $tc2_m5 30.0 $tref]
+    set factor_m4_30 [temperature_factor $tc1_m4 $tc2_m4 30.0 $tref]
     set rsheet_hot [expr {$rsheet_m5 * $factor_m5}]
-    set cuts [via_cuts $width]
-    set r_turns_30 [expr {$squares * $rsheet_m5 * [temperature_factor $tc1_m5 $tc2_m5 30.0 $tref]}]
-    set r_turns [expr {$squares * $rsheet_hot}]
+    set rsheet_m4_hot [expr {$rsheet_m4 * $factor_m4}]
+    set cut_squares [expr {$met5_length / $width}]
+    set strap_squares [expr {$strap_length / $width}]
+    set cuts_per_landing [via_cuts $width]
+    set r_turns_30 [turn_resistance $cut_squares $strap_squares \
+        [expr {$rsheet_m5 * $factor_m5_30}] [expr {$rsheet_m4 * $factor_m4_30}]]
+    set r_turns [turn_resistance $cut_squares $strap_squares $rsheet_hot $rsheet_m4_hot]
     set lead_squares [expr {2.0 * $lead / $width}]
     set underpass_squares [expr {$underpass_length / $width}]
-    set r_vias [expr {2.0 * $rvia4 / $cuts * $factor_via}]
+    set r_vias [expr {2.0 * $rvia4 / $cuts_per_landing * $factor_via}]
     set r_underpass [expr {$underpass_squares * $rsheet_m4 * $factor_m4 + $r_vias}]
     set r_leads [expr {$lead_squares * $rsheet_hot}]
-    set r_underpass_30 [expr {$underpass_squares * $rsheet_m4 * [temperature_factor $tc1_m4 $tc2_m4 30.0 $tref] \
-        + 2.0 * $rvia4 / $cuts * [temperature_factor $tc1_via4 $tc2_via4 30.0 $tref]}]
-    set r_leads_30 [expr {$lead_squares * $rsheet_m5 * [temperature_factor $tc1_m5 $tc2_m5 30.0 $tref]}]
-    foreach {key value} [list rsheet_temp $rsheet_hot via_cuts $cuts r_turns_30 $r_turns_30 r_turns $r_turns \
-        r_vias $r_vias r_underpass $r_underpass r_leads $r_leads \
+    set r_underpass_30 [expr {$underpass_squares * $rsheet_m4 * $factor_m4_30 \
+        + 2.0 * $rvia4 / $cuts_per_landing * [temperature_factor $tc1_via4 $tc2_via4 30.0 $tref]}]
+    set r_leads_30 [expr {$lead_squares * $rsheet_m5 * $factor_m5_30}]
+    foreach {key value} [list rsheet_temp $rsheet_hot rsheet_m4_temp $rsheet_m4_hot via_cuts $cuts_per_landing \
+        r_turns_30 $r_turns_30 r_turns $r_turns r_vias $r_vias r_underpass $r_underpass r_leads $r_leads \
         r_total_30 [expr {$r_turns_30 + $r_underpass_30 + $r_leads_30}] \
         r_total [expr {$r_turns + $r_underpass + $r_leads}]] {
         dict set result $key $value
     }
 
-    # Crowding at -freq and -temp
-    lassign [crowding $rsheet_hot $width $space $freq] f_crit crowd
-    set r_turns_ac [expr {$r_turns * $crowd}]
+    # Crowding at -freq and -temp, each layer with its own sheet
+    lassign [crowding $rsheet_hot $width $space $freq] f_crit crowd_m5
+    lassign [crowding $rsheet_m4_hot $width $space $freq] f_crit_m4 crowd_m4
+    if {$strap} {
+        set r_turns_ac [turn_resistance $cut_squares $strap_squares \
+            [expr {$rsheet_hot * $crowd_m5}] [expr {$rsheet_m4_hot * $crowd_m4}]]
+        set crowd [expr {$r_turns_ac / $r_turns}]
+    } else {
+        set crowd $crowd_m5
+        set r_turns_ac [expr {$r_turns * $crowd}]
+    }
     set r_total_ac [expr {$r_turns_ac + $r_underpass + $r_leads}]
     dict set result f_crit $f_crit
+    dict set result f_crit_m4 $f_crit_m4
+    dict set result crowding_m5 $crowd_m5
+    dict set result crowding_m4 $crowd_m4
     dict set result crowding $crowd
     dict set result r_turns_ac $r_turns_ac
     dict set result r_total_ac $r_total_ac
 
-    # Plate and turn-to-turn capacitance
-    set c_area [expr {$area_cap * $length * $width}]
-    set c_fringe [expr {$fringe_cap * 2.0 * $length}]
+    # Plate capacitance, met4 under the strap and met5 over the cuts
+    set c_area [expr {$area_cap * $met5_length * $width + $area_cap_m4 * $strap_length * $width}]
+    set c_fringe [expr {$fringe_cap * 2.0 * $met5_length + $fringe_cap_m4 * 2.0 * $strap_length}]
     set c_plate [expr {$c_area + $c_fringe}]
-
-    # Magic's sidewall term takes the separation in um
-    set coupling_per_length [expr {$sidewall_cap / ($space + $sidewall_offset) * 1e-6}]
-    set alongside [side_by_side $segments $pitch]
+    set plate_m5 [expr {$area_cap * $width + 2.0 * $fringe_cap}]
+    set plate_m4 [expr {$area_cap_m4 * $width + 2.0 * $fringe_cap_m4}]
     dict set result c_area $c_area
     dict set result c_fringe $c_fringe
     dict set result c_plate $c_plate
+    dict set result c_plate_m5 [expr {$plate_m5 * $met5_length}]
+    dict set result c_plate_m4 [expr {$plate_m4 * $strap_length}]
+
+    # Turn-to-turn capacitance, met5 and the strap side by side
+    # Magic's sidewall term takes the separation in um.
+    set coupling_per_length [expr {$sidewall_cap / ($space + $sidewall_offset) * 1e-6}]
+    set coupling_per_length_m4 [expr {$sidewall_cap_m4 / ($space + $sidewall_offset_m4) * 1e-6}]
+    set alongside [side_by_side $segments $pitch]
+    if {$strap} {
+        set alongside_m4 [side_by_side [lmap piece $strapped {lrange $piece 1 4}] $pitch]
+    } else {
+        set alongside_m4 0.0
+    }
+    set c_turns_m4 [expr {$coupling_per_length_m4 * $alongside_m4}]
     dict set result side_by_side $alongside
-    dict set result c_turns [expr {$coupling_per_length * $alongside}]
+    dict set result side_by_side_m4 $alongside_m4
+    dict set result c_turns_m4 $c_turns_m4
+    dict set result c_turns [expr {$coupling_per_length * $alongside + $c_turns_m4}]
+
+    # Underpass to the turns it crosses
+    # Each crossing is met5 over met4 on a track-wide square, with the two
+    # met5 edges over the underpass. The underpass's own edges see met5
+    # above them, or with the strap the cut ends of the strap across the
+    # met4 space.
+    set crossing_area [expr {$overlap_cap * $width * $width}]
+    set crossing_caps {}
+    set c_cross_edge 0.0
+    set index 0
+    foreach crossing $crossed {
+        set edges [expr {2.0 * $width * $edge_cap_m5_m4}]
+        if {$strap} {
+            set ends [lindex $cuts $index 4]
+            set edges [expr {$edges + $ends * $width * $sidewall_cap_m4 * 1e-6 / ($cut_space + $sidewall_offset_m4)}]
+        } else {
+            set edges [expr {$edges + 2.0 * $width * $edge_cap_m4_m5}]
+        }
+        lappend crossing_caps [expr {$crossing_area + $edges}]
+        set c_cross_edge [expr {$c_cross_edge + $edges}]
+        incr index
+    }
+    set c_cross_area [expr {[llength $crossed] * $crossing_area}]
+    dict set result c_cross_area $c_cross_area
+    dict set result c_cross_edge $c_cross_edge
+    dict set result c_cross [expr {$c_cross_area + $c_cross_edge}]
 
     # Quality factor
     set omega [expr {2.0 * $pi * $freq}]
     dict set result q_turns [expr {$omega * $l_wheeler / $r_turns_ac}]
     dict set result q_total [expr {$omega * [dict get $result l_total] / $r_total_ac}]
+    if {$sections == 0} {
+        return $result
+    }
 
     # Cut the turns into the ladder's parts
     # Each section gets two coupled half inductors with its R between them,
@@ -674,6 +932,7 @@ proc ::decor::spiral::compute {args} {
         }
     }
     set pieces [cut $segments $parts]
+    set part_length [expr {$length / $parts}]
 
     # Scale the partial inductances to the Wheeler L
     set matrix [part_matrix $pieces $parts $width $thick_m5]
@@ -689,10 +948,38 @@ proc ::decor::spiral::compute {args} {
     dict set result k_lines [llength $lines]
     dict set result k_largest [largest_coupling $lines]
 
+    # Share the strap between sections
+    set section_length [expr {$length / $sections}]
+    set section_strap [lrepeat $sections 0.0]
+    if {$strap} {
+        set strapped_parts [strap_pieces $pieces $cuts $tolerance]
+        set per_section [expr {$parts / $sections}]
+        foreach piece $strapped_parts {
+            set section [expr {[lindex $piece 0] / $per_section}]
+            lset section_strap $section [expr {[lindex $section_strap $section] + [piece_length [lrange $piece 1 4]]}]
+        }
+    } else {
+        set strapped_parts {}
+    }
+    set ladder [dict create section_plate {} cut_squares {} strap_squares {}]
+    foreach strapped_length $section_strap {
+        set cut_part [expr {max(0.0, $section_length - $strapped_length)}]
+        dict lappend ladder section_plate [expr {$plate_m5 * $cut_part + $plate_m4 * $strapped_length}]
+        dict lappend ladder cut_squares [expr {$cut_part / $width}]
+        dict lappend ladder strap_squares [expr {$strapped_length / $width}]
+    }
+
     # Share the turn-to-turn coupling between nodes
     # Shares under a millionth of the whole are dropped with the rest that
     # the ladder cannot place, to keep zeptofarad capacitors out of the deck.
-    lassign [coupling_capacitors $pieces [expr {$length / $parts}] $part_nodes $pitch $coupling_per_length] capacitors dropped
+    lassign [coupling_capacitors $pieces $part_length $part_nodes $pitch $coupling_per_length] capacitors dropped
+    if {$strap} {
+        lassign [coupling_capacitors $strapped_parts $part_length $part_nodes $pitch $coupling_per_length_m4] strap_capacitors strap_dropped
+        set dropped [expr {$dropped + $strap_dropped}]
+        dict for {key value} $strap_capacitors {
+            dict set capacitors $key [expr {[dict exists $capacitors $key] ? [dict get $capacitors $key] + $value : $value}]
+        }
+    }
     set kept [dict create]
     dict for {key value} $capacitors {
         if {$value < 1e-6 * [dict get $result c_turns]} {
@@ -704,12 +991,34 @@ proc ::decor::spiral::compute {args} {
     dict set result c_turns_ladder [::tcl::mathop::+ 0.0 {*}[dict values $kept]]
     dict set result c_turns_dropped $dropped
 
-    dict set result netlist [netlist $result $matrix $inductors $part_nodes $lines $kept]
+    # Share each crossing between the ends of the part that it lies in
+    # The pi model leaves the crossings out, as it leaves out the turns'
+    # coupling.
+    set crossing_capacitors [dict create]
+    if {$sections > 1} {
+        foreach crossing $crossed c $crossing_caps {
+            set position [lindex $crossing 1]
+            set part [expr {min($parts - 1, int(floor($position / $part_length)))}]
+            set fraction [expr {min(1.0, max(0.0, ($position - $part * $part_length) / $part_length))}]
+            lassign [lindex $part_nodes $part] start end
+            foreach node [list $start $end] weight [list [expr {1.0 - $fraction}] $fraction] {
+                if {$weight <= 0} {
+                    continue
+                }
+                set before [expr {[dict exists $crossing_capacitors $node] ? [dict get $crossing_capacitors $node] : 0.0}]
+                dict set crossing_capacitors $node [expr {$before + $c * $weight}]
+            }
+        }
+    }
+    dict set ladder crossing $crossing_capacitors
+    dict set result c_cross_ladder [::tcl::mathop::+ 0.0 {*}[dict values $crossing_capacitors]]
+
+    dict set result netlist [netlist $result $matrix $inductors $part_nodes $lines $kept $ladder]
     return $result
 }
 
 # Write the subcircuit
-proc ::decor::spiral::netlist {result matrix inductors part_nodes lines capacitors} {
+proc ::decor::spiral::netlist {result matrix inductors part_nodes lines capacitors ladder} {
     variable mu0
     variable pi
     set inputs [dict get $result inputs]
@@ -729,7 +1038,8 @@ proc ::decor::spiral::netlist {result matrix inductors part_nodes lines capacito
     if {$sections == 1} {
         lappend text "* Lumped pi model, only for a first look. Do not let it stand in a bench. Half the plate"
         lappend text "* at each end gives about three times the differential capacitance that the graded"
-        lappend text "* voltage along the trace stores, so a bench would run low in frequency."
+        lappend text "* voltage along the trace stores, so a bench would run low in frequency. It carries neither"
+        lappend text "* the turn-to-turn coupling nor the underpass's capacitance to the turns it crosses."
     } else {
         lappend text "* Ladder of $sections sections from p (outer end) to n (through the met4 underpass)."
         lappend text "* Each section is two coupled half inductors with its R between them, and every"
@@ -738,6 +1048,11 @@ proc ::decor::spiral::netlist {result matrix inductors part_nodes lines capacito
     lappend text [format "* %d turns, %.6g um outer, %.6g um wide, %.6g um space, Wheeler L %.5g nH, plate %.5g fF" \
         $turns [expr {$outer * 1e6}] [expr {$width * 1e6}] [expr {$space * 1e6}] \
         [expr {[dict get $result l_wheeler] * 1e9}] [expr {[dict get $result c_plate] * 1e15}]]
+    if {$strap} {
+        lappend text [format "* met4 strapped under the turns by via4 arrays, cut for %.6g um of %.6g um at the %d underpass crossings" \
+            [expr {[dict get $result cut_length] * 1e6}] [expr {[dict get $result trace_length] * 1e6}] [dict get $result crossings]]
+        lappend text "* Each section's R is met5 over its cut length plus met5 and met4 in parallel over the rest."
+    }
     lappend text "* Pass temp (C) and freq (Hz) to set the resistances. They follow temp and not the simulator's"
     lappend text "* temperature, which ngspice does not give to parameters. With freq=0 the turns take their DC R."
     lappend text [format ".subckt %s p n temp=%.6g freq=%.6g" $name $temp $freq]
@@ -753,6 +1068,11 @@ proc ::decor::spiral::netlist {result matrix inductors part_nodes lines capacito
     # Kuhn's crowding factor of the turns
     lappend text [format ".param fcrit={3.1*rs_m5*%.6g/(%.10g*%.6g)}" $pitch [expr {2.0 * $pi * $mu0}] [expr {$width * $width}]]
     lappend text ".param crowding={1+0.1*(freq/fcrit)*(freq/fcrit)}"
+    if {$strap} {
+        lappend text [format ".param fcrit_m4={3.1*rs_m4*%.6g/(%.10g*%.6g)}" $pitch [expr {2.0 * $pi * $mu0}] [expr {$width * $width}]]
+        lappend text ".param crowding_m4={1+0.1*(freq/fcrit_m4)*(freq/fcrit_m4)}"
+        lappend text ".param rs_strap={1/(1/(rs_m5*crowding)+1/(rs_m4*crowding_m4))}"
+    }
 
     # Name the outer end
     set rename [dict create]
@@ -772,10 +1092,11 @@ proc ::decor::spiral::netlist {result matrix inductors part_nodes lines capacito
         lassign [lindex $part_nodes $i] from to
         lappend text [format "%s %s %s %.6e" [lindex $inductors $i] [node $rename $from] $to [lindex $matrix $i $i]]
         if {$sections == 1} {
-            lappend text [format "r_t1 m1 t1 {rs_m5*crowding*%.6g}" $section_squares]
+            lappend text [format "r_t1 m1 t1 {%s}" [section_resistance $strap $section_squares $ladder 0]]
         } elseif {$i % 2 == 0} {
             set number [expr {$i / 2 + 1}]
-            lappend text [format "r_t%d a%d b%d {rs_m5*crowding*%.6g}" $number $number $number $section_squares]
+            lappend text [format "r_t%d a%d b%d {%s}" $number $number $number \
+                [section_resistance $strap $section_squares $ladder [expr {$number - 1}]]]
         }
     }
 
@@ -794,10 +1115,16 @@ proc ::decor::spiral::netlist {result matrix inductors part_nodes lines capacito
     lappend text "* Plate to substrate"
     set plate [dict create]
     if {$sections == 1} {
+        if {$strap} {
+            set section_plate [lindex [dict get $ladder section_plate] 0]
+        }
         dict set plate t0 [expr {$section_plate / 2.0}]
         dict set plate t1 [expr {$section_plate / 2.0}]
     } else {
         for {set i 1} {$i <= $sections} {incr i} {
+            if {$strap} {
+                set section_plate [lindex [dict get $ladder section_plate] [expr {$i - 1}]]
+            }
             set start t[expr {$i - 1}]
             set before [expr {[dict exists $plate $start] ? [dict get $plate $start] : 0.0}]
             dict set plate $start [expr {$before + $section_plate / 6.0}]
@@ -819,6 +1146,15 @@ proc ::decor::spiral::netlist {result matrix inductors part_nodes lines capacito
         lappend text [format "c_turn_%s_%s %s %s %.6e" $first $second [node $rename $first] [node $rename $second] $value]
     }
 
+    # Underpass to the turns it crosses
+    set crossing [dict get $ladder crossing]
+    if {[dict size $crossing]} {
+        lappend text "* Underpass to the turns it crosses, met4 under met5"
+    }
+    dict for {point value} $crossing {
+        lappend text [format "c_cross_%s %s m_under %.6e" $point [node $rename $point] $value]
+    }
+
     # Underpass and the lead on the n side
     set underpass_end [expr {$lead > 0 ? "under" : "n"}]
     lappend text "* Met4 underpass with a via4 landing at each end"
@@ -831,6 +1167,27 @@ proc ::decor::spiral::netlist {result matrix inductors part_nodes lines capacito
     }
     lappend text ".ends $name"
     return "[join $text \n]\n"
+}
+
+# Resistance of one section as a deck expression
+#
+# Without the strap the line is the met5 squares alone, as before the
+# strap existed. With it, the cut squares take met5 and the rest the
+# parallel sheet.
+proc ::decor::spiral::section_resistance {strap section_squares ladder index} {
+    if {!$strap} {
+        return [format "rs_m5*crowding*%.6g" $section_squares]
+    }
+    set terms {}
+    set cut_squares [lindex [dict get $ladder cut_squares] $index]
+    set strap_squares [lindex [dict get $ladder strap_squares] $index]
+    if {$cut_squares > 1e-9 * $section_squares} {
+        lappend terms [format "rs_m5*crowding*%.6g" $cut_squares]
+    }
+    if {$strap_squares > 1e-9 * $section_squares} {
+        lappend terms [format "rs_strap*%.6g" $strap_squares]
+    }
+    return [join $terms +]
 }
 
 # Map a ladder node to its port name
@@ -847,6 +1204,8 @@ proc ::decor::spiral::report_lines {} {
         geometry {
             inner_um inner 1e6 segments segments 1 trace_length_um trace_length 1e6 squares squares 1
             underpass_length_um underpass_length 1e6 via_cuts_per_landing via_cuts 1
+            strap strap 1 underpass_crossings crossings 1 cut_space_um cut_space 1e6
+            strap_length_um strap_length 1e6 cut_length_um cut_length 1e6
         }
         inductance {
             l_wheeler_nh l_wheeler 1e9 l_current_sheet_nh l_current_sheet 1e9 l_partial_nh l_partial 1e9
@@ -855,13 +1214,19 @@ proc ::decor::spiral::report_lines {} {
         }
         resistance {
             rsheet_m5_mohm rsheet_m5 1e3 rsheet_m5_model_mohm rsheet_m5_model 1e3 rsheet_m5_temp_mohm rsheet_temp 1e3
+            rsheet_m4_mohm rsheet_m4 1e3 rsheet_m4_temp_mohm rsheet_m4_temp 1e3
             r_turns_30c_ohm r_turns_30 1 r_total_30c_ohm r_total_30 1
             r_turns_ohm r_turns 1 r_underpass_ohm r_underpass 1 r_vias_ohm r_vias 1 r_leads_ohm r_leads 1 r_total_ohm r_total 1
-            f_crit_ghz f_crit 1e-9 crowding crowding 1 r_turns_ac_ohm r_turns_ac 1 r_total_ac_ohm r_total_ac 1
+            f_crit_ghz f_crit 1e-9 f_crit_m4_ghz f_crit_m4 1e-9 crowding_m5 crowding_m5 1 crowding_m4 crowding_m4 1
+            crowding crowding 1 r_turns_ac_ohm r_turns_ac 1 r_total_ac_ohm r_total_ac 1
         }
         capacitance {
-            c_plate_area_ff c_area 1e15 c_plate_fringe_ff c_fringe 1e15 c_plate_ff c_plate 1e15
-            side_by_side_um side_by_side 1e6 c_turns_ff c_turns 1e15 c_turns_ladder_ff c_turns_ladder 1e15
+            c_plate_area_ff c_area 1e15 c_plate_fringe_ff c_fringe 1e15 c_plate_m5_ff c_plate_m5 1e15
+            c_plate_m4_ff c_plate_m4 1e15 c_plate_ff c_plate 1e15
+            side_by_side_um side_by_side 1e6 side_by_side_m4_um side_by_side_m4 1e6
+            c_turns_m4_ff c_turns_m4 1e15 c_turns_ff c_turns 1e15 c_turns_ladder_ff c_turns_ladder 1e15
+            c_cross_area_ff c_cross_area 1e15 c_cross_edge_ff c_cross_edge 1e15 c_cross_ff c_cross 1e15
+            c_cross_ladder_ff c_cross_ladder 1e15
         }
         quality {
             q_turns q_turns 1 q_total q_total 1
@@ -872,9 +1237,15 @@ proc ::decor::spiral::report_lines {} {
     }
 }
 
+# Figures that only the ladder has, left out of the report with -sections 0
+proc ::decor::spiral::ladder_keys {} {
+    return {c_turns_ladder c_cross_ladder k_lines k_largest}
+}
+
 # Format the figures as name = value lines
 proc ::decor::spiral::report {result} {
     set inputs [dict get $result inputs]
+    set lumped [expr {[dict get $inputs sections] == 0}]
     set lines {}
     lappend lines [format "decor spiral: %s, %d turns, %.6g um outer, %.6g um wide, %.6g um space, at %.6g C and %s" \
         [dict get $inputs name] [dict get $inputs turns] [expr {[dict get $inputs outer] * 1e6}] \
@@ -883,11 +1254,19 @@ proc ::decor::spiral::report {result} {
     foreach {group figures} [report_lines] {
         lappend lines "decor spiral: $group"
         foreach {label key scale} $figures {
+            if {$lumped && $key in [ladder_keys]} {
+                continue
+            }
+            set found 0
             foreach source [list $result $inputs [dict get $result kit]] {
                 if {[dict exists $source $key]} {
                     set value [dict get $source $key]
+                    set found 1
                     break
                 }
+            }
+            if {!$found} {
+                error "spiral: the report has no figure $key"
             }
             lappend lines [format "  %-22s = %.5g" $label [expr {$value * $scale}]]
         }
