@@ -9,19 +9,35 @@ OUT = build/lo4band
 CORE_GDS = $(OUT)/layout/lo4band_core.gds
 CORE_SPICE = $(OUT)/lo4band_core.spice
 
-.PHONY: all build sizes netlist layout structure core-op core-op-extracted study signoff pending test test-tcl test-tank clean
+.PHONY: all build sizes schematics update-schematics netlist layout structure core-op core-op-extracted size-check study signoff pending test test-tcl test-tank clean
 
 all: build signoff
 
-build: sizes netlist layout
+build: sizes schematics netlist layout
 
-# Sizes
-# The core's first cut stands in for decor size vco until that command exists.
+# Sizes, budget, spiral model and schematics from the band plan
+# Rows that stand open in signoff/pending are reported as unmet without stopping the build.
+DECOR_SOURCES = $(wildcard lib/decor/*.tcl) bin/decor
+CELLS = lo4band lo4band_core lo4band_varactor lo4band_bank
+SCHEMATICS = $(foreach cell,$(CELLS),$(cell).sch $(cell).sym) lo4band_spiral.sym lo4band_dut.sym lo4band_cap_var.sym
+
 sizes: $(OUT)/sizes.tcl
 
-$(OUT)/sizes.tcl: plans/core_first_cut.tcl
-	@mkdir -p $(OUT)
-	cp plans/core_first_cut.tcl $@
+$(OUT)/sizes.tcl: plans/lo4band.tcl signoff/pending $(DECOR_SOURCES)
+	bin/decor size vco -plan plans/lo4band.tcl -out $(OUT) -pending signoff/pending
+
+# Committed schematics
+# The copies under xschem/ must equal what DECOR just wrote; update-schematics copies them over.
+schematics: sizes
+	@status=0; for file in $(SCHEMATICS); do \
+	    if ! cmp -s $(OUT)/xschem/$$file xschem/$$file; then \
+	        echo "schematics: xschem/$$file differs from DECOR's $(OUT)/xschem/$$file (run make update-schematics)"; status=1; \
+	    fi; \
+	done; \
+	if [ $$status -eq 0 ]; then echo "schematics: xschem/ matches DECOR's output"; fi; exit $$status
+
+update-schematics: sizes
+	for file in $(SCHEMATICS); do cp $(OUT)/xschem/$$file xschem/$$file; done
 
 # Schematic netlists
 # The LVS form goes to signoff; the simulation form carries the junction areas.
@@ -56,9 +72,14 @@ core-op-extracted: build
 	signoff extract signoff/lo4band.toml lo4band_core
 	tclsh benches/core_op.tcl -extracted
 
-# Second review studies
-study:
+# Sized lo4band at tt, against the solve's frequencies
+size-check: sizes schematics
+	tclsh benches/size_check.tcl -misses tests/known_misses.txt
+
+# Studies: the second review, and the sized block's large-signal admittance
+study: netlist size-check
 	sh study/review2/run.sh
+	sh study/size_vco/run.sh
 
 # Sign-off
 # signoff exits 1 on SIGNOFF FAIL and 0 on OPEN; the open list is printed after it.
@@ -81,7 +102,7 @@ test-tank:
 	bin/decor tank -L 2.3n -bands '$(PAPER_BANDS)' -branches 2 2>&1
 	tclsh tests/all.tcl units.test tank.test fom.test
 
-test: test-tcl structure core-op core-op-extracted study signoff
+test: test-tcl structure core-op core-op-extracted size-check study signoff
 
 clean:
 	rm -rf build

@@ -59,12 +59,12 @@ test cli-errors {an unknown command, no command and a bad value each exit 1 with
 
 test cli-unwritten {commands not written yet say so and exit 1} -body {
     set results {}
-    foreach arguments {{size vco -plan plans/lo4band.tcl -out build/lo4band} {size cp} {noise build/lo4band} {cace build/lo4band}} {
+    foreach arguments {{size cp} {noise build/lo4band} {cace build/lo4band}} {
         lassign [run_decor {*}$arguments] status out err
         lappend results [list $status [regexp {is not written yet \(signoff/pending: unbuilt:decor:\w+\)} $err]]
     }
     set results
-} -result {{1 1} {1 1} {1 1} {1 1}}
+} -result {{1 1} {1 1} {1 1}}
 
 puts "decor_cli.test: DECOR in xschem's console"
 

@@ -1,14 +1,20 @@
-v {xschem version=3.4.7 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2 * Written by DECOR (::decor::xschem::write_cells) from the sizes. Write it again instead of editing it.
+}
 G {}
 K {}
 V {}
 S {}
 E {}
-T {lo4band core} -220 -580 0 0 0.6 0.6 {}
-T {Complementary cross-coupled pair on a mirrored PMOS tail.
-MR and MT1..MT4 set the tail to 38 x I(ibias).
-The PMOS pair's n-well is tied to tail.} -220 -530 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 60 -340 0 0 {name=MR
+T {lo4band core} -400 -380 0 0 0.6 0.6 {}
+T {Complementary cross-coupled pair on a mirrored PMOS tail. MR and MT1 to MT4 set the tail current.
+The PMOS pair's n-well is tied to tail. Written by DECOR from the sizes.} -400 -330 0 0 0.3 0.3 {}
+C {iopin.sym} -400 -160 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -400 -120 0 0 {name=p2 lab=vss}
+C {ipin.sym} -400 -80 0 0 {name=p3 lab=ibias}
+C {opin.sym} -400 -40 0 0 {name=p4 lab=outp}
+C {opin.sym} -400 0 0 0 {name=p5 lab=outn}
+T {mirror} -60 -110 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MR
 W=80
 L=0.5
 nf=4
@@ -20,21 +26,20 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
-spiceprefix=X
-}
-N 80 -370 80 -400 {lab=vdd}
-N 80 -310 80 -280 {lab=ibias}
-N 80 -280 20 -280 {lab=ibias}
-N 20 -280 20 -340 {lab=ibias}
-N 20 -340 40 -340 {lab=ibias}
-N 80 -280 120 -280 {lab=ibias}
-C {lab_pin.sym} 120 -280 0 1 {name=p1 sig_type=std_logic lab=ibias}
-N 80 -340 180 -340 {lab=vdd}
-C {lab_pin.sym} 180 -340 0 1 {name=p2 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 340 -340 0 0 {name=MT1
-W=760
+spiceprefix=X}
+N 20 -30 20 -50 {lab=vdd}
+C {lab_pin.sym} 20 -50 0 1 {name=l1 sig_type=std_logic lab=vdd}
+N -20 0 -40 0 {lab=ibias}
+C {lab_pin.sym} -40 0 0 0 {name=l2 sig_type=std_logic lab=ibias}
+N 20 30 20 50 {lab=ibias}
+C {lab_pin.sym} 20 50 0 1 {name=l3 sig_type=std_logic lab=ibias}
+N 20 0 140 0 {lab=vdd}
+C {lab_pin.sym} 140 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
+T {tail} 260 -110 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 320 0 0 0 {name=MT1
+W=780
 L=0.5
-nf=38
+nf=39
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -43,18 +48,19 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
-spiceprefix=X
-}
-N 360 -370 360 -400 {lab=vdd}
-N 360 -310 360 -260 {lab=tail}
-N 320 -340 300 -340 {lab=ibias}
-C {lab_pin.sym} 300 -340 0 0 {name=p3 sig_type=std_logic lab=ibias}
-N 360 -340 460 -340 {lab=vdd}
-C {lab_pin.sym} 460 -340 0 1 {name=p4 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 620 -340 0 0 {name=MT2
-W=760
+spiceprefix=X}
+N 340 -30 340 -50 {lab=vdd}
+C {lab_pin.sym} 340 -50 0 1 {name=l5 sig_type=std_logic lab=vdd}
+N 300 0 280 0 {lab=ibias}
+C {lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=ibias}
+N 340 30 340 50 {lab=tail}
+C {lab_pin.sym} 340 50 0 1 {name=l7 sig_type=std_logic lab=tail}
+N 340 0 460 0 {lab=vdd}
+C {lab_pin.sym} 460 0 0 1 {name=l8 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 320 140 0 0 {name=MT2
+W=780
 L=0.5
-nf=38
+nf=39
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -63,18 +69,19 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
-spiceprefix=X
-}
-N 640 -370 640 -400 {lab=vdd}
-N 640 -310 640 -260 {lab=tail}
-N 600 -340 580 -340 {lab=ibias}
-C {lab_pin.sym} 580 -340 0 0 {name=p5 sig_type=std_logic lab=ibias}
-N 640 -340 740 -340 {lab=vdd}
-C {lab_pin.sym} 740 -340 0 1 {name=p6 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -340 0 0 {name=MT3
-W=760
+spiceprefix=X}
+N 340 110 340 90 {lab=vdd}
+C {lab_pin.sym} 340 90 0 1 {name=l9 sig_type=std_logic lab=vdd}
+N 300 140 280 140 {lab=ibias}
+C {lab_pin.sym} 280 140 0 0 {name=l10 sig_type=std_logic lab=ibias}
+N 340 170 340 190 {lab=tail}
+C {lab_pin.sym} 340 190 0 1 {name=l11 sig_type=std_logic lab=tail}
+N 340 140 460 140 {lab=vdd}
+C {lab_pin.sym} 460 140 0 1 {name=l12 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 320 280 0 0 {name=MT3
+W=780
 L=0.5
-nf=38
+nf=39
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -83,18 +90,19 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
-spiceprefix=X
-}
-N 920 -370 920 -400 {lab=vdd}
-N 920 -310 920 -260 {lab=tail}
-N 880 -340 860 -340 {lab=ibias}
-C {lab_pin.sym} 860 -340 0 0 {name=p7 sig_type=std_logic lab=ibias}
-N 920 -340 1020 -340 {lab=vdd}
-C {lab_pin.sym} 1020 -340 0 1 {name=p8 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1180 -340 0 0 {name=MT4
-W=760
+spiceprefix=X}
+N 340 250 340 230 {lab=vdd}
+C {lab_pin.sym} 340 230 0 1 {name=l13 sig_type=std_logic lab=vdd}
+N 300 280 280 280 {lab=ibias}
+C {lab_pin.sym} 280 280 0 0 {name=l14 sig_type=std_logic lab=ibias}
+N 340 310 340 330 {lab=tail}
+C {lab_pin.sym} 340 330 0 1 {name=l15 sig_type=std_logic lab=tail}
+N 340 280 460 280 {lab=vdd}
+C {lab_pin.sym} 460 280 0 1 {name=l16 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 320 420 0 0 {name=MT4
+W=780
 L=0.5
-nf=38
+nf=39
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -103,28 +111,17 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
-spiceprefix=X
-}
-N 1200 -370 1200 -400 {lab=vdd}
-N 1200 -310 1200 -260 {lab=tail}
-N 1160 -340 1140 -340 {lab=ibias}
-C {lab_pin.sym} 1140 -340 0 0 {name=p9 sig_type=std_logic lab=ibias}
-N 1200 -340 1300 -340 {lab=vdd}
-C {lab_pin.sym} 1300 -340 0 1 {name=p10 sig_type=std_logic lab=vdd}
-N 80 -400 360 -400 {lab=vdd}
-N 360 -400 640 -400 {lab=vdd}
-N 640 -400 920 -400 {lab=vdd}
-N 920 -400 1200 -400 {lab=vdd}
-N 40 -400 80 -400 {lab=vdd}
-C {lab_pin.sym} 40 -400 0 0 {name=p11 sig_type=std_logic lab=vdd}
-N 360 -260 600 -260 {lab=tail}
-N 600 -260 640 -260 {lab=tail}
-N 640 -260 920 -260 {lab=tail}
-N 920 -260 960 -260 {lab=tail}
-N 960 -260 1200 -260 {lab=tail}
-N 320 -260 360 -260 {lab=tail}
-C {lab_pin.sym} 320 -260 0 0 {name=p12 sig_type=std_logic lab=tail}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 580 -180 0 0 {name=MP1
+spiceprefix=X}
+N 340 390 340 370 {lab=vdd}
+C {lab_pin.sym} 340 370 0 1 {name=l17 sig_type=std_logic lab=vdd}
+N 300 420 280 420 {lab=ibias}
+C {lab_pin.sym} 280 420 0 0 {name=l18 sig_type=std_logic lab=ibias}
+N 340 450 340 470 {lab=tail}
+C {lab_pin.sym} 340 470 0 1 {name=l19 sig_type=std_logic lab=tail}
+N 340 420 460 420 {lab=vdd}
+C {lab_pin.sym} 460 420 0 1 {name=l20 sig_type=std_logic lab=vdd}
+T {PMOS pair} 580 -110 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 0 0 0 {name=MP1
 W=160
 L=0.35
 nf=32
@@ -136,9 +133,16 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 -180 0 1 {name=MP2
+spiceprefix=X}
+N 660 -30 660 -50 {lab=tail}
+C {lab_pin.sym} 660 -50 0 1 {name=l21 sig_type=std_logic lab=tail}
+N 620 0 600 0 {lab=outn}
+C {lab_pin.sym} 600 0 0 0 {name=l22 sig_type=std_logic lab=outn}
+N 660 30 660 50 {lab=outp}
+C {lab_pin.sym} 660 50 0 1 {name=l23 sig_type=std_logic lab=outp}
+N 660 0 780 0 {lab=tail}
+C {lab_pin.sym} 780 0 0 1 {name=l24 sig_type=std_logic lab=tail}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 140 0 0 {name=MP2
 W=160
 L=0.35
 nf=32
@@ -150,18 +154,20 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
-spiceprefix=X
-}
-N 600 -210 600 -260 {lab=tail}
-N 960 -210 960 -260 {lab=tail}
-N 600 -180 700 -180 {lab=tail}
-C {lab_pin.sym} 700 -180 0 1 {name=p13 sig_type=std_logic lab=tail}
-N 960 -180 860 -180 {lab=tail}
-C {lab_pin.sym} 860 -180 0 0 {name=p14 sig_type=std_logic lab=tail}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 580 -80 0 0 {name=MN1
-W=160
+spiceprefix=X}
+N 660 110 660 90 {lab=tail}
+C {lab_pin.sym} 660 90 0 1 {name=l25 sig_type=std_logic lab=tail}
+N 620 140 600 140 {lab=outp}
+C {lab_pin.sym} 600 140 0 0 {name=l26 sig_type=std_logic lab=outp}
+N 660 170 660 190 {lab=outn}
+C {lab_pin.sym} 660 190 0 1 {name=l27 sig_type=std_logic lab=outn}
+N 660 140 780 140 {lab=tail}
+C {lab_pin.sym} 780 140 0 1 {name=l28 sig_type=std_logic lab=tail}
+T {NMOS pair} 900 -110 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 0 0 0 {name=MN1
+W=120
 L=0.15
-nf=32
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -170,12 +176,19 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 -80 0 1 {name=MN2
-W=160
+spiceprefix=X}
+N 980 -30 980 -50 {lab=outp}
+C {lab_pin.sym} 980 -50 0 1 {name=l29 sig_type=std_logic lab=outp}
+N 940 0 920 0 {lab=outn}
+C {lab_pin.sym} 920 0 0 0 {name=l30 sig_type=std_logic lab=outn}
+N 980 30 980 50 {lab=vss}
+C {lab_pin.sym} 980 50 0 1 {name=l31 sig_type=std_logic lab=vss}
+N 980 0 1100 0 {lab=vss}
+C {lab_pin.sym} 1100 0 0 1 {name=l32 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 140 0 0 {name=MN2
+W=120
 L=0.15
-nf=32
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -184,38 +197,12 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
-spiceprefix=X
-}
-N 600 -80 700 -80 {lab=vss}
-C {lab_pin.sym} 700 -80 0 1 {name=p15 sig_type=std_logic lab=vss}
-N 960 -80 860 -80 {lab=vss}
-C {lab_pin.sym} 860 -80 0 0 {name=p16 sig_type=std_logic lab=vss}
-N 600 -50 600 -20 {lab=vss}
-N 960 -50 960 -20 {lab=vss}
-N 600 -20 780 -20 {lab=vss}
-N 780 -20 960 -20 {lab=vss}
-N 780 -20 780 10 {lab=vss}
-C {lab_pin.sym} 780 10 3 0 {name=p17 sig_type=std_logic lab=vss}
-N 600 -150 600 -130 {lab=outp}
-N 600 -130 600 -110 {lab=outp}
-N 600 -130 680 -130 {lab=outp}
-C {lab_pin.sym} 680 -130 0 1 {name=p18 sig_type=std_logic lab=outp}
-N 960 -150 960 -130 {lab=outn}
-N 960 -130 960 -110 {lab=outn}
-N 960 -130 880 -130 {lab=outn}
-C {lab_pin.sym} 880 -130 0 0 {name=p19 sig_type=std_logic lab=outn}
-N 560 -180 520 -180 {lab=outn}
-N 520 -180 520 -130 {lab=outn}
-N 520 -130 520 -80 {lab=outn}
-N 520 -80 560 -80 {lab=outn}
-C {lab_pin.sym} 520 -130 0 0 {name=p20 sig_type=std_logic lab=outn}
-N 1000 -180 1040 -180 {lab=outp}
-N 1040 -180 1040 -130 {lab=outp}
-N 1040 -130 1040 -80 {lab=outp}
-N 1040 -80 1000 -80 {lab=outp}
-C {lab_pin.sym} 1040 -130 0 1 {name=p21 sig_type=std_logic lab=outp}
-C {iopin.sym} -200 -400 0 0 {name=p101 lab=vdd}
-C {iopin.sym} -200 -360 0 0 {name=p102 lab=vss}
-C {ipin.sym} -200 -320 0 0 {name=p103 lab=ibias}
-C {opin.sym} -200 -280 0 0 {name=p104 lab=outp}
-C {opin.sym} -200 -240 0 0 {name=p105 lab=outn}
+spiceprefix=X}
+N 980 110 980 90 {lab=outn}
+C {lab_pin.sym} 980 90 0 1 {name=l33 sig_type=std_logic lab=outn}
+N 940 140 920 140 {lab=outp}
+C {lab_pin.sym} 920 140 0 0 {name=l34 sig_type=std_logic lab=outp}
+N 980 170 980 190 {lab=vss}
+C {lab_pin.sym} 980 190 0 1 {name=l35 sig_type=std_logic lab=vss}
+N 980 140 1100 140 {lab=vss}
+C {lab_pin.sym} 1100 140 0 1 {name=l36 sig_type=std_logic lab=vss}

@@ -39,9 +39,19 @@ mkdir -p "${HOME:?HOME is not set}/.xschem" "$outdir"
 out=$outdir/$cell.spice
 rm -f "$out"
 
+# Look for symbols next to the schematic first
+# xschem runs --tcl before the rc file, which resets the library path, so a
+# wrapper rc sources the project's rc and then puts the schematic's folder in
+# front. Cells written elsewhere (build/lo4band) then use their own symbols and
+# not the copies committed here.
+folder=$(cd "$(dirname "$sch")" && pwd)
+wrapper=$(mktemp "${TMPDIR:-/tmp}/netlist_rc.XXXXXX") || exit 1
+trap 'rm -f "$wrapper"' EXIT
+printf 'source {%s}\nset XSCHEM_LIBRARY_PATH [join [list {%s} $XSCHEM_LIBRARY_PATH] :]\n' "$rc" "$folder" >"$wrapper"
+
 # Write the netlist
 echo "netlist: $cell ($mode) -> $out"
-xschem -n -s -q -x --rcfile "$rc" \
+xschem -n -s -q -x --rcfile "$wrapper" \
     --tcl "set lvs_netlist $lvs; set top_is_subckt 1" \
     -o "$outdir" -N "$cell.spice" "$sch"
 status=$?

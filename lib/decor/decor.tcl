@@ -109,7 +109,7 @@ proc ::decor::decor {args} {
             set arguments [lassign $arguments what]
             switch -- $what {
                 vco {
-                    fail "size vco is not written yet (signoff/pending: unbuilt:decor:size_vco)"
+                    return [vco::command {*}$arguments]
                 }
                 cp {
                     fail "size cp is not written yet (signoff/pending: unbuilt:decor:size_cp)"

@@ -1,0 +1,1939 @@
+# DECOR VCO sizing
+
+namespace eval ::decor::vco {
+    variable pi [expr {acos(-1.0)}]
+
+    # Plan keys, each with its reading rule and the scale of a bare number
+    variable plan_keys {
+        bands           {frequencies 1e9}
+        edge_margin     {number 1.0}
+        spread          {number 1.0}
+        vtune_lo        {number 1.0}
+        vtune_hi        {number 1.0}
+        vdd             {number 1.0}
+        corners         {corners {}}
+        core_current_max {number 1.0}
+        swing_min       {number 1.0}
+        loop_gain_min   {number 1.0}
+        area_max        {number 1.0}
+        ibias           {number 1.0}
+        headroom_guard  {number 1.0}
+        core_wiring     {number 1.0}
+        load_max        {number 1.0}
+        tank_wiring     {number 1.0}
+        bias            {number 1.0}
+        coupling_ratio  {number 1.0}
+        varactor_l      {number 1.0}
+        switch_l        {number 1.0}
+        spiral_l_min    {number 1.0}
+        spiral_l_max    {number 1.0}
+        spiral_outer_max {number 1.0}
+        spiral_space    {number 1.0}
+    }
+
+    # Codes from the lowest band up, and the branches each one switches on
+    variable codes {11 10 01 00}
+    variable branches_on {11 {0 1} 10 {1} 01 {0} 00 {}}
+
+    # Search grids of the solve
+    variable nmos_fingers {24 28 32 36}
+    variable pmos_fingers {24 28 32 36 40}
+    variable mirror_lengths {0.5 1.0}
+    variable spiral_turns {3 4 5}
+    variable spiral_widths {10 12 15 20}
+    variable spiral_outer_step 20
+    variable spiral_outer_least 180
+
+    # Drawn units
+    variable pair_finger_w 5.0
+    variable mirror_finger_w 20.0
+    variable ref_fingers 4
+    variable varactor_finger_w 5.0
+    variable varactor_fingers_max 20
+    variable mim_unit_side_max 30.0
+    variable switch_finger_w 5.0
+}
+
+# Read a plan file
+#
+# The file may hold comments and `set name value` lines only. It is checked
+# line by line before any of it is evaluated, and then read in a safe
+# interpreter that has nothing but set.
+proc ::decor::vco::read_plan {path} {
+    variable plan_keys
+    if {$path eq ""} {
+        ::decor::fail "size vco: -plan is empty"
+    }
+    if {![file isfile $path] || ![file readable $path]} {
+        ::decor::fail "size vco: plan $path does not exist or cannot be read"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+
+    # Collect whole commands, with the line each starts on
+    set commands {}
+    set buffer ""
+    set number 0
+    set first 0
+    foreach line [split $text \n] {
+        incr number
+        if {$buffer eq ""} {
+            set trimmed [string trim $line]
+            if {$trimmed eq "" || [string index $trimmed 0] eq "#"} {
+                continue
+            }
+            set first $number
+            set buffer $line
+        } else {
+            append buffer \n $line
+        }
+        if {[info complete $buffer\n]} {
+            lappend commands $first $buffer
+            set buffer ""
+        }
+    }
+    if {$buffer ne ""} {
+        ::decor::fail "size vco: plan $path line $first does not end (an open brace or quote)"
+    }
+
+    # Check every command before anything runs
+    set seen [dict create]
+    foreach {line command} $commands {
+        if {[regexp {[\[\$\\;]} $command]} {
+            ::decor::fail "size vco: plan $path line $line holds a substitution or a second command; a plan holds set lines only"
+        }
+        if {[catch {llength $command} words] || $words != 3 || [lindex $command 0] ne "set"} {
+            ::decor::fail "size vco: plan $path line $line is not a 'set name value' line"
+        }
+        set name [lindex $command 1]
+        if {![dict exists $plan_keys $name]} {
+            ::decor::fail "size vco: plan $path line $line sets an unknown key '$name' (known: [join [dict keys $plan_keys] {, }])"
+        }
+        if {[dict exists $seen $name]} {
+            ::decor::fail "size vco: plan $path line $line sets $name a second time"
+        }
+        dict set seen $name $line
+    }
+
+    # Evaluate in a safe interpreter with set alone
+    set reader [interp create -safe]
+    foreach command [$reader eval {info commands}] {
+        if {$command ne "set" && $command ne "rename"} {
+            $reader hide $command
+        }
+    }
+    $reader eval {rename rename {}}
+    foreach {line command} $commands {
+        if {[catch {$reader eval $command} message]} {
+            interp delete $reader
+            ::decor::fail "size vco: plan $path line $line: $message"
+        }
+    }
+    set raw [dict create]
+    foreach name [dict keys $plan_keys] {
+        if {![dict exists $seen $name]} {
+            interp delete $reader
+            ::decor::fail "size vco: plan $path has no $name"
+        }
+        dict set raw $name [$reader eval [list set $name]]
+    }
+    interp delete $reader
+    return [check_plan $raw $path $seen]
+}
+
+# Turn the plan's text values into numbers and check them
+proc ::decor::vco::check_plan {raw path lines} {
+    variable plan_keys
+    set plan [dict create path $path]
+    dict for {name rule} $plan_keys {
+        lassign $rule kind scale
+        set text [dict get $raw $name]
+        set what "size vco: plan $path line [dict get $lines $name]: $name"
+        switch -- $kind {
+            number {
+                dict set plan $name [::decor::units::parse $text $what $scale]
+            }
+            frequencies {
+                dict set plan $name [::decor::units::parse_list $text $what $scale]
+            }
+            corners {
+                dict set plan $name [read_corners $text $what]
+            }
+        }
+    }
+
+    # Sort the bands and check them as pairs
+    set edges [dict get $plan bands]
+    set what "size vco: plan $path line [dict get $lines bands]: bands"
+    if {[llength $edges] != 8} {
+        ::decor::fail "$what holds [llength $edges] edges; lo4band's codes place four bands, so give eight"
+    }
+    set pairs {}
+    foreach {low high} $edges {
+        if {$low <= 0 || $high <= $low} {
+            ::decor::fail "$what has a band from [::decor::units::format $low Hz] to [::decor::units::format $high Hz]; give each band as a positive low edge then a higher high edge"
+        }
+        lappend pairs [list $low $high]
+    }
+    set pairs [lsort -real -index 0 $pairs]
+    for {set index 1} {$index < 4} {incr index} {
+        set below [lindex $pairs [expr {$index - 1}] 1]
+        set low [lindex $pairs $index 0]
+        if {$low < $below} {
+            ::decor::fail "$what has overlapping bands at [::decor::units::format $low Hz]"
+        }
+    }
+    dict set plan bands $pairs
+
+    # Check the ranges that the solve depends on
+    foreach {name least most} {
+        edge_margin 0 100e6  spread 0 0.2  vtune_lo 0 1.8  vtune_hi 0 1.8  vdd 1.0 1.98
+        core_current_max 1e-4 0.1  swing_min 0 2  loop_gain_min 1 20  area_max 1e-9 1e-5
+        ibias 1e-6 1e-3  headroom_guard 0 0.5  core_wiring 0 1e-12  load_max 0 1e-12
+        tank_wiring 0 1e-12  bias 0.5 1.5  coupling_ratio 2 50  varactor_l 0.18e-6 1e-6
+        switch_l 0.15e-6 1e-6  spiral_l_min 0.5e-9 20e-9  spiral_l_max 0.5e-9 20e-9
+        spiral_outer_max 100e-6 600e-6  spiral_space 1.6e-6 20e-6
+    } {
+        set value [dict get $plan $name]
+        if {$value < $least || $value > $most} {
+            ::decor::fail "size vco: plan $path line [dict get $lines $name]: $name [::decor::units::format $value {}] lies outside [::decor::units::format $least {}] to [::decor::units::format $most {}]"
+        }
+    }
+    if {[dict get $plan vtune_hi] <= [dict get $plan vtune_lo]} {
+        ::decor::fail "size vco: plan $path: vtune_hi must lie above vtune_lo"
+    }
+    if {[dict get $plan spiral_l_max] < [dict get $plan spiral_l_min]} {
+        ::decor::fail "size vco: plan $path: spiral_l_max lies below spiral_l_min"
+    }
+    return $plan
+}
+
+# Read corners given as process and temperature pairs
+#
+# Names follow the locked limits: the process alone at 27 C, with _cold
+# below it and _hot above it.
+proc ::decor::vco::read_corners {text what} {
+    if {[catch {llength $text} count] || $count == 0 || $count % 2} {
+        ::decor::fail "$what must hold process and temperature pairs"
+    }
+    set corners {}
+    set names {}
+    foreach {process temp} $text {
+        if {$process ni {tt ss ff}} {
+            ::decor::fail "$what has process '$process'; DECOR characterises tt, ss and ff"
+        }
+        set temp [::decor::units::parse $temp "$what temperature of $process"]
+        if {$temp < -55 || $temp > 175} {
+            ::decor::fail "$what has $temp C, outside -55 C to 175 C"
+        }
+        if {$temp == 27} {
+            set name $process
+        } elseif {$temp < 27} {
+            set name ${process}_cold
+        } else {
+            set name ${process}_hot
+        }
+        if {$name in $names} {
+            ::decor::fail "$what names corner $name twice"
+        }
+        lappend names $name
+        lappend corners [list $name $process $temp]
+    }
+    return $corners
+}
+
+# Least cost under lower bounds
+#
+# Minimises cost . x over x >= 0 subject to row . x >= bound for every
+# {row bound} pair in rows. Every cost must be positive. The dual,
+# maximise bound . y with A' y <= cost, starts feasible at y = 0, so a plain
+# simplex on it needs no first phase, and its tableau has as many rows as the
+# solve has unknowns. Returns {x} or {} when the rows cannot all hold.
+proc ::decor::vco::least_cost {cost rows} {
+    set count [llength $cost]
+    set constraints [llength $rows]
+    foreach value $cost {
+        if {!($value > 0)} {
+            error "least_cost: every cost must be positive, not $value"
+        }
+    }
+
+    # Build the dual's tableau, a row per unknown
+    set tableau {}
+    for {set j 0} {$j < $count} {incr j} {
+        set line {}
+        foreach pair $rows {
+            lappend line [expr {double([lindex $pair 0 $j])}]
+        }
+        for {set k 0} {$k < $count} {incr k} {
+            lappend line [expr {$k == $j ? 1.0 : 0.0}]
+        }
+        lappend line [expr {double([lindex $cost $j])}]
+        lappend tableau $line
+    }
+    set objective {}
+    foreach pair $rows {
+        lappend objective [expr {-double([lindex $pair 1])}]
+    }
+    for {set k 0} {$k <= $count} {incr k} {
+        lappend objective 0.0
+    }
+    set width [expr {$constraints + $count}]
+
+    # Pivot with Bland's rule until no column improves
+    for {set step 0} {$step < 500} {incr step} {
+        set enter -1
+        for {set i 0} {$i < $width} {incr i} {
+            if {[lindex $objective $i] < -1e-12} {
+                set enter $i
+                break
+            }
+        }
+        if {$enter < 0} {
+            set x {}
+            for {set j 0} {$j < $count} {incr j} {
+                lappend x [expr {max(0.0, [lindex $objective [expr {$constraints + $j}]])}]
+            }
+            return [list $x]
+        }
+        set leave -1
+        set best 0.0
+        for {set j 0} {$j < $count} {incr j} {
+            set entry [lindex $tableau $j $enter]
+            if {$entry > 1e-12} {
+                set ratio [expr {[lindex $tableau $j end] / $entry}]
+                if {$leave < 0 || $ratio < $best - 1e-15} {
+                    set leave $j
+                    set best $ratio
+                }
+            }
+        }
+        if {$leave < 0} {
+            return {}
+        }
+        set pivot_row [lindex $tableau $leave]
+        set pivot [lindex $pivot_row $enter]
+        set scaled {}
+        foreach value $pivot_row {
+            lappend scaled [expr {$value / $pivot}]
+        }
+        lset tableau $leave $scaled
+        for {set j 0} {$j < $count} {incr j} {
+            if {$j == $leave} {
+                continue
+            }
+            set factor [lindex $tableau $j $enter]
+            if {$factor != 0} {
+                set line {}
+                foreach value [lindex $tableau $j] base $scaled {
+                    lappend line [expr {$value - $factor * $base}]
+                }
+                lset tableau $j $line
+            }
+        }
+        set factor [lindex $objective $enter]
+        set line {}
+        foreach value $objective base $scaled {
+            lappend line [expr {$value - $factor * $base}]
+        }
+        set objective $line
+    }
+    error "least_cost: no optimum after 500 pivots"
+}
+
+# Interpolate y at x in a list of {x y ...} rows sorted on column key
+proc ::decor::vco::interpolate {rows key x} {
+    set count [llength $rows]
+    set first [lindex $rows 0 $key]
+    set last [lindex $rows end $key]
+    if {$first > $last} {
+        set rows [lreverse $rows]
+        lassign [list $last $first] first last
+    }
+    if {$x < $first || $x > $last} {
+        return {}
+    }
+    set low 0
+    set high [expr {$count - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $rows $middle $key] <= $x} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set a [lindex $rows $low]
+    set b [lindex $rows $high]
+    set span [expr {[lindex $b $key] - [lindex $a $key]}]
+    set t [expr {$span == 0 ? 0.0 : ($x - [lindex $a $key]) / $span}]
+    set result {}
+    foreach u $a v $b {
+        lappend result [expr {$u + $t * ($v - $u)}]
+    }
+    return $result
+}
+
+# Capacitance that resonates with l at f, and the reverse
+proc ::decor::vco::capacitance {l f} {
+    variable pi
+    return [expr {1.0 / (pow(2.0 * $pi * $f, 2) * $l)}]
+}
+
+proc ::decor::vco::frequency {l c} {
+    variable pi
+    return [expr {1.0 / (2.0 * $pi * sqrt($l * $c))}]
+}
+
+# Series capacitance of any number of capacitors
+proc ::decor::vco::series {args} {
+    set sum 0.0
+    foreach value $args {
+        if {$value <= 0} {
+            return 0.0
+        }
+        set sum [expr {$sum + 1.0 / $value}]
+    }
+    return [expr {1.0 / $sum}]
+}
+
+# Device tables
+#
+# These read the dict that ::decor::devices::characterise writes, one corner
+# at a time, and give the solve its per-finger and per-um figures.
+proc ::decor::vco::pair_rows {devices corner kind} {
+    return [dict get $devices $corner $kind rows]
+}
+
+proc ::decor::vco::pair_point {devices corner kind fingers current} {
+    # rows: vgs id gm gds cgg cgs cgd cdd cdb vth vdsat cgso cgdo capbd, per finger
+    set row [interpolate [pair_rows $devices $corner $kind] 1 [expr {$current / $fingers}]]
+    if {$row eq ""} {
+        return {}
+    }
+    lassign $row vgs id gm gds cgg cgs cgd cdd cdb vth vdsat cgso cgdo capbd
+    set point [dict create vgs $vgs vth $vth]
+    foreach name {gm gds cgg cgs cgd cdd cdb cgso cgdo capbd} {
+        dict set point $name [expr {[set $name] * $fingers}]
+    }
+    return $point
+}
+
+proc ::decor::vco::tail_rows {devices corner length} {
+    return [dict get $devices $corner tail l$length rows]
+}
+
+# Reference diode's Vsg at a current per finger
+proc ::decor::vco::tail_vsg {devices corner length current} {
+    set rows [lmap row [tail_rows $devices $corner $length] {lrange $row 0 1}]
+    set row [interpolate $rows 1 $current]
+    if {$row eq ""} {
+        return {}
+    }
+    return [lindex $row 0]
+}
+
+# Tail current and vdsat per finger at vsg and vsd
+proc ::decor::vco::tail_point {devices corner length vsg vsd} {
+    set vsds [dict get $devices $corner tail vsd]
+    set rows [tail_rows $devices $corner $length]
+    set near {}
+    foreach row $rows {
+        lassign $row gate - currents saturations
+        set line {}
+        foreach v $vsds current $currents saturation $saturations {
+            lappend line [list $v $current $saturation]
+        }
+        set point [interpolate $line 0 $vsd]
+        if {$point eq ""} {
+            return {}
+        }
+        lappend near [list $gate {*}[lrange $point 1 2]]
+    }
+    set point [interpolate $near 0 $vsg]
+    if {$point eq ""} {
+        return {}
+    }
+    return [lrange $point 1 2]
+}
+
+# Varactor rows per um of width, from the 5 um finger that DECOR draws
+#
+# The kit model's gate resistance grows with the finger's width, so Q falls
+# about fourfold from 5 um to 20 um. Every varactor is drawn in fingers of
+# at most 5 um.
+proc ::decor::vco::varactor_rows {devices corner length} {
+    set key l[format %g [expr {$length * 1e6}]]
+    set entry [dict get $devices $corner varactor $key w5]
+    set width [expr {[dict get $entry w] * 1e6}]
+    set rows {}
+    foreach row [dict get $entry rows] {
+        lassign $row v c16 g16 c25 g25
+        lappend rows [list $v [expr {$c16 / $width}] [expr {$g16 / $width}] [expr {$c25 / $width}] [expr {$g25 / $width}]]
+    }
+    return $rows
+}
+
+# MIM figures in SI units
+proc ::decor::vco::mim_figures {devices corner} {
+    return [dict get $devices $corner mim]
+}
+
+# Switch figures per finger
+proc ::decor::vco::switch_figures {devices corner} {
+    set entry [dict get $devices $corner switch]
+    return [dict create ron [dict get $entry ron] cds_off [dict get $entry off_cds] \
+        cgd_off [dict get $entry off_cdg] cdb_off [dict get $entry off_cdb]]
+}
+
+# Operating point of the core at one corner
+#
+# The pair sits diode-like at DC: outp and outn rest at Vgs,n and the PMOS
+# pair's common source at Vgs,n + Vsg,p. The tail current follows the tail's
+# Vsd, so the point is found by iteration.
+proc ::decor::vco::core_point {plan devices corner core} {
+    variable ref_fingers
+    dict with core {}
+    set vdd [dict get $plan vdd]
+    set ibias [dict get $plan ibias]
+    set vsg_ref [tail_vsg $devices $corner $mirror_l [expr {$ibias / $ref_fingers}]]
+    if {$vsg_ref eq ""} {
+        return {}
+    }
+    set current [expr {$ibias * $tail_fingers / $ref_fingers}]
+    for {set step 0} {$step < 60} {incr step} {
+        set nmos [pair_point $devices $corner nmos $nmos_fingers [expr {$current / 2.0}]]
+        set pmos [pair_point $devices $corner pmos $pmos_fingers [expr {$current / 2.0}]]
+        if {$nmos eq "" || $pmos eq ""} {
+            return {}
+        }
+        set vsd [expr {$vdd - [dict get $nmos vgs] - [dict get $pmos vgs]}]
+        set tail [tail_point $devices $corner $mirror_l $vsg_ref $vsd]
+        if {$tail eq ""} {
+            return {}
+        }
+        set next [expr {[lindex $tail 0] * $tail_fingers}]
+        if {abs($next - $current) < 1e-7} {
+            break
+        }
+        set current [expr {0.5 * ($current + $next)}]
+    }
+    set vdsat [lindex $tail 1]
+    set needed [expr {[dict get $nmos vgs] + [dict get $pmos vgs] + $vdsat + [dict get $plan headroom_guard]}]
+
+    # Sum the pair's capacitance across the tank
+    # Each node holds one gate and one drain of each pair to AC ground, and the
+    # gate-drain capacitance of each device sits straight across the tank. The
+    # BSIM4 probes give the intrinsic parts, so the overlap and junction terms
+    # are added.
+    set c_pair 0.0
+    set gm_pair 0.0
+    set gds_pair 0.0
+    foreach device [list $nmos $pmos] {
+        dict with device {}
+        set grounded [expr {$cgg - $cgd + $cgso + $capbd + $cdb}]
+        set across [expr {2.0 * ($cgd + $cgdo)}]
+        set c_pair [expr {$c_pair + $grounded / 2.0 + $across}]
+        set gm_pair [expr {$gm_pair + $gm / 2.0}]
+        set gds_pair [expr {$gds_pair + $gds / 2.0}]
+    }
+    return [dict create current $current vcm [dict get $nmos vgs] vgs_n [dict get $nmos vgs] \
+        vsg_p [dict get $pmos vgs] vsd_tail $vsd vdsat $vdsat needed $needed \
+        headroom [expr {$vdd - $needed}] gm_n [dict get $nmos gm] gm_p [dict get $pmos gm] \
+        gds_n [dict get $nmos gds] gds_p [dict get $pmos gds] gm $gm_pair gds $gds_pair c_pair $c_pair]
+}
+
+# Operating points of one core at every corner, or nothing when a corner
+# leaves the tables or the supply current passes its row
+proc ::decor::vco::core_fit {plan devices corners core limit ibias divider_current} {
+    set points [dict create]
+    foreach corner $corners {
+        set point [core_point $plan $devices $corner $core]
+        if {$point eq ""} {
+            return {}
+        }
+        set idd [expr {[dict get $point current] + $ibias + $divider_current}]
+        if {$idd > $limit || [dict get $point headroom] < 0} {
+            return {}
+        }
+        dict set point idd $idd
+        dict set points $corner $point
+    }
+    return [dict create core $core points $points]
+}
+
+# Core candidates that hold the headroom and current rows at every corner
+#
+# For each pair size and mirror length the tail takes the most fingers that
+# keep the supply current inside its row at every corner.
+proc ::decor::vco::core_candidates {plan devices divider_current} {
+    variable nmos_fingers
+    variable pmos_fingers
+    variable mirror_lengths
+    variable ref_fingers
+    variable pair_finger_w
+    variable mirror_finger_w
+    set corners [lmap corner [dict get $plan corners] {lindex $corner 0}]
+    set limit [dict get $plan core_current_max]
+    set ibias [dict get $plan ibias]
+    set candidates {}
+    foreach length $mirror_lengths {
+        foreach n $nmos_fingers {
+            foreach p $pmos_fingers {
+                # Bisect on the tail, whose current rises with its fingers
+                set best {}
+                set low 25
+                set high 50
+                while {$low <= $high} {
+                    set middle [expr {($low + $high) / 2}]
+                    set fitted [core_fit $plan $devices $corners \
+                        [dict create nmos_fingers $n pmos_fingers $p tail_fingers [expr {4 * $middle}] \
+                            ref_fingers $ref_fingers mirror_l $length] $limit $ibias $divider_current]
+                    if {$fitted ne ""} {
+                        set best $fitted
+                        set low [expr {$middle + 1}]
+                    } else {
+                        set high [expr {$middle - 1}]
+                    }
+                }
+                if {$best ne ""} {
+                    lappend candidates $best
+                }
+            }
+        }
+    }
+    return $candidates
+}
+
+# Large-signal varactor tables
+#
+# A varactor driven with a cos(theta) about V0 passes a fundamental current
+# whose quadrature part defines its effective capacitance, the sin^2-weighted
+# mean of C over one period. The tables hold that mean per um of width at
+# each tuning end and gate amplitude, for one corner.
+variable ::decor::vco::amplitudes {0.0 0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.55 0.6 0.7 0.8 0.9 1.0}
+
+proc ::decor::vco::varactor_tables {plan devices corner} {
+    variable amplitudes
+    variable pi
+    set rows [varactor_rows $devices $corner [dict get $plan varactor_l]]
+    set least [lindex $rows 0 0]
+    set most [lindex $rows end 0]
+    if {$least > -1.0 || $most < 1.0} {
+        ::decor::fail "size vco: the varactor table of $corner covers only $least V to $most V"
+    }
+    set points 24
+    set table [dict create]
+    foreach {end vtune} [list lo [dict get $plan vtune_lo] hi [dict get $plan vtune_hi] off 0.0] {
+        if {$end eq "off"} {
+            # An off branch's varactor sits at the lowest tuning voltage's bias
+            set vtune [dict get $plan vtune_lo]
+        }
+        set bias [expr {[dict get $plan bias] - $vtune}]
+        set list {}
+        foreach amplitude $amplitudes {
+            set sums {0.0 0.0 0.0 0.0}
+            for {set k 0} {$k < $points} {incr k} {
+                set theta [expr {($k + 0.5) * $pi / $points}]
+                set weight [expr {2.0 / $points * pow(sin($theta), 2)}]
+                # Hold the voltage inside the table, whose ends are flat
+                set v [expr {$bias + $amplitude * cos($theta)}]
+                set v [expr {min(max($v, $least), $most)}]
+                set row [interpolate $rows 0 $v]
+                set new {}
+                foreach sum $sums value [lrange $row 1 4] {
+                    lappend new [expr {$sum + $weight * $value}]
+                }
+                set sums $new
+            }
+            lappend list [list $amplitude {*}$sums]
+        }
+        dict set table $end $list
+    }
+    # Hold the largest small-signal capacitance at 27 C for the coupling MIMs
+    set cmax 0.0
+    foreach row $rows {
+        set cmax [expr {max($cmax, [lindex $row 1])}]
+    }
+    dict set table cmax $cmax
+    return $table
+}
+
+# Varactor C and G per um at one tuning end, amplitude and frequency
+proc ::decor::vco::varactor_at {table end amplitude freq} {
+    set row [interpolate [dict get $table $end] 0 [expr {min($amplitude, 1.0)}]]
+    lassign $row - c16 g16 c25 g25
+    set t [expr {($freq - 1.6e9) / 0.9e9}]
+    set c [expr {$c16 + $t * ($c25 - $c16)}]
+    # Scale the loss with frequency squared about the nearer point
+    if {$freq < 2.05e9} {
+        set g [expr {$g16 * pow($freq / 1.6e9, 2)}]
+    } else {
+        set g [expr {$g25 * pow($freq / 2.5e9, 2)}]
+    }
+    return [list $c $g]
+}
+
+# Scale of the MIM capacitance at a capacitance corner
+proc ::decor::vco::mim_scale {mim corner} {
+    switch -- $corner {
+        typ {return 1.0}
+        low {return [expr {[dict get $mim area_low] / [dict get $mim area]}]}
+        high {return [expr {[dict get $mim area_high] / [dict get $mim area]}]}
+    }
+}
+
+# Always-on varactor per um: side capacitance, side loss and gate amplitude
+proc ::decor::vco::always_on_unit {context corner end scale amplitude freq} {
+    set table [dict get $context $corner varactor]
+    set coupling [expr {[dict get $context coupling] * $scale}]
+    lassign [varactor_at $table $end [expr {$amplitude / 2.0 * 0.85}] $freq] cv
+    set ratio [expr {$coupling / ($coupling + $cv)}]
+    set gate [expr {$amplitude / 2.0 * $ratio}]
+    lassign [varactor_at $table $end $gate $freq] cv gv
+    set ratio [expr {$coupling / ($coupling + $cv)}]
+    return [list [series $coupling $cv] [expr {$gv * $ratio * $ratio}] [expr {$amplitude / 2.0 * $ratio}]]
+}
+
+# Branch varactor per um, between its gate and well coupling MIMs
+proc ::decor::vco::branch_unit {context corner end scale amplitude freq} {
+    set table [dict get $context $corner varactor]
+    set coupling [expr {[dict get $context coupling] * $scale}]
+    lassign [varactor_at $table $end [expr {$amplitude / 2.0 * 0.7}] $freq] cv
+    for {set step 0} {$step < 2} {incr step} {
+        set ratio [expr {(1.0 / $cv) / (2.0 / $coupling + 1.0 / $cv)}]
+        set gate [expr {$amplitude / 2.0 * $ratio}]
+        lassign [varactor_at $table $end $gate $freq] cv gv
+    }
+    set ratio [expr {(1.0 / $cv) / (2.0 / $coupling + 1.0 / $cv)}]
+    return [list [series $coupling $cv $coupling] [expr {$gv * $ratio * $ratio}] [expr {$amplitude / 2.0 * $ratio}]]
+}
+
+# Tank state for one code, tuning end, capacitance corner and amplitude
+#
+# Capacitances and conductances are differential. The load and the core's
+# own conductance are left out, so a caller adds them where the row needs them.
+proc ::decor::vco::tank {context design corner code end mim_corner amplitude freq} {
+    variable branches_on
+    variable pi
+    set omega [expr {2.0 * $pi * $freq}]
+    set mim [dict get $context $corner mim]
+    set scale [mim_scale $mim $mim_corner]
+    set switch [dict get $context $corner switch]
+    set point [dict get $context $corner core]
+    set spiral [dict get $context spiral]
+    set q_mim [dict get $mim q]
+
+    # Fixed part
+    set c_core [expr {[dict get $point c_pair] + [dict get $context core_wiring]}]
+    set c_fixed [expr {$c_core + [dict get $spiral c_diff] + [dict get $context tank_wiring]}]
+    set r_spiral [spiral_resistance $spiral [dict get $context $corner temp] $freq]
+    set l [dict get $spiral l]
+    set g_spiral [expr {$r_spiral / pow($omega * $l, 2)}]
+
+    # Always-on varactor
+    lassign [always_on_unit $context $corner $end $scale $amplitude $freq] c_unit g_unit gate
+    set w0 [dict get $design w0]
+    set c_varactor [expr {$w0 * $c_unit / 2.0}]
+    set g_varactor [expr {$w0 * $g_unit / 2.0}]
+    set c_coupling0 [expr {[dict get $context coupling] * $scale * $w0}]
+    set g_varactor [expr {$g_varactor + $omega * $c_coupling0 / $q_mim / 2.0}]
+
+    # Branches
+    set on [dict get $branches_on $code]
+    set c_branches 0.0
+    set g_branches 0.0
+    set g_switches 0.0
+    set parts [dict create]
+    foreach k {0 1} {
+        set mim_c [expr {[dict get $design m$k] * $scale}]
+        set width [dict get $design v$k]
+        set fingers [dict get $design s$k]
+        set c_couple [expr {[dict get $context coupling] * $scale * $width}]
+        if {$k in $on} {
+            lassign [branch_unit $context $corner $end $scale $amplitude $freq] c_unit g_unit
+            set c_side [expr {$mim_c + $width * $c_unit}]
+            set g_side [expr {$width * $g_unit + $omega * ($mim_c + 2.0 * $c_couple) / $q_mim}]
+            set ron [expr {[dict get $switch ron] / $fingers}]
+            set g_switch [expr {pow($omega * $c_side, 2) * $ron / 4.0}]
+            set c_diff [expr {$c_side / 2.0}]
+            set g_diff [expr {$g_side / 2.0 + $g_switch}]
+            dict set parts b$k [dict create state on c $c_diff g $g_diff g_switch $g_switch c_side $c_side]
+        } else {
+            lassign [branch_unit $context $corner off $scale 0.0 $freq] c_unit
+            set c_chain [expr {$mim_c + $width * $c_unit}]
+            set c_node [expr {$fingers * ([dict get $switch cdb_off] + [dict get $switch cgd_off] + 2.0 * [dict get $switch cds_off])}]
+            set c_side [series $c_chain $c_node]
+            set c_diff [expr {$c_side / 2.0}]
+            set g_diff 0.0
+            set g_switch 0.0
+            dict set parts b$k [dict create state off c $c_diff g 0.0 g_switch 0.0 c_side $c_side c_node $c_node c_chain $c_chain]
+        }
+        set c_branches [expr {$c_branches + $c_diff}]
+        set g_branches [expr {$g_branches + $g_diff}]
+        set g_switches [expr {$g_switches + $g_switch}]
+    }
+    set c_total [expr {$c_fixed + $c_varactor + $c_branches}]
+    set g_total [expr {$g_spiral + $g_varactor + $g_branches}]
+    return [dict create c $c_total g $g_total c_core $c_core c_spiral [dict get $spiral c_diff] \
+        c_varactor $c_varactor c_branches $c_branches g_spiral $g_spiral g_varactor $g_varactor \
+        g_branches $g_branches g_switches $g_switches gate $gate parts $parts]
+}
+
+# Spiral series resistance at a temperature and frequency
+proc ::decor::vco::spiral_resistance {spiral temp freq} {
+    set rows {}
+    foreach entry [dict get $spiral resistance] {
+        lassign $entry t f r
+        if {$t == $temp} {
+            lappend rows [list $f $r]
+        }
+    }
+    if {![llength $rows]} {
+        error "spiral_resistance: no figure at $temp C"
+    }
+    set rows [lsort -real -index 0 $rows]
+    set freq [expr {min(max($freq, [lindex $rows 0 0]), [lindex $rows end 0])}]
+    return [lindex [interpolate $rows 0 $freq] 1]
+}
+
+# Spread and MIM corners that the band edges are held at
+#
+# full holds the plan's spread and the MIM capacitance corners, spread the
+# spread at typical MIM, and nominal neither. A solve uses the strictest
+# level that it can place and says which.
+variable ::decor::vco::robustness_levels {full spread nominal}
+
+proc ::decor::vco::edge_terms {context} {
+    set level full
+    if {[dict exists $context robustness]} {
+        set level [dict get $context robustness]
+    }
+    set spread [dict get $context plan spread]
+    switch -- $level {
+        full {return [list $spread low high]}
+        spread {return [list $spread typ typ]}
+        nominal {return [list 0.0 typ typ]}
+    }
+    error "edge_terms: unknown robustness '$level'"
+}
+
+# Band number of a code, 1 for the lowest band
+proc ::decor::vco::band_of {code} {
+    variable codes
+    return [expr {[lsearch $codes $code] + 1}]
+}
+
+# Every row of one design at every corner
+#
+# Returns a dict with the figures per corner, code and tuning end, the rows
+# with their worst values and margins, and the least normalised margin.
+proc ::decor::vco::evaluate {context design} {
+    variable codes
+    variable pi
+    set plan [dict get $context plan]
+    lassign [edge_terms $context] spread low_corner high_corner
+    set margin [dict get $plan edge_margin]
+    set load [expr {[dict get $plan load_max] / 2.0}]
+    set l [dict get $context spiral l]
+    set figures [dict create]
+    set rows [dict create]
+
+    foreach corner [dict get $context corners] {
+        set point [dict get $context $corner core]
+        set current [dict get $point current]
+        set gds [dict get $point gds]
+        set gm [dict get $point gm]
+        foreach code $codes {
+            set band [band_of $code]
+            lassign [lindex [dict get $plan bands] [expr {$band - 1}]] f_low f_high
+            foreach end {lo hi} {
+                set amplitude [amplitude_of $design $corner $code $end [dict get $plan swing_min]]
+                set extra [expr {$end eq "hi" ? $load : 0.0}]
+                set freq [expr {$end eq "lo" ? $f_low : $f_high}]
+                for {set step 0} {$step < 3} {incr step} {
+                    set state [tank $context $design $corner $code $end typ $amplitude $freq]
+                    set freq [frequency $l [expr {[dict get $state c] + $extra}]]
+                }
+                # Take the swing as 4/pi x Itail x Rp with the pair's gds on the tank
+                # It runs low where the pair switches fully (band 1) and high
+                # where the pair limits in voltage (band 4); see the schematic
+                # check in the guide.
+                set rp [expr {1.0 / ([dict get $state g] + $gds)}]
+                set swing [expr {4.0 / $pi * $current * $rp}]
+                set loop [expr {($gm - $gds) / [dict get $state g]}]
+                if {$end eq "lo"} {
+                    set worst [tank $context $design $corner $code lo $low_corner $amplitude $freq]
+                    set edge [frequency $l [expr {[dict get $worst c] * (1.0 - $spread)}]]
+                } else {
+                    set worst [tank $context $design $corner $code hi $high_corner $amplitude $freq]
+                    set edge [frequency $l [expr {([dict get $worst c] + $load) * (1.0 + $spread)}]]
+                }
+                set gate [dict get $state gate]
+                set off_node 0.0
+                dict for {branch part} [dict get $state parts] {
+                    if {[dict get $part state] eq "off"} {
+                        set ratio [expr {[dict get $part c_chain] / ([dict get $part c_chain] + [dict get $part c_node])}]
+                        set off_node [expr {max($off_node, $swing / 2.0 * $ratio)}]
+                    }
+                }
+                dict set figures $corner $code $end [dict create freq $freq edge $edge swing $swing \
+                    loop $loop rp $rp state $state off_node $off_node]
+            }
+        }
+    }
+    return [judge $context $design $figures]
+}
+
+# Amplitude carried from the last evaluation, or the swing row's limit
+proc ::decor::vco::amplitude_of {design corner code end default} {
+    if {[dict exists $design amplitude $corner $code $end]} {
+        return [dict get $design amplitude $corner $code $end]
+    }
+    return $default
+}
+
+# Judge the rows of one design
+#
+# Each row keeps its worst value, where it occurs and its margin as a
+# fraction of the limit, positive when the row holds.
+proc ::decor::vco::judge {context design figures} {
+    variable codes
+    set plan [dict get $context plan]
+    set margin [dict get $plan edge_margin]
+    set rows [dict create]
+
+    # Band edges
+    foreach code $codes {
+        set band [band_of $code]
+        lassign [lindex [dict get $plan bands] [expr {$band - 1}]] f_low f_high
+        set low_limit [expr {$f_low - $margin}]
+        set high_limit [expr {$f_high + $margin}]
+        foreach corner [dict get $context corners] {
+            set low [dict get $figures $corner $code lo edge]
+            set high [dict get $figures $corner $code hi edge]
+            worst rows b${band}_low_edge max $low_limit $low $corner
+            worst rows b${band}_high_edge min $high_limit $high $corner
+        }
+    }
+
+    # Swing, loop gain, off switch nodes
+    set bias [dict get $plan bias]
+    foreach corner [dict get $context corners] {
+        foreach code $codes {
+            foreach end {lo hi} {
+                set where "$corner band [band_of $code] vtune_$end"
+                set entry [dict get $figures $corner $code $end]
+                worst rows swing min [dict get $plan swing_min] [dict get $entry swing] $where
+                worst rows loop_gain min [dict get $plan loop_gain_min] [dict get $entry loop] $where
+                set node [dict get $entry off_node]
+                worst rows off_node_low min 0.0 [expr {$bias - $node}] $where 1.0
+                worst rows off_node_high max 1.95 [expr {$bias + $node}] $where
+            }
+        }
+        set point [dict get $context $corner core]
+        worst rows core_current max [dict get $plan core_current_max] [dict get $point idd] $corner
+        worst rows headroom min 0.0 [dict get $point headroom] $corner [dict get $plan vdd]
+    }
+
+    # Area
+    worst rows area max [dict get $plan area_max] [area_estimate $context $design] block
+
+    # Spread of the tuning gain at the typical corner, a stretch row
+    set gains {}
+    set tt [typical_corner $context]
+    set span [expr {[dict get $plan vtune_hi] - [dict get $plan vtune_lo]}]
+    foreach code $codes {
+        lappend gains [expr {([dict get $figures $tt $code hi freq] - [dict get $figures $tt $code lo freq]) / $span}]
+    }
+    set least [tcl::mathfunc::min {*}$gains]
+    set spread_value [expr {$least > 0 ? [tcl::mathfunc::max {*}$gains] / $least : 1e9}]
+    worst rows kvco_spread max 2.0 $spread_value $tt
+    dict set rows kvco_spread stretch 1
+
+    # Least margin over the rows that bind
+    set least_margin 1e9
+    set binding {}
+    dict for {name row} $rows {
+        if {[dict exists $row stretch]} {
+            continue
+        }
+        if {[dict get $row margin] < $least_margin} {
+            set least_margin [dict get $row margin]
+            set binding $name
+        }
+    }
+    return [dict create figures $figures rows $rows margin $least_margin binding $binding gains $gains]
+}
+
+# Keep the worst value of a row
+#
+# sense max means the value may not exceed the limit, min that it may not
+# fall below it. scale normalises the margin when the limit is zero.
+proc ::decor::vco::worst {rows_name name sense limit value where {scale {}}} {
+    upvar 1 $rows_name rows
+    if {$scale eq ""} {
+        set scale [expr {abs($limit)}]
+    }
+    if {$sense eq "max"} {
+        set margin [expr {($limit - $value) / $scale}]
+    } else {
+        set margin [expr {($value - $limit) / $scale}]
+    }
+    if {![dict exists $rows $name] || $margin < [dict get $rows $name margin]} {
+        dict set rows $name [dict create sense $sense limit $limit value $value where $where margin $margin]
+    }
+}
+
+# Block area from the spiral and a strip of the other cells below it
+#
+# The strip is as wide as the spiral. It holds the core and every MIM and
+# varactor with half as much again around each for spacing and dummies.
+variable ::decor::vco::varactor_area_per_um 2.5e-6
+
+proc ::decor::vco::area_estimate {context design} {
+    lassign [area_terms $context] fixed per_w0 per_m per_v
+    set w0 [dict get $design w0]
+    set m [expr {([dict get $design m0] + [dict get $design m1]) * 1e12}]
+    set v [expr {[dict get $design v0] + [dict get $design v1]}]
+    return [expr {$fixed + $per_w0 * $w0 + $per_m * $m + $per_v * $v}]
+}
+
+# Area as a fixed part and parts per um of varactor and per pF of MIM
+proc ::decor::vco::area_terms {context} {
+    variable varactor_area_per_um
+    set outer [dict get $context spiral outer]
+    set mim [dict get $context [lindex [dict get $context corners] 0] mim]
+    set per_area [dict get $mim area]
+    set coupling [dict get $context coupling]
+    set fixed [expr {$outer * ($outer + 40e-6) + [dict get $context core_area]}]
+    set varactor [expr {2.0 * 1.5 * $varactor_area_per_um * 1e-6}]
+    set per_w0 [expr {2.0 * 1.5 * $coupling / $per_area + $varactor}]
+    set per_m [expr {2.0 * 1.5 * 1e-12 / $per_area}]
+    set per_v [expr {2.0 * 1.5 * 2.0 * $coupling / $per_area + $varactor}]
+    return [list $fixed $per_w0 $per_m $per_v]
+}
+
+# Rows of the capacitance solve for the current amplitudes
+#
+# The unknowns are the always-on varactor width w0 (um per side), the branch
+# MIMs m0 and m1 (pF per side) and the branch varactor widths v0 and v1 (um
+# per side). At fixed amplitudes and switch sizes every code's capacitance is
+# linear in them. An off branch is held at its last value.
+proc ::decor::vco::solve_rows {context design guard} {
+    variable codes
+    variable branches_on
+    set plan [dict get $context plan]
+    lassign [edge_terms $context] spread low_corner high_corner
+    set margin [dict get $plan edge_margin]
+    set load [expr {[dict get $plan load_max] / 2.0}]
+    set l [dict get $context spiral l]
+    set rows {}
+    foreach corner [dict get $context corners] {
+        foreach code $codes {
+            set band [band_of $code]
+            lassign [lindex [dict get $plan bands] [expr {$band - 1}]] f_low f_high
+            set on [dict get $branches_on $code]
+            foreach end {lo hi} mim_corner [list $low_corner $high_corner] {
+                set amplitude [amplitude_of $design $corner $code $end [dict get $plan swing_min]]
+                if {$end eq "lo"} {
+                    set freq [expr {$f_low - $margin}]
+                } else {
+                    set freq [expr {$f_high + $margin}]
+                }
+                set mim [dict get $context $corner mim]
+                set scale [mim_scale $mim $mim_corner]
+                set state [tank $context $design $corner $code $end $mim_corner $amplitude $freq]
+                set constant [expr {[dict get $state c] - [dict get $state c_varactor]}]
+                lassign [always_on_unit $context $corner $end $scale $amplitude $freq] c_w0
+                lassign [branch_unit $context $corner $end $scale $amplitude $freq] c_v
+                set coefficients [list [expr {$c_w0 / 2.0 * 1e12}]]
+                foreach k {0 1} {
+                    if {$k in $on} {
+                        set part [dict get $state parts b$k]
+                        set constant [expr {$constant - [dict get $part c]}]
+                        lappend coefficients [expr {$scale / 2.0}] [expr {$c_v / 2.0 * 1e12}]
+                    } else {
+                        lappend coefficients 0.0 0.0
+                    }
+                }
+                set needed [capacitance $l $freq]
+                if {$end eq "lo"} {
+                    set bound [expr {($needed * (1.0 + $guard) / (1.0 - $spread) - $constant) * 1e12}]
+                    lappend rows [list $coefficients $bound $code]
+                } else {
+                    set bound [expr {($needed * (1.0 - $guard) / (1.0 + $spread) - $constant - $load) * 1e12}]
+                    lappend rows [list [lmap value $coefficients {expr {-$value}}] [expr {-$bound}] $code]
+                }
+            }
+        }
+    }
+
+    # Keep the block inside its area row, in units of 1e4 um2
+    lassign [area_terms $context] fixed per_w0 per_m per_v
+    set budget [expr {([dict get $plan area_max] * (1.0 - $guard) - $fixed) / 1e-8}]
+    set scale 1e-8
+    lappend rows [list [list [expr {-$per_w0 / $scale}] [expr {-$per_m / $scale}] [expr {-$per_v / $scale}] \
+        [expr {-$per_m / $scale}] [expr {-$per_v / $scale}]] [expr {-$budget}] area]
+    return $rows
+}
+
+# Loss of each unknown in band 1 at vtune_lo, where the swing is least
+proc ::decor::vco::solve_cost {context design} {
+    variable pi
+    set plan [dict get $context plan]
+    set worst_corner ""
+    set worst_swing 1e9
+    foreach corner [dict get $context corners] {
+        set amplitude [amplitude_of $design $corner 11 lo [dict get $plan swing_min]]
+        if {$amplitude < $worst_swing} {
+            set worst_swing $amplitude
+            set worst_corner $corner
+        }
+    }
+    set corner $worst_corner
+    set freq [lindex [dict get $plan bands] 0 0]
+    set omega [expr {2.0 * $pi * $freq}]
+    set amplitude [amplitude_of $design $corner 11 lo [dict get $plan swing_min]]
+    set state [tank $context $design $corner 11 lo typ $amplitude $freq]
+    set q_mim [dict get $context $corner mim q]
+    set coupling [dict get $context coupling]
+    lassign [always_on_unit $context $corner lo 1.0 $amplitude $freq] - g_w0
+    lassign [branch_unit $context $corner lo 1.0 $amplitude $freq] c_v g_v
+    set cost [list [expr {($g_w0 / 2.0 + $omega * $coupling / $q_mim / 2.0) * 1e3}]]
+    foreach k {0 1} {
+        set part [dict get $state parts b$k]
+        set ron [expr {[dict get $context $corner switch ron] / [dict get $design s$k]}]
+        # Linearise the switch loss about the last side capacitance
+        set slope [expr {$omega * $omega * [dict get $part c_side] * $ron / 2.0}]
+        lappend cost [expr {($omega / $q_mim / 2.0 + $slope) * 1e-12 * 1e3 + 1e-6}]
+        lappend cost [expr {($g_v / 2.0 + $omega * 2.0 * $coupling / $q_mim / 2.0 + $slope * $c_v) * 1e3 + 1e-6}]
+    }
+    return $cost
+}
+
+# Band whose rows first make the solve impossible
+#
+# Band 4 is tried alone, then with band 3, then with band 2, then all four,
+# so the band named is the one the others cannot make room for.
+proc ::decor::vco::failing_band {cost rows} {
+    foreach codes {{00 area} {00 01 area} {00 10 area} {00 01 10 11 area}} band {4 3 2 1} {
+        set subset {}
+        foreach row $rows {
+            if {[lindex $row 2] in $codes} {
+                lappend subset [lrange $row 0 1]
+            }
+        }
+        if {![llength [least_cost $cost $subset]]} {
+            return $band
+        }
+    }
+    return {}
+}
+
+# Size the tank at the strictest robustness level that places the bands
+#
+# The outcome's score falls by one for each level given up, so any design
+# at a stricter level ranks above every design at a looser one.
+proc ::decor::vco::solve_robust {context s0 s1 {steps 4} {start {}} {levels {}}} {
+    variable robustness_levels
+    if {$levels eq ""} {
+        set levels $robustness_levels
+    }
+    set penalty 0.0
+    foreach level $levels {
+        dict set context robustness $level
+        set outcome [solve_design $context $s0 $s1 $steps $start]
+        if {[dict get $outcome feasible]} {
+            dict set outcome robustness $level
+            dict set outcome penalty $penalty
+            dict set outcome context $context
+            return $outcome
+        }
+        if {![info exists first]} {
+            set first $outcome
+        }
+        set penalty [expr {$penalty + 1.0}]
+    }
+    dict set first context $context
+    return $first
+}
+
+# Size the tank for one spiral, core and pair of switches
+proc ::decor::vco::solve_design {context s0 s1 {steps 4} {start {}}} {
+    set plan [dict get $context plan]
+    if {$start ne ""} {
+        set design $start
+    } else {
+        set design [dict create w0 40.0 m0 0.3e-12 v0 40.0 m1 0.6e-12 v1 40.0 s0 $s0 s1 $s1]
+    }
+    set result {}
+    for {set step 0} {$step < $steps} {incr step} {
+        set rows [solve_rows $context $design 0.006]
+        set cost [solve_cost $context $design]
+        set solution [least_cost $cost [lmap row $rows {lrange $row 0 1}]]
+        if {![llength $solution]} {
+            return [dict create feasible 0 band [failing_band $cost $rows] design $design]
+        }
+        lassign [lindex $solution 0] w0 m0 v0 m1 v1
+        dict set design w0 $w0
+        dict set design m0 [expr {$m0 * 1e-12}]
+        dict set design v0 $v0
+        dict set design m1 [expr {$m1 * 1e-12}]
+        dict set design v1 $v1
+        set design [drawn $context $design]
+        set result [evaluate $context $design]
+
+        # Carry each state's swing into the next solve
+        dict for {corner by_code} [dict get $result figures] {
+            dict for {code by_end} $by_code {
+                dict for {end entry} $by_end {
+                    dict set design amplitude $corner $code $end [expr {min([dict get $entry swing], 1.6)}]
+                }
+            }
+        }
+    }
+    return [dict create feasible 1 design $design result $result]
+}
+
+# Square MIM units that make a capacitance
+#
+# Returns {units side_um}. Sides are rounded to 0.01 um, the drawing grid.
+proc ::decor::vco::mim_units {mim capacitance} {
+    variable mim_unit_side_max
+    set area [dict get $mim area]
+    set perimeter [dict get $mim perimeter]
+    set side_max [expr {$mim_unit_side_max * 1e-6}]
+    set largest [expr {$area * $side_max * $side_max + 4.0 * $perimeter * $side_max}]
+    set units [expr {max(1, int(ceil($capacitance / $largest)))}]
+    set each [expr {$capacitance / $units}]
+    set side [expr {(-4.0 * $perimeter + sqrt(16.0 * $perimeter * $perimeter + 4.0 * $area * $each)) / (2.0 * $area)}]
+    set side [expr {max(2.0, round($side * 1e6 * 100) / 100.0)}]
+    return [list $units $side]
+}
+
+proc ::decor::vco::mim_value {mim units side} {
+    set s [expr {$side * 1e-6}]
+    return [expr {$units * ([dict get $mim area] * $s * $s + 4.0 * [dict get $mim perimeter] * $s)}]
+}
+
+# Varactor instances of a total width
+#
+# Returns {instances fingers_each finger_width}. Fingers are at most 5 um
+# wide and an instance holds at most 20 of them, through the kit model's VM.
+proc ::decor::vco::varactor_units {width} {
+    variable varactor_finger_w
+    variable varactor_fingers_max
+    if {$width < 0.5} {
+        return {0 0 0}
+    }
+    set fingers [expr {max(1, int(ceil($width / $varactor_finger_w - 1e-9)))}]
+    set units [expr {int(ceil(double($fingers) / $varactor_fingers_max))}]
+    set each [expr {int(ceil(double($fingers) / $units))}]
+    set finger [expr {max(0.5, round($width / ($units * $each) * 100) / 100.0)}]
+    return [list $units $each $finger]
+}
+
+# Round the solve's values to drawn devices
+proc ::decor::vco::drawn {context design} {
+    set mim [dict get $context [lindex [dict get $context corners] 0] mim]
+    set coupling [dict get $context coupling]
+    set shapes [dict create]
+
+    lassign [varactor_units [dict get $design w0]] units fingers each
+    dict set shapes varactor [list $units $fingers $each]
+    dict set design w0 [expr {$units * $fingers * $each}]
+    dict set shapes varactor_cap [mim_units $mim [expr {max($coupling * [dict get $design w0], 1e-15)}]]
+
+    foreach k {0 1} {
+        lassign [mim_units $mim [expr {max([dict get $design m$k], 5e-15)}]] units side
+        dict set shapes bank${k}_mim [list $units $side]
+        dict set design m$k [mim_value $mim $units $side]
+        lassign [varactor_units [dict get $design v$k]] units fingers each
+        dict set shapes bank${k}_var [list $units $fingers $each]
+        dict set design v$k [expr {$units * $fingers * $each}]
+        if {$units > 0} {
+            set couple [mim_units $mim [expr {$coupling * [dict get $design v$k]}]]
+        } else {
+            set couple {0 0}
+        }
+        dict set shapes bank${k}_gate_cap $couple
+        dict set shapes bank${k}_well_cap $couple
+    }
+    dict set design shapes $shapes
+    return $design
+}
+
+# Spiral figures for one geometry
+#
+# The solve needs L, the differential capacitance of the graded trace and
+# the series resistance at each corner temperature and band frequency.
+# A linear voltage along the trace stores a twelfth of the plate to
+# substrate across the tank, and adjacent turns differ by a turn's share.
+proc ::decor::vco::spiral_figures {geometry temps} {
+    dict with geometry {}
+    set base [list -turns $turns -outer ${outer}u -width ${width}u -space ${space}u -strap $strap -sections 0]
+    set lumped [::decor::spiral::compute {*}$base -temp 27 -freq 2.0G]
+    set figures [dict create geometry $geometry outer [expr {$outer * 1e-6}] \
+        l [dict get $lumped l_total] \
+        c_plate [dict get $lumped c_plate] c_turns [dict get $lumped c_turns] \
+        c_cross [dict get $lumped c_cross] \
+        c_diff [expr {[dict get $lumped c_plate] / 12.0 + [dict get $lumped c_turns] / ($turns * $turns)
+            + [dict get $lumped c_cross] * [crossing_share $turns]}]]
+    set resistance {}
+    foreach temp [lsort -unique -real $temps] {
+        foreach freq {1.5e9 2.6e9} {
+            set point [::decor::spiral::compute {*}$base -temp $temp -freq $freq]
+            lappend resistance [list $temp $freq [dict get $point r_total_ac]]
+        }
+    }
+    dict set figures resistance $resistance
+    return $figures
+}
+
+# Share of the underpass crossings seen across the tank
+#
+# The underpass carries the inner end's voltage under each turn, so a
+# crossing a fraction x along the trace holds (1 - x) of the tank voltage.
+# The crossings lie about one turn apart, the first near the outer end.
+proc ::decor::vco::crossing_share {turns} {
+    set sum 0.0
+    for {set i 0} {$i < $turns} {incr i} {
+        set x [expr {($i + 0.08) / $turns}]
+        set sum [expr {$sum + pow(1.0 - $x, 2)}]
+    }
+    return [expr {$sum / $turns}]
+}
+
+# Spiral geometries whose L lies inside the plan's range
+proc ::decor::vco::spiral_candidates {plan} {
+    variable spiral_turns
+    variable spiral_widths
+    variable spiral_outer_step
+    variable spiral_outer_least
+    set space [expr {[dict get $plan spiral_space] * 1e6}]
+    set outer_max [expr {int(round([dict get $plan spiral_outer_max] * 1e6))}]
+    set candidates {}
+    foreach turns $spiral_turns {
+        foreach width $spiral_widths {
+            for {set outer $spiral_outer_least} {$outer <= $outer_max} {incr outer $spiral_outer_step} {
+                foreach strap {0 1} {
+                    set geometry [dict create turns $turns outer $outer width $width space $space strap $strap]
+                    # Skip a geometry whose turns do not fit inside the outer size
+                    if {[catch {::decor::spiral::compute -turns $turns -outer ${outer}u -width ${width}u \
+                            -space ${space}u -strap $strap -sections 0} lumped]} {
+                        if {[string match "*inner diameter*" $lumped]} {
+                            continue
+                        }
+                        return -code error -errorcode $::errorCode $lumped
+                    }
+                    set l [dict get $lumped l_total]
+                    if {$l < [dict get $plan spiral_l_min] || $l > [dict get $plan spiral_l_max]} {
+                        continue
+                    }
+                    dict set geometry l $l
+                    dict set geometry q [dict get $lumped q_total]
+                    lappend candidates $geometry
+                }
+            }
+        }
+    }
+    return $candidates
+}
+
+# Everything the solve needs for one spiral and core
+proc ::decor::vco::context {plan devices tables spiral candidate} {
+    variable pair_finger_w
+    variable mirror_finger_w
+    set corners [lmap corner [dict get $plan corners] {lindex $corner 0}]
+    set first [lindex $corners 0]
+    set context [dict create plan $plan corners $corners spiral $spiral \
+        core_wiring [dict get $plan core_wiring] tank_wiring [dict get $plan tank_wiring] \
+        coupling [expr {[dict get $plan coupling_ratio] * [dict get $tables $first cmax]}]]
+    foreach corner [dict get $plan corners] {
+        lassign $corner name process temp
+        dict set context $name temp $temp
+        dict set context $name core [dict get $candidate points $name]
+        dict set context $name varactor [dict get $tables $name]
+        dict set context $name mim [mim_figures $devices $name]
+        dict set context $name switch [switch_figures $devices $name]
+    }
+
+    # Estimate the core's drawn area from its gate rows
+    set core [dict get $candidate core]
+    set pair [expr {($pair_finger_w + 1.2) * 1e-6 * (0.15 + 0.35 + 2.0) * 1e-6
+        * ([dict get $core nmos_fingers] + [dict get $core pmos_fingers]) * 2.0}]
+    set mirror [expr {($mirror_finger_w + 1.2) * 1e-6 * ([dict get $core mirror_l] + 1.0) * 1e-6
+        * ([dict get $core tail_fingers] + [dict get $core ref_fingers])}]
+    dict set context core_area [expr {3.0 * ($pair + $mirror)}]
+    dict set context core [dict get $candidate core]
+    return $context
+}
+
+# Search spirals, cores and switches for the design with the most margin
+#
+# The spirals are first ranked with one reference core, then the best few
+# are tried with every core, and the best few of those with other switches.
+proc ::decor::vco::search {plan devices progress} {
+    variable robustness_levels
+    set temps [lmap corner [dict get $plan corners] {lindex $corner 2}]
+    set tables [dict create]
+    foreach corner [dict get $plan corners] {
+        dict set tables [lindex $corner 0] [varactor_tables $plan $devices [lindex $corner 0]]
+    }
+    set divider [divider_current $plan $devices]
+    set cores [core_candidates $plan $devices $divider]
+    if {![llength $cores]} {
+        return [dict create feasible 0 reason "no core size holds the headroom and core_current rows at every corner"]
+    }
+    set geometries [spiral_candidates $plan]
+    if {![llength $geometries]} {
+        return [dict create feasible 0 reason "no spiral of [::decor::units::format [dict get $plan spiral_l_min] H] to [::decor::units::format [dict get $plan spiral_l_max] H] fits [::decor::units::format [dict get $plan spiral_outer_max] m]"]
+    }
+    {*}$progress "[llength $cores] core sizes and [llength $geometries] spirals to try"
+
+    # Rank the spirals with the reference core
+    set reference [reference_core $cores]
+    set ranked {}
+    set spirals [dict create]
+    foreach geometry $geometries {
+        set spiral [spiral_figures $geometry $temps]
+        set key [list [dict get $geometry turns] [dict get $geometry outer] [dict get $geometry width] [dict get $geometry strap]]
+        dict set spirals $key $spiral
+        set outcome [solve_robust [context $plan $devices $tables $spiral $reference] 16 24 2]
+        lappend ranked [list [score $outcome] $key $outcome]
+    }
+    set ranked [lsort -real -decreasing -index 0 $ranked]
+    {*}$progress "spirals ranked, best [spiral_name [dict get $spirals [lindex $ranked 0 1]]]"
+
+    # Try every core with the best spirals
+    set tried {}
+    foreach entry [lrange $ranked 0 1] {
+        set spiral [dict get $spirals [lindex $entry 1]]
+        foreach candidate $cores {
+            set outcome [solve_robust [context $plan $devices $tables $spiral $candidate] 16 24 2]
+            lappend tried [list [score $outcome] $spiral $candidate $outcome]
+        }
+    }
+    set tried [lsort -real -decreasing -index 0 $tried]
+    {*}$progress "cores tried, [llength $tried] designs"
+
+    # Refine the switches of the best designs one branch at a time
+    set best {}
+    foreach entry [lrange $tried 0 2] {
+        lassign $entry value spiral candidate outcome
+        set context [context $plan $devices $tables $spiral $candidate]
+        set outcome [solve_robust $context 16 24]
+        set value [score $outcome]
+        set switches [list 16 24]
+        foreach k {0 1} {
+            foreach fingers {8 12 16 24 32 48} {
+                set trial $switches
+                lset trial $k $fingers
+                set next [solve_robust $context {*}$trial]
+                if {[score $next] > $value} {
+                    set value [score $next]
+                    set outcome $next
+                    set switches $trial
+                }
+            }
+        }
+        if {$best eq "" || $value > [lindex $best 0]} {
+            set best [list $value $context $outcome]
+        }
+    }
+    lassign $best value context outcome
+    if {![dict get $outcome feasible]} {
+        return $outcome
+    }
+    set context [dict get $outcome context]
+
+    dict set outcome tried [llength $tried]
+    return $outcome
+}
+
+# Least margin of an outcome, far below any real one when the solve failed
+proc ::decor::vco::score {outcome} {
+    if {![dict get $outcome feasible]} {
+        return -1e9
+    }
+    set penalty 0.0
+    if {[dict exists $outcome penalty]} {
+        set penalty [dict get $outcome penalty]
+    }
+    return [expr {[dict get $outcome result margin] - 10.0 * $penalty}]
+}
+
+proc ::decor::vco::reference_core {cores} {
+    foreach candidate $cores {
+        set core [dict get $candidate core]
+        if {[dict get $core nmos_fingers] == 32 && [dict get $core pmos_fingers] == 32 && [dict get $core mirror_l] == 0.5} {
+            return $candidate
+        }
+    }
+    return [lindex $cores [expr {[llength $cores] / 2}]]
+}
+
+proc ::decor::vco::spiral_name {spiral} {
+    dict with spiral geometry {}
+    set strapped [expr {$strap ? ", met4 strapped" : ""}]
+    return [format "%d turns, %g um outer, %g um wide%s, %.3f nH" $turns $outer $width $strapped [expr {[dict get $spiral l] * 1e9}]]
+}
+
+# Run decor size vco
+proc ::decor::vco::command {args} {
+    set options [::decor::options "size vco" {plan {} out {} devices {{}} pending {{}}} $args]
+    set plan [read_plan [dict get $options plan]]
+    set out [dict get $options out]
+    if {$out eq ""} {
+        ::decor::fail "size vco: -out is empty"
+    }
+    set open_rows [read_pending [dict get $options pending]]
+    set started [clock milliseconds]
+    set progress [list ::decor::vco::say $started]
+
+    # Characterise the devices, or read a table given
+    if {[dict get $options devices] ne ""} {
+        set devices [::decor::devices::load [dict get $options devices]]
+        check_corners $plan $devices
+        {*}$progress "device tables from [dict get $options devices]"
+    } else {
+        {*}$progress "characterising the devices at [llength [dict get $plan corners]] corners"
+        set devices [::decor::devices::characterise [file join $out devices] [device_corners $plan]]
+    }
+
+    # Solve
+    set outcome [search $plan $devices $progress]
+    if {![dict get $outcome feasible]} {
+        if {[dict exists $outcome reason]} {
+            ::decor::fail "size vco: [dict get $outcome reason]"
+        }
+        set band [dict get $outcome band]
+        lassign [lindex [dict get $plan bands] [expr {$band - 1}]] low high
+        ::decor::fail [format "size vco: band %d (%g to %g MHz) cannot be placed with the other bands by any spiral, core and branch sizes tried" \
+            $band [expr {$low / 1e6}] [expr {$high / 1e6}]]
+    }
+    set context [dict get $outcome context]
+    set design [dict get $outcome design]
+    set result [dict get $outcome result]
+    set sizes [sizes $context $design $devices]
+
+    # Name the rows that fail
+    set failing {}
+    set excused {}
+    dict for {name row} [dict get $result rows] {
+        if {[dict get $row margin] < 0 && ![dict exists $row stretch]} {
+            if {[spec_row $name] in $open_rows} {
+                lappend excused $name
+            } else {
+                lappend failing $name
+            }
+        }
+    }
+    set report [budget_text $plan $context $design $result $sizes $excused $failing]
+    if {[llength $failing]} {
+        puts $report
+        set best {}
+        foreach name $failing {
+            lappend best "$name [row_text $name [dict get $result rows $name]]"
+        }
+        ::decor::fail "size vco: no design meets every row; best found fails [join $best {; }]"
+    }
+
+    # Write the outputs
+    write_outputs $out $plan $context $design $sizes $report $result
+    puts $report
+    {*}$progress "wrote $out"
+    return $result
+}
+
+proc ::decor::vco::say {started message} {
+    puts [format "size vco: %5.1f s  %s" [expr {([clock milliseconds] - $started) / 1000.0}] $message]
+    flush stdout
+}
+
+# Corners as the characterisation takes them
+proc ::decor::vco::device_corners {plan} {
+    set list {}
+    foreach corner [dict get $plan corners] {
+        lappend list {*}$corner
+    }
+    return $list
+}
+
+proc ::decor::vco::check_corners {plan devices} {
+    foreach corner [dict get $plan corners] {
+        lassign $corner name process temp
+        if {![dict exists $devices $name]} {
+            ::decor::fail "size vco: the device tables hold no corner $name"
+        }
+        if {[dict get $devices $name process] ne $process || [dict get $devices $name temp] != $temp} {
+            ::decor::fail "size vco: the device tables' $name is not $process at $temp C"
+        }
+    }
+}
+
+# Rows of signoff/pending that stand open for lo4band's specification
+proc ::decor::vco::read_pending {path} {
+    if {$path eq ""} {
+        return {}
+    }
+    if {![file readable $path]} {
+        ::decor::fail "size vco: cannot read the open list $path"
+    }
+    set handle [open $path]
+    set rows {}
+    foreach line [split [read $handle] \n] {
+        if {[regexp {^(lo4band:spec:\S+)\s+\S} $line -> key]} {
+            lappend rows $key
+        }
+    }
+    close $handle
+    return $rows
+}
+
+# Name of a solve row in the locked limits, or a name no open row can have
+proc ::decor::vco::spec_row {name} {
+    if {[regexp {^(b[1-4]_(low|high)_edge|swing|loop_gain|core_current|area)$} $name]} {
+        return lo4band:spec:$name
+    }
+    return decor:$name
+}
+
+proc ::decor::vco::row_text {name row} {
+    dict with row {}
+    set sign [expr {$sense eq "max" ? "at most" : "at least"}]
+    return [format "%s at %s (%s %s, margin %+.1f %%)" [show $name $value] $where $sign [show $name $limit] [expr {$margin * 100}]]
+}
+
+# Write a row's value in the row's own unit
+proc ::decor::vco::show {name value} {
+    switch -glob -- $name {
+        b*_edge {return [format "%.1f MHz" [expr {$value / 1e6}]]}
+        swing - off_node* {return [format "%.3f V" $value]}
+        core_current {return [format "%.3f mA" [expr {$value * 1e3}]]}
+        headroom {return [format "%.0f mV" [expr {$value * 1e3}]]}
+        area {return [format "%.0f um2" [expr {$value * 1e12}]]}
+        default {return [format "%.3f" $value]}
+    }
+}
+
+# Drawn sizes as sizes.tcl holds them, lengths in um
+proc ::decor::vco::sizes {context design devices} {
+    variable pair_finger_w
+    variable mirror_finger_w
+    variable switch_finger_w
+    set plan [dict get $context plan]
+    set core [dict get $context core]
+    set spiral [dict get $context spiral geometry]
+    set shapes [dict get $design shapes]
+    set um 1e6
+    set sizes [dict create]
+
+    # Core
+    dict set sizes core_nmos_fingers [dict get $core nmos_fingers]
+    dict set sizes core_nmos_finger_w $pair_finger_w
+    dict set sizes core_nmos_l 0.15
+    dict set sizes core_pmos_fingers [dict get $core pmos_fingers]
+    dict set sizes core_pmos_finger_w $pair_finger_w
+    dict set sizes core_pmos_l 0.35
+    dict set sizes core_tail_fingers [dict get $core tail_fingers]
+    dict set sizes core_ref_fingers [dict get $core ref_fingers]
+    dict set sizes core_mirror_finger_w $mirror_finger_w
+    dict set sizes core_mirror_l [dict get $core mirror_l]
+
+    # Spiral
+    foreach key {turns outer width space strap} {
+        dict set sizes spiral_$key [dict get $spiral $key]
+    }
+    dict set sizes spiral_marker_w [dict get $spiral width]
+    dict set sizes spiral_marker_l [dict get $spiral width]
+    dict set sizes spiral_model lo4band_spiral_ladder.spice
+
+    # Always-on varactor
+    set length [format %.2f [expr {[dict get $plan varactor_l] * $um}]]
+    lassign [dict get $shapes varactor] units fingers width
+    dict set sizes varactor_units $units
+    dict set sizes varactor_vm $fingers
+    dict set sizes varactor_w $width
+    dict set sizes varactor_l $length
+    lassign [dict get $shapes varactor_cap] units side
+    dict set sizes varactor_cap_units $units
+    dict set sizes varactor_cap_w $side
+    dict set sizes varactor_cap_l $side
+
+    # Branches
+    foreach k {0 1} {
+        foreach part {mim gate_cap well_cap} {
+            lassign [dict get $shapes bank${k}_$part] units side
+            dict set sizes bank${k}_${part}_units $units
+            dict set sizes bank${k}_${part}_w $side
+            dict set sizes bank${k}_${part}_l $side
+        }
+        lassign [dict get $shapes bank${k}_var] units fingers width
+        dict set sizes bank${k}_var_units $units
+        dict set sizes bank${k}_var_vm $fingers
+        dict set sizes bank${k}_var_w $width
+        dict set sizes bank${k}_var_l $length
+        dict set sizes bank${k}_switch_fingers [dict get $design s$k]
+        dict set sizes bank${k}_switch_finger_w $switch_finger_w
+        dict set sizes bank${k}_switch_l [format %.2f [expr {[dict get $plan switch_l] * $um}]]
+    }
+
+    # Bias network
+    dict for {key value} [bias_network $plan $devices [dict get $context [lindex [dict get $context corners] 0] mim]] {
+        dict set sizes $key $value
+    }
+    return $sizes
+}
+
+# Bias resistors, switch-node drivers, divider and its decoupling
+#
+# Each switch and varactor node sees about 100 kohm to its bias, which
+# loads the tank by under 10 uS and settles in well under a microsecond.
+# The divider draws about 5 uA.
+proc ::decor::vco::bias_network {plan devices mim} {
+    set first [lindex [dict get $plan corners] 0 0]
+    set resistor [dict get $devices $first resistor]
+    set per_um [expr {[dict get $resistor per_length] * 1e-6}]
+    set end [dict get $resistor ends]
+    set width [format %.2f [expr {[dict get $resistor w] * 1e6}]]
+    set network [dict create]
+    dict set network bias_resistor_w $width
+    dict set network bias_resistor_l [format %.2f [expr {(100e3 - $end) / $per_um}]]
+    dict set network driver_nmos_w 1.0
+    dict set network driver_pmos_w 2.0
+    dict set network driver_l 0.15
+
+    # Find the smallest whole-unit divider within 10 mV of the bias
+    set vdd [dict get $plan vdd]
+    set bias [dict get $plan bias]
+    set choice {}
+    for {set total 2} {$total <= 20 && $choice eq ""} {incr total} {
+        for {set bottom 1} {$bottom < $total} {incr bottom} {
+            if {abs($vdd * $bottom / $total - $bias) <= 0.010} {
+                set choice [list [expr {$total - $bottom}] $bottom]
+                break
+            }
+        }
+    }
+    if {$choice eq ""} {
+        ::decor::fail "size vco: no divider of up to 20 units gives [format %.3f $bias] V from [format %.3f $vdd] V"
+    }
+    lassign $choice top bottom
+    set unit [expr {$vdd / 5e-6 / ($top + $bottom)}]
+    dict set network divider_resistor_w $width
+    dict set network divider_resistor_l [format %.2f [expr {($unit - $end) / $per_um}]]
+    dict set network divider_top_units $top
+    dict set network divider_bottom_units $bottom
+    lassign [mim_units $mim 2e-12] units side
+    dict set network decap_units $units
+    dict set network decap_w $side
+    dict set network decap_l $side
+    return $network
+}
+
+# Current of the bias divider
+proc ::decor::vco::divider_current {plan devices} {
+    return 5e-6
+}
+
+# Budget report, the same text printed and written to budget.md
+proc ::decor::vco::budget_text {plan context design result sizes excused failing} {
+    variable codes
+    set lines {}
+    lappend lines "<!-- DECOR wrote this file (decor size vco -plan [dict get $plan path]); do not edit -->"
+    lappend lines "# lo4band budget" ""
+    lappend lines "This is the budget that \`decor size vco\` found for the plan [dict get $plan path]. Capacitances are differential. Band edges are taken in the direction that hurts each edge. Swing is 4/pi x Itail x Rp, and loop gain is (gm - gds) / Gtank, both at the schematic's capacitances and with the core's wiring taken from the plan." ""
+
+    # Robustness
+    lassign [edge_terms $context] spread low_corner high_corner
+    switch -- [dict get $context robustness] {
+        full {set held "the plan's [format %g [expr {$spread * 100}]] % spread and the MIM capacitance corners"}
+        spread {set held "the plan's [format %g [expr {$spread * 100}]] % spread at typical MIM, because no design tried places the bands at the MIM capacitance corners as well"}
+        nominal {set held "no spread and typical MIM, because no design tried places the bands with the plan's spread"}
+    }
+    lappend lines "The band edges below hold $held." ""
+
+    # Design
+    set spiral [dict get $context spiral]
+    set core [dict get $context core]
+    lappend lines "## Design" ""
+    lappend lines "| part | size |" "|---|---|"
+    lappend lines "| spiral | [spiral_name $spiral], plate [format %.1f [expr {[dict get $spiral c_plate] * 1e15}]] fF, across the tank [format %.1f [expr {[dict get $spiral c_diff] * 1e15}]] fF |"
+    lappend lines [format "| core | NMOS %d x 5 um, PMOS %d x 5 um, tail %d x 20 um over %d x 20 um at L %.2f um |" \
+        [dict get $core nmos_fingers] [dict get $core pmos_fingers] [dict get $core tail_fingers] [dict get $core ref_fingers] [dict get $core mirror_l]]
+    lappend lines [format "| always-on varactor | %d x %d fingers of %.2f um per side, coupled by %d x %.2f um MIM |" \
+        [dict get $sizes varactor_units] [dict get $sizes varactor_vm] [dict get $sizes varactor_w] \
+        [dict get $sizes varactor_cap_units] [dict get $sizes varactor_cap_w]]
+    foreach k {0 1} {
+        lappend lines [format "| branch %d (b%d) | MIM %d x %.2f um, varactor %d x %d fingers of %.2f um, switch %d x 5 um per side |" $k $k \
+            [dict get $sizes bank${k}_mim_units] [dict get $sizes bank${k}_mim_w] [dict get $sizes bank${k}_var_units] \
+            [dict get $sizes bank${k}_var_vm] [dict get $sizes bank${k}_var_w] [dict get $sizes bank${k}_switch_fingers]]
+    }
+    lappend lines ""
+
+    # Rows
+    lappend lines "## Rows" ""
+    lappend lines "| row | limit | worst | where | margin | state |" "|---|---|---|---|---|---|"
+    dict for {name row} [dict get $result rows] {
+        dict with row {}
+        set sign [expr {$sense eq "max" ? "at most" : "at least"}]
+        if {[dict exists $row stretch]} {
+            set state [expr {$margin >= 0 ? "holds (stretch)" : "misses (stretch)"}]
+        } elseif {$margin >= 0} {
+            set state holds
+        } elseif {$name in $excused} {
+            set state "fails, open in signoff/pending"
+        } else {
+            set state fails
+        }
+        lappend lines [format "| %s | %s %s | %s | %s | %+.1f %% | %s |" $name $sign [show $name $limit] [show $name $value] $where [expr {$margin * 100}] $state]
+    }
+    lappend lines "" "The binding row is [dict get $result binding], with [format %+.1f [expr {[dict get $result margin] * 100}]] % of margin." ""
+
+    # Per band and corner
+    lappend lines "## Per band and corner" ""
+    lappend lines "| band | corner | lowest fmin (MHz) | highest fmax (MHz) | swing lo/hi (V) | loop gain lo/hi | Idd (mA) | headroom (mV) | binding |"
+    lappend lines "|---|---|---|---|---|---|---|---|---|"
+    set figures [dict get $result figures]
+    foreach code $codes {
+        set band [band_of $code]
+        foreach corner [dict get $context corners] {
+            set lo [dict get $figures $corner $code lo]
+            set hi [dict get $figures $corner $code hi]
+            set point [dict get $context $corner core]
+            lappend lines [format "| %d | %s | %.1f | %.1f | %.3f / %.3f | %.2f / %.2f | %.3f | %.0f | %s |" $band $corner \
+                [expr {[dict get $lo edge] / 1e6}] [expr {[dict get $hi edge] / 1e6}] \
+                [dict get $lo swing] [dict get $hi swing] [dict get $lo loop] [dict get $hi loop] \
+                [expr {[dict get $point idd] * 1e3}] [expr {[dict get $point headroom] * 1e3}] \
+                [binding_here $plan $context $result $band $corner]]
+        }
+    }
+    lappend lines ""
+
+    # Nominal frequencies at tt, the figures the schematic check compares
+    set tt [typical_corner $context]
+    lappend lines "## Predicted frequencies at $tt" ""
+    lappend lines "These are the frequencies without spread, at typical MIM, with no load at vtune_lo and 40 fF per output at vtune_hi." ""
+    lappend lines "| band | code | f at vtune_lo (MHz) | f at vtune_hi (MHz) | C at vtune_lo (pF) | C at vtune_hi (pF) |" "|---|---|---|---|---|---|"
+    foreach code $codes {
+        set lo [dict get $figures $tt $code lo]
+        set hi [dict get $figures $tt $code hi]
+        lappend lines [format "| %d | %s | %.1f | %.1f | %.4f | %.4f |" [band_of $code] $code \
+            [expr {[dict get $lo freq] / 1e6}] [expr {[dict get $hi freq] / 1e6}] \
+            [expr {[dict get $lo state c] * 1e12}] [expr {[dict get $hi state c] * 1e12}]]
+    }
+    lappend lines ""
+
+    # Capacitance and loss budgets
+    lappend lines "## Band 4 capacitance at $tt, vtune_hi" ""
+    set state [dict get $figures $tt 00 hi state]
+    lappend lines "| part | C (fF) |" "|---|---|"
+    lappend lines [format "| core with %.0f fF of wiring | %.1f |" [expr {[dict get $plan core_wiring] * 1e15}] [expr {[dict get $state c_core] * 1e15}]]
+    lappend lines [format "| spiral | %.1f |" [expr {[dict get $state c_spiral] * 1e15}]]
+    lappend lines [format "| tank wiring | %.1f |" [expr {[dict get $plan tank_wiring] * 1e15}]]
+    lappend lines [format "| always-on varactor | %.1f |" [expr {[dict get $state c_varactor] * 1e15}]]
+    lappend lines [format "| branches off | %.1f |" [expr {[dict get $state c_branches] * 1e15}]]
+    lappend lines [format "| load, 40 fF per output | %.1f |" [expr {[dict get $plan load_max] / 2.0 * 1e15}]]
+    lappend lines [format "| total | %.1f |" [expr {([dict get $state c] + [dict get $plan load_max] / 2.0) * 1e15}]]
+    lappend lines ""
+    set worst [dict get $result rows swing where]
+    lassign $worst corner - band end
+    set code [lindex $codes [expr {$band - 1}]]
+    set end [string range $end 6 end]
+    set entry [dict get $figures $corner $code $end]
+    set state [dict get $entry state]
+    set point [dict get $context $corner core]
+    lappend lines "## Loss where the swing is least ($worst)" ""
+    lappend lines "| part | G (mS) |" "|---|---|"
+    lappend lines [format "| spiral | %.3f |" [expr {[dict get $state g_spiral] * 1e3}]]
+    lappend lines [format "| always-on varactor | %.3f |" [expr {[dict get $state g_varactor] * 1e3}]]
+    lappend lines [format "| branches, of which switches %.3f | %.3f |" [expr {[dict get $state g_switches] * 1e3}] [expr {[dict get $state g_branches] * 1e3}]]
+    lappend lines [format "| pair output conductance | %.3f |" [expr {[dict get $point gds] * 1e3}]]
+    lappend lines [format "| Rp | %.1f ohm |" [dict get $entry rp]]
+    lappend lines [format "| tail current | %.3f mA |" [expr {[dict get $point current] * 1e3}]]
+    lappend lines ""
+    if {[llength $excused]} {
+        lappend lines "Rows that fail and stand open in signoff/pending: [join $excused {, }]." ""
+    }
+    if {[llength $failing]} {
+        lappend lines "Rows that fail: [join $failing {, }]." ""
+    }
+    return [join $lines \n]
+}
+
+# Row with the least margin that this band and corner decide
+proc ::decor::vco::binding_here {plan context result band corner} {
+    variable codes
+    set code [lindex $codes [expr {$band - 1}]]
+    set figures [dict get $result figures]
+    lassign [lindex [dict get $plan bands] [expr {$band - 1}]] f_low f_high
+    set margin [dict get $plan edge_margin]
+    set lo [dict get $figures $corner $code lo]
+    set hi [dict get $figures $corner $code hi]
+    set point [dict get $context $corner core]
+    set candidates [list \
+        b${band}_low_edge [expr {($f_low - $margin - [dict get $lo edge]) / ($f_low - $margin)}] \
+        b${band}_high_edge [expr {([dict get $hi edge] - $f_high - $margin) / ($f_high + $margin)}] \
+        swing [expr {(min([dict get $lo swing], [dict get $hi swing]) - [dict get $plan swing_min]) / [dict get $plan swing_min]}] \
+        loop_gain [expr {(min([dict get $lo loop], [dict get $hi loop]) - [dict get $plan loop_gain_min]) / [dict get $plan loop_gain_min]}] \
+        core_current [expr {([dict get $plan core_current_max] - [dict get $point idd]) / [dict get $plan core_current_max]}] \
+        headroom [expr {[dict get $point headroom] / [dict get $plan vdd]}]]
+    set name {}
+    set least 1e9
+    foreach {row value} $candidates {
+        if {$value < $least} {
+            set least $value
+            set name $row
+        }
+    }
+    return [format "%s %+.1f %%" $name [expr {$least * 100}]]
+}
+
+# Write sizes, budget, spiral model and schematics
+proc ::decor::vco::write_outputs {out plan context design sizes report result} {
+    set lines [list "# DECOR wrote this file (decor size vco -plan [dict get $plan path]); do not edit" ""]
+    dict for {key value} $sizes {
+        lappend lines [list set $key $value]
+    }
+    set geometry [dict get $context spiral geometry]
+    dict with geometry {}
+    set model [::decor::spiral::compute -turns $turns -outer ${outer}u -width ${width}u -space ${space}u \
+        -strap $strap -name lo4band_spiral_ladder]
+    file mkdir $out
+    ::decor::write_file [file join $out sizes.tcl] [join $lines \n]\n
+    ::decor::write_file [file join $out budget.md] $report\n
+    ::decor::write_file [file join $out lo4band_spiral_ladder.spice] [dict get $model netlist]
+    ::decor::write_file [file join $out predicted.tcl] [predicted_text $plan $context $result]
+    ::decor::xschem::write_cells $sizes [file join $out xschem]
+}
+
+# Corner tt at 27 C, or the first corner when the plan has none
+proc ::decor::vco::typical_corner {context} {
+    if {"tt" in [dict get $context corners]} {
+        return tt
+    }
+    return [lindex [dict get $context corners] 0]
+}
+
+# Frequencies at the typical corner for the schematic check
+proc ::decor::vco::predicted_text {plan context result} {
+    variable codes
+    set corner [typical_corner $context]
+    set figures [dict get $result figures]
+    set entries {}
+    foreach code $codes {
+        lappend entries [list [band_of $code] $code \
+            [format %.6g [dict get $figures $corner $code lo freq]] \
+            [format %.6g [dict get $figures $corner $code hi freq]]]
+    }
+    set lines [list "# DECOR wrote this file (decor size vco -plan [dict get $plan path]); do not edit" ""]
+    lappend lines [list set corner $corner]
+    lappend lines [list set vtune_lo [dict get $plan vtune_lo]]
+    lappend lines [list set vtune_hi [dict get $plan vtune_hi]]
+    lappend lines [list set load [format %.6g [dict get $plan load_max]]]
+    lappend lines [list set predicted $entries]
+    return [join $lines \n]\n
+}

@@ -1,0 +1,498 @@
+# xschem writer tests
+#
+# The cells are written from tests/cases/size_vco/sizes_small.tcl into
+# build/tests/xschem and netlisted by xschem/netlist.sh in both forms. The
+# netlists are read back for device counts, connections and the pins of each
+# .subckt. The core written from plans/core_first_cut.tcl is compared with the
+# netlists of the committed xschem/lo4band_core.sch. Missing and malformed
+# sizes each fail with one line and write nothing.
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require decor
+
+if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+    set ::env(PDK_ROOT) /opt/pdk
+}
+set cases [file join $root tests cases size_vco]
+set rundir [file join $root build tests xschem]
+file delete -force $rundir
+file mkdir $rundir
+
+set cell_files [list \
+    lo4band_core.sch lo4band_core.sym lo4band_varactor.sch lo4band_varactor.sym \
+    lo4band_bank.sch lo4band_bank.sym lo4band_spiral.sym lo4band.sch lo4band.sym lo4band_dut.sym lo4band_cap_var.sym]
+set ignored_keys {spiral_turns spiral_outer spiral_width spiral_space}
+
+proc read_text {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc write_text {path text} {
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# Read a file of set lines into a dict
+proc read_sizes {path} {
+    set reader [interp create -safe]
+    $reader invokehidden source $path
+    set sizes [dict create]
+    foreach name [lsort [$reader eval {info vars}]] {
+        if {![string match tcl_* $name]} {
+            dict set sizes $name [$reader eval [list set $name]]
+        }
+    }
+    interp delete $reader
+    return $sizes
+}
+
+# Run xschem/netlist.sh and return its exit code and output
+proc run_netlist {schematic outdir mode} {
+    set code [catch {exec sh [file join $::root xschem netlist.sh] $schematic $outdir $mode 2>@1} output options]
+    set status 0
+    if {$code} {
+        set status [lindex [dict get $options -errorcode] end]
+        regsub {\n?child process exited abnormally$} $output {} output
+    }
+    return [list $status $output]
+}
+
+# Path of a netlist that run_netlist wrote
+proc netlist_path {outdir mode cell} {
+    if {$mode eq "sim"} {
+        return [file join $outdir sim $cell.spice]
+    }
+    return [file join $outdir $cell.spice]
+}
+
+# Read a netlist into its cells
+#
+# Returns a dict with top (the lines outside any .subckt) and cells, a dict of
+# .subckt name to its pins and device lines. Continuation lines are joined.
+proc read_netlist {path} {
+    set text [read_text $path]
+    regsub -all {\n\+} $text { } text
+    set top {}
+    set cells [dict create]
+    set current ""
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[regexp -nocase {^\.subckt\s+(\S+)\s*(.*)$} $line -> name pins]} {
+            if {[dict exists $cells $name]} {
+                error "$path defines $name twice"
+            }
+            set current $name
+            dict set cells $name [dict create pins $pins lines {}]
+            continue
+        }
+        if {[regexp -nocase {^\.ends\M} $line]} {
+            set current ""
+            continue
+        }
+        if {$current eq ""} {
+            lappend top $line
+        } else {
+            dict with cells $current {
+                lappend lines $line
+            }
+        }
+    }
+    return [dict create top $top cells $cells]
+}
+
+# Split a device line into name, nodes, model and parameters
+proc device {line} {
+    set words [regexp -all -inline {\S+} $line]
+    set first [lsearch -regexp $words =]
+    if {$first < 0} {
+        set first [llength $words]
+    }
+    set name [lindex $words 0]
+    set model [lindex $words [expr {$first - 1}]]
+    regsub {^sky130_fd_pr__} $model {} model
+    set nodes [lrange $words 1 [expr {$first - 2}]]
+    set parameters [lrange $words $first end]
+    return [dict create name $name nodes $nodes model $model parameters $parameters line $line]
+}
+
+proc devices {netlist cell} {
+    return [lmap line [dict get $netlist cells $cell lines] {device $line}]
+}
+
+# Count the devices of a cell by model
+proc counts {netlist cell} {
+    set result [dict create]
+    foreach device [devices $netlist $cell] {
+        dict incr result [dict get $device model]
+    }
+    return [lsort -stride 2 $result]
+}
+
+# Find one device by name
+proc find {netlist cell name} {
+    foreach device [devices $netlist $cell] {
+        if {[dict get $device name] eq $name} {
+            return $device
+        }
+    }
+    error "no $name in $cell"
+}
+
+proc parameter {device name} {
+    foreach word [dict get $device parameters] {
+        if {[string match $name=* $word]} {
+            return [string range $word [string length $name=] end]
+        }
+    }
+    return ""
+}
+
+# Nets that any device of a cell touches
+proc nets {netlist cell} {
+    set result {}
+    foreach device [devices $netlist $cell] {
+        lappend result {*}[dict get $device nodes]
+    }
+    return [lsort -unique $result]
+}
+
+# Expect write_cells to fail and write nothing
+proc refuse {sizes} {
+    set folder [file join $::rundir refused]
+    file delete -force $folder
+    set code [catch {::decor::xschem::write_cells $sizes $folder} message options]
+    set lines [llength [split $message \n]]
+    return [list $code [dict get $options -errorcode] $lines [file exists $folder] $message]
+}
+
+set small [read_sizes [file join $cases sizes_small.tcl]]
+set first_cut [dict merge $small [read_sizes [file join $root plans core_first_cut.tcl]]]
+set folder [file join $rundir small]
+set net [file join $folder netlist]
+
+puts "xschem.test: writing and netlisting the small sizes"
+
+test write-files {write_cells writes every cell and returns the paths} {
+    set paths [::decor::xschem::write_cells $small $folder]
+    list [lmap path $paths {file tail $path}] [lsort -unique [lmap path $paths {file exists $path}]]
+} [list $cell_files 1]
+
+test first-line {each file says in its first line that DECOR wrote it} {
+    lsort -unique [lmap name $cell_files {
+        string match "v \{xschem version=3.4.7 file_version=1.2 \\* Written by DECOR *" \
+            [lindex [split [read_text [file join $folder $name]] \n] 0]
+    }]
+} 1
+
+test write-twice {the same sizes give byte-identical files in another folder} {
+    set again [file join $rundir again]
+    ::decor::xschem::write_cells $small $again
+    lmap name $cell_files {
+        expr {[read_text [file join $folder $name]] eq [read_text [file join $again $name]]}
+    }
+} [lrepeat 11 1]
+
+test netlist-all {xschem reads every schematic back and netlists it in both forms} {
+    set result {}
+    foreach cell {lo4band_core lo4band_varactor lo4band_bank lo4band} {
+        foreach mode {lvs sim} {
+            lassign [run_netlist [file join $folder $cell.sch] $net $mode] status output
+            if {$status} {
+                puts "xschem.test: $cell ($mode): $output"
+            }
+            lappend result $cell $mode $status
+        }
+    }
+    set result
+} {lo4band_core lvs 0 lo4band_core sim 0 lo4band_varactor lvs 0 lo4band_varactor sim 0 lo4band_bank lvs 0 lo4band_bank sim 0 lo4band lvs 0 lo4band sim 0}
+
+puts "xschem.test: cells"
+
+test core-cell {the core holds the pair, the tail and the diode on its five pins} {
+    set netlist [read_netlist [netlist_path $net lvs lo4band_core]]
+    set mt3 [find $netlist lo4band_core XMT3]
+    set mp2 [find $netlist lo4band_core XMP2]
+    list [dict get $netlist cells lo4band_core pins] [counts $netlist lo4band_core] \
+        [dict get $mt3 nodes] [parameter $mt3 W] [parameter $mt3 nf] \
+        [dict get $mp2 nodes] [parameter $mp2 W] [parameter $mp2 nf] [parameter $mp2 L]
+} {{vdd vss ibias outp outn} {nfet_01v8_lvt 2 pfet_01v8 5 pfet_01v8_lvt 2} {tail ibias vdd vdd} 20 2 {outn outp tail tail} 30 6 0.35}
+
+test varactor-fingers {a varactor passes its fingers as VM alone in simulation and as m in LVS} {
+    set sim [read_text [netlist_path $net sim lo4band_varactor]]
+    set lvs [read_text [netlist_path $net lvs lo4band_varactor]]
+    set sim_lines [regexp -all -inline -line {^XCV\S+ .*$} $sim]
+    set lvs_lines [regexp -all -inline -line {^XCV\S+ .*$} $lvs]
+    list [llength $sim_lines] [llength [lsearch -all -regexp $sim_lines { VM=4$}]] [llength [lsearch -all -regexp $sim_lines { m=}]] \
+        [llength [lsearch -all -regexp $lvs_lines { m=4$}]] [llength [lsearch -all -regexp $lvs_lines {VM=}]]
+} {6 6 0 6 0}
+
+test varactor-cell {the varactor pair couples each gate through MIM and biases it at vbias} {
+    set netlist [read_netlist [netlist_path $net lvs lo4band_varactor]]
+    set cv [find $netlist lo4band_varactor XCV3N]
+    set cg [find $netlist lo4band_varactor XCG2P]
+    set rg [find $netlist lo4band_varactor XRGP]
+    list [dict get $netlist cells lo4band_varactor pins] [counts $netlist lo4band_varactor] \
+        [dict get $cv nodes] [parameter $cv W] [parameter $cv L] \
+        [dict get $cg nodes] [lsort [lrange [dict get $rg nodes] 0 1]] [lindex [dict get $rg nodes] 2] \
+        [parameter $rg W] [parameter $rg L]
+} {{outp outn vtune vbias vss} {cap_mim_m3_1 4 cap_var_lvt 6 res_xhigh_po 2} {gn vtune vss} 5 0.18 {outp gp} {gp vbias} vss 0.35 50}
+
+test bank-cell {the bank holds both branches, their switches and drivers on eight pins} {
+    set netlist [read_netlist [netlist_path $net lvs lo4band_bank]]
+    list [dict get $netlist cells lo4band_bank pins] [counts $netlist lo4band_bank]
+} {{outp outn vtune vbias b0 b1 vdd vss} {cap_mim_m3_1 16 cap_var_lvt 4 nfet_01v8 4 pfet_01v8 2 res_xhigh_po 8}}
+
+test bank-switches {each switch sits between its branch's halves with an inverter on its node bias} {
+    set netlist [read_netlist [netlist_path $net lvs lo4band_bank]]
+    set result {}
+    foreach name {XMS0 XMS1 XMDP0 XMDN1} {
+        set device [find $netlist lo4band_bank $name]
+        lappend result [dict get $device nodes] [dict get $device model] [parameter $device W] [parameter $device nf] [parameter $device L]
+    }
+    foreach name {XRS0P XRS1N} {
+        lappend result [lsort [lrange [dict get [find $netlist lo4band_bank $name] nodes] 0 1]]
+    }
+    set result
+} {{a0p b0 a0n vss} nfet_01v8 40 8 0.15 {a1p b1 a1n vss} nfet_01v8 20 4 0.15 {nb0 b0 vbias vdd} pfet_01v8 1 1 0.15 {nb1 b1 vss vss} nfet_01v8 0.5 1 0.15 {a0p nb0} {a1n nb1}}
+
+test bank-varactor-path {branch 1's varactors sit between the gate and well nodes, each biased apart} {
+    set netlist [read_netlist [netlist_path $net lvs lo4band_bank]]
+    list [dict get [find $netlist lo4band_bank XCG1_1P] nodes] [dict get [find $netlist lo4band_bank XCV1_2P] nodes] \
+        [dict get [find $netlist lo4band_bank XCW1_2N] nodes] [dict get [find $netlist lo4band_bank XCM1_3N] nodes] \
+        [lsort [lrange [dict get [find $netlist lo4band_bank XRG1N] nodes] 0 1]] \
+        [lsort [lrange [dict get [find $netlist lo4band_bank XRW1P] nodes] 0 1]]
+} {{outp g1p} {g1p w1p vss} {w1n a1n} {outn a1n} {g1n vbias} {vtune w1p}}
+
+test zero-varactor-branch {a branch without varactors writes no varactor path} {
+    set netlist [read_netlist [netlist_path $net lvs lo4band_bank]]
+    set names [lmap device [devices $netlist lo4band_bank] {dict get $device name}]
+    set nets [nets $netlist lo4band_bank]
+    list [lsearch -all -inline -regexp $names {^X(CG0|CV0|CW0|RG0|RW0)}] \
+        [lsearch -all -inline -regexp $nets {^[gw]0[pn]$}] \
+        [lsearch -all -inline -regexp $nets {^[gw]1[pn]$}] \
+        [llength [lsearch -all -regexp $names {^XCM0_}]]
+} {{} {} {g1n g1p w1n w1p} 4}
+
+test one-varactor-branch {one varactor unit, just past zero, draws branch 0's whole path} {
+    set sizes $small
+    dict set sizes bank0_var_units 1
+    foreach name {gate_cap_units gate_cap_w gate_cap_l var_vm var_w var_l well_cap_units well_cap_w well_cap_l} {
+        dict set sizes bank0_$name [dict get $small bank1_$name]
+    }
+    set one [file join $rundir one_varactor]
+    ::decor::xschem::write_cells $sizes $one
+    lassign [run_netlist [file join $one lo4band_bank.sch] [file join $one netlist] lvs] status output
+    set netlist [read_netlist [netlist_path [file join $one netlist] lvs lo4band_bank]]
+    list $status [counts $netlist lo4band_bank] [dict get [find $netlist lo4band_bank XCV0_1N] nodes]
+} {0 {cap_mim_m3_1 22 cap_var_lvt 6 nfet_01v8 4 pfet_01v8 2 res_xhigh_po 12} {g0n w0n vss}}
+
+test top-cell {lo4band places each cell once, the divider chains and the decoupling} {
+    set netlist [read_netlist [netlist_path $net lvs lo4band]]
+    set top [dict get $netlist cells lo4band]
+    set calls [lmap device [devices $netlist lo4band] {
+        if {![string match lo4band* [dict get $device model]]} continue
+        list [dict get $device name] [dict get $device nodes] [dict get $device model] [dict get $device parameters]
+    }]
+    list [dict get $top pins] [counts $netlist lo4band] $calls
+} {{vdd vss ibias vtune b0 b1 outp outn} {cap_mim_m3_1 2 lo4band_bank 1 lo4band_core 1 lo4band_spiral 1 lo4band_varactor 1 res_xhigh_po 9} {{XCORE {vdd vss ibias outp outn} lo4band_core {}} {XSPIRAL {outp outn} lo4band_spiral {}} {XVARACTOR {outp outn vtune vbias vss} lo4band_varactor {}} {XBANK {outp outn vtune vbias b0 b1 vdd vss} lo4band_bank {}}}}
+
+test divider-chains {the divider runs from vdd through four units to vbias and five to vss} {
+    set netlist [read_netlist [netlist_path $net lvs lo4band]]
+    set edges [dict create]
+    foreach device [devices $netlist lo4band] {
+        if {[dict get $device model] ne "res_xhigh_po"} continue
+        lassign [dict get $device nodes] a b body
+        dict lappend edges $a $b
+        dict lappend edges $b $a
+    }
+    # Walk the chain from vdd
+    set path vdd
+    set previous ""
+    set node vdd
+    while {$node ne "vss"} {
+        set next [lsearch -all -inline -not -exact [dict get $edges $node] $previous]
+        if {[llength $next] != 1} {
+            break
+        }
+        set previous $node
+        set node [lindex $next 0]
+        lappend path $node
+    }
+    list [lsearch $path vbias] [llength $path] [lindex $path end] \
+        [dict get [find $netlist lo4band XCD2] nodes] [parameter [find $netlist lo4band XCD2] W]
+} {4 10 vss {vbias vss} 30}
+
+test subcircuit-multiplier {no instance of the project's own cells carries m=} {
+    set result {}
+    foreach mode {lvs sim} {
+        set netlist [read_netlist [netlist_path $net $mode lo4band]]
+        dict for {cell body} [dict get $netlist cells] {
+            foreach device [devices $netlist $cell] {
+                if {[string match lo4band* [dict get $device model]] && [parameter $device m] ne ""} {
+                    lappend result $mode [dict get $device name]
+                }
+            }
+        }
+    }
+    set result
+} {}
+
+puts "xschem.test: the spiral's two views"
+
+test spiral-lvs {the LVS form holds one res_generic_m5, in .subckt lo4band_spiral p n} {
+    set text [read_text [netlist_path $net lvs lo4band]]
+    set netlist [read_netlist [netlist_path $net lvs lo4band]]
+    set marker [lindex [devices $netlist lo4band_spiral] 0]
+    list [llength [regexp -all -inline -line {^\S+.* sky130_fd_pr__res_generic_m5 } $text]] \
+        [dict get $netlist cells lo4band_spiral pins] [llength [devices $netlist lo4band_spiral]] \
+        [dict get $marker nodes] [dict get $marker model] [parameter $marker W] [parameter $marker L] \
+        [regexp {\.include} $text]
+} {1 {p n} 1 {p n} res_generic_m5 15 1 0}
+
+test spiral-sim {the simulation form calls the ladder, includes its file and holds no res_generic_m5} {
+    set text [read_text [netlist_path $net sim lo4band]]
+    set netlist [read_netlist [netlist_path $net sim lo4band]]
+    set spiral [find $netlist lo4band XSPIRAL]
+    list [regexp {res_generic_m5} $text] [dict exists $netlist cells lo4band_spiral] \
+        [dict get $spiral nodes] [dict get $spiral model] [join [dict get $spiral parameters]] \
+        [lsearch -all -inline -regexp [dict get $netlist top] {^\.include}] \
+        [lsort [dict keys [dict get $netlist cells]]]
+} {0 0 {outp outn} lo4band_spiral_ladder {temp={spiral_temp} freq={spiral_freq}} {{.include spiral/lo4band_spiral_ladder.spice}} {lo4band lo4band_bank lo4band_core lo4band_varactor}}
+
+test sim-junctions {every MOSFET of the simulation form carries the kit symbol's junction areas} {
+    set netlist [read_netlist [netlist_path $net sim lo4band]]
+    set missing {}
+    set count 0
+    dict for {cell body} [dict get $netlist cells] {
+        foreach device [devices $netlist $cell] {
+            if {![string match *fet_01v8* [dict get $device model]]} continue
+            incr count
+            foreach name {ad as pd ps} {
+                if {[parameter $device $name] eq ""} {
+                    lappend missing $cell [dict get $device name] $name
+                }
+            }
+        }
+    }
+    list $count $missing
+} {15 {}}
+
+puts "xschem.test: testbench symbol"
+
+test dut-bench {lo4band_dut netlists as one X line, with no .subckt lo4band, in a bench} {
+    set bench [file join $folder tb_dut.sch]
+    # Draw a bench with the supplies and controls driven, since xschem fails on an undriven input
+    set lines [list "v {xschem version=3.4.7 file_version=1.2}" "G {}" "K {}" "V {}" "S {}" "E {}"]
+    lappend lines "C {lo4band_dut.sym} 0 0 0 0 {name=x1}"
+    set count 0
+    foreach {pin x y net} {vdd 0 -120 vdd vss 0 120 0 ibias -140 -60 ibias vtune -140 -20 vtune
+                           b0 -140 20 b0 b1 -140 60 b1 outp 140 -20 outp outn 140 20 outn} {
+        lappend lines "C {lab_pin.sym} $x $y 0 0 {name=l[incr count] lab=$net}"
+    }
+    set x -400
+    foreach {name symbol value net} {V1 vsource 1.8 vdd V2 vsource 0.9 vtune V3 vsource 0 b0 V4 vsource 1.8 b1 I1 isource 100u ibias} {
+        lappend lines "C {$symbol.sym} $x 300 0 0 {name=$name value=$value}"
+        lappend lines "C {lab_pin.sym} $x 270 0 0 {name=l[incr count] lab=$net}"
+        lappend lines "C {lab_pin.sym} $x 330 0 0 {name=l[incr count] lab=0}"
+        incr x 100
+    }
+    write_text $bench [join $lines \n]\n
+    lassign [run_netlist $bench [file join $folder bench] sim] status output
+    set text [read_text [netlist_path [file join $folder bench] sim tb_dut]]
+    list $status [regexp -all -inline -line {^[xX].*$} $text] [regexp -line {^\.subckt lo4band\M} $text] \
+        [regexp -nocase {\.include|\.lib} $text]
+} {0 {{x1 vdd 0 ibias vtune b0 b1 outp outn lo4band}} 0 0}
+
+puts "xschem.test: core against the committed schematic"
+
+# The hand-drawn first-cut core, kept from before DECOR wrote the core
+test core-first-cut {the core written from the first cut netlists to the hand-drawn core's device lines} {
+    set written [file join $rundir first_cut]
+    ::decor::xschem::write_cells $first_cut $written
+    set result {}
+    foreach mode {lvs sim} {
+        lassign [run_netlist [file join $written lo4band_core.sch] [file join $written netlist] $mode] status output
+        lassign [run_netlist [file join $root tests cases xschem lo4band_core.sch] [file join $rundir committed] $mode] committed output
+        set mine [read_netlist [netlist_path [file join $written netlist] $mode lo4band_core]]
+        set theirs [read_netlist [netlist_path [file join $rundir committed] $mode lo4band_core]]
+        lappend result $mode $status $committed \
+            [expr {[dict get $mine cells lo4band_core pins] eq [dict get $theirs cells lo4band_core pins]}] \
+            [llength [dict get $mine cells lo4band_core lines]] \
+            [expr {[lsort [dict get $mine cells lo4band_core lines]] eq [lsort [dict get $theirs cells lo4band_core lines]]}]
+    }
+    set result
+} {lvs 0 0 1 9 1 sim 0 0 1 9 1}
+
+puts "xschem.test: refused sizes"
+
+test missing-keys {each missing key fails with one line naming it and writes nothing} {
+    set result {}
+    foreach key [dict keys $small] {
+        if {$key in $ignored_keys} continue
+        set sizes [dict remove $small $key]
+        lassign [refuse $sizes] code errorcode lines exists message
+        if {$code != 1 || $errorcode ne {DECOR USAGE} || $lines != 1 || $exists
+                || $message ne "decor: xschem: the sizes have no $key"} {
+            lappend result $key $message
+        }
+    }
+    list [expr {[dict size $small] - [llength $ignored_keys]}] $result
+} {55 {}}
+
+test ignored-keys {the spiral's geometry keys are not needed by the writer} {
+    set folder [file join $rundir no_geometry]
+    set paths [::decor::xschem::write_cells [dict remove $small {*}$ignored_keys] $folder]
+    llength $paths
+} 11
+
+test path-keys-unread {a branch without varactors needs none of its path keys} {
+    set sizes $small
+    foreach name {gate_cap_units gate_cap_w gate_cap_l var_vm var_w var_l well_cap_units well_cap_w well_cap_l} {
+        set sizes [dict remove $sizes bank0_$name]
+    }
+    llength [::decor::xschem::write_cells $sizes [file join $rundir no_path_keys]]
+} 11
+
+test malformed-sizes {malformed sizes fail with one line naming the key and write nothing} {
+    set result {}
+    foreach {key value} {
+        core_nmos_fingers 0  core_nmos_fingers 2.5  core_nmos_fingers -4  core_nmos_fingers abc
+        bank1_var_units -1  decap_units 0  varactor_units {}
+        core_nmos_l 0  core_nmos_l -0.15  core_nmos_l 0.15u  core_nmos_l abc  core_nmos_l Inf  core_nmos_l 1e400
+        bias_resistor_w {}  core_tail_fingers 150  core_tail_fingers 2
+        spiral_model {}  spiral_model {build/my ladder/lo4band_spiral_ladder.spice}
+        spiral_model lo4band_spiral.spice  spiral_model {[exec ls]/lo4band_spiral_ladder.spice}
+    } {
+        set sizes $small
+        dict set sizes $key $value
+        lassign [refuse $sizes] code errorcode lines exists message
+        lappend result [list $key $value $code $errorcode $lines $exists [string match "decor: xschem: size $key is *" $message]]
+    }
+    lsort -unique [lmap row $result {lrange $row 2 end}]
+} {{1 {DECOR USAGE} 1 0 1}}
+
+test least-sizes {the least accepted values just inside each limit write the cells} {
+    set sizes $small
+    foreach {key value} {core_nmos_fingers 1 bank1_var_units 1 decap_units 1 core_tail_fingers 4 core_nmos_l 0.001 varactor_w 1e-3} {
+        dict set sizes $key $value
+    }
+    llength [::decor::xschem::write_cells $sizes [file join $rundir least]]
+} 11
+
+test not-a-dict {sizes that are not a dict fail with one line} {
+    lrange [refuse {core_nmos_fingers 4 core_nmos_l}] 0 3
+} {1 {DECOR USAGE} 1 0}
+
+cleanupTests

@@ -2,7 +2,7 @@
 
 DECOR sizes a switched-bank LC VCO on SKY130 1.8 V devices from a band plan. It returns sizes, xschem schematics, testbenches and a CACE datasheet, and you call it from tclsh or from the xschem console. Its product is lo4band, a four-band LO core from 1.6 GHz to 2.5 GHz that is laid out whole in Magic Tcl and signed off. The 50 uA charge pump cp50 is the second proof.
 
-This release holds the first cell of lo4band, the complementary cross-coupled core `lo4band_core`, from schematic to a signed-off layout, and the first DECOR commands: `decor tank`, `decor fom` and `decor spiral`. The sizing command, the tank cells and the whole block follow. What is still open is listed in `signoff/pending`.
+This release holds the first cell of lo4band, the complementary cross-coupled core `lo4band_core`, from schematic to a signed-off layout, and the DECOR commands `decor tank`, `decor fom`, `decor spiral` and `decor size vco`. `decor size vco` sizes the whole block from its band plan and writes the schematics of its five cells. The tank cells' layouts and the whole block's layout follow. What is still open is listed in `signoff/pending`.
 
 ## What you need
 
@@ -24,8 +24,8 @@ This release holds the first cell of lo4band, the complementary cross-coupled co
 
 | command | what it does |
 |---|---|
-| `make` | builds the sizes, the schematic netlist and the layout into `build/`, then runs `signoff run signoff/lo4band.toml` and prints the open list |
-| `make test` | runs the Tcl tests (`tests/all.tcl`), the structure check on the built layout, the core's operating-point bench at seven corners on the schematic and on the extracted layout, the second review's studies, and then the same build and sign-off |
+| `make` | sizes lo4band from `plans/lo4band.tcl`, checks the committed schematics against DECOR's, builds the core's netlist and layout into `build/`, then runs `signoff run signoff/lo4band.toml` and prints the open list |
+| `make test` | runs the Tcl tests (`tests/all.tcl`), the structure check on the built layout, the core's operating-point bench at seven corners on the schematic and on the extracted layout, the schematic check of the sized block, the studies, and then the same build and sign-off |
 
 Each command sets up what it needs on a fresh machine. CI calls `.ci/run`, which checks that the tools are on PATH, runs with an empty HOME and calls `make test`.
 
@@ -33,12 +33,16 @@ Other targets are useful while you work.
 
 | target | what it does |
 |---|---|
+| `make sizes` | runs `bin/decor size vco` on the plan into `build/lo4band` |
+| `make schematics` | fails when a file under `xschem/` differs from the one DECOR just wrote |
+| `make update-schematics` | copies DECOR's schematics over the committed ones |
+| `make size-check` | runs `benches/size_check.tcl`, the sized block's oscillation at tt in every band against the solve's frequencies |
 | `make layout` | redraws `build/lo4band/layout/lo4band_core.gds` and prints Magic's DRC count |
 | `make netlist` | writes `build/lo4band/lo4band_core.spice` from `xschem/lo4band_core.sch` |
 | `make structure` | runs `checks/structure.py` on the core's GDS |
 | `make core-op` | runs `benches/core_op.tcl`, the core's .op and differential admittance at seven corners |
 | `make core-op-extracted` | extracts the core with `signoff extract` and runs the same bench on it |
-| `make study` | runs `study/review2/run.sh`, the short decks and hand arithmetic of the second review |
+| `make study` | runs `study/review2/run.sh`, the short decks and hand arithmetic of the second review, and `study/size_vco/run.sh`, the sized block's large-signal admittance |
 | `make test-tank` | runs the reference paper's `decor tank` call and the units, tank and fom tests |
 | `make pending` | prints the open list |
 
@@ -51,13 +55,14 @@ DECOR is a Tcl package in `lib/decor/`. You can call it from a shell as `bin/dec
 | `decor tank -L 2.3n -bands {...} -branches 2` | the reference paper's resonator arithmetic, with a step table (eq. 1) and a per-code table | written |
 | `decor fom -pn DBC -f0 HZ -offset HZ -power W` or `-fom DB` | the figure of merit in both sign forms, or the power that a published one implies | written |
 | `decor spiral -turns N -outer UM -width UM -space UM` | the met5 spiral's figures and its ladder model | written |
-| `decor size vco`, `decor noise`, `decor cace`, `decor size cp` | sizing, phase noise, datasheet and charge pump | not written yet, each stops naming its row in `signoff/pending` |
+| `decor size vco -plan plans/lo4band.tcl -out build/lo4band` | sizes, budget, spiral model and the xschem schematics of lo4band from the band plan | written |
+| `decor noise`, `decor cace`, `decor size cp` | phase noise, datasheet and charge pump | not written yet, each stops naming its row in `signoff/pending` |
 
-DECOR's options take case-sensitive SI prefixes (f p n u m k M G, and meg). So `-offset 1M` is 1 MHz and `1m` is one thousandth. SPICE's rule that M means milli does not apply to DECOR's options, only inside decks. A bad option stops the command with one line and exit 1. The guide *DECOR user guide* gives the options and the paper's figures, and the guide *decor spiral* gives the spiral model.
+DECOR's options take case-sensitive SI prefixes (f p n u m k M G, and meg). So `-offset 1M` is 1 MHz and `1m` is one thousandth. SPICE's rule that M means milli does not apply to DECOR's options, only inside decks. A bad option stops the command with one line and exit 1. The guide *DECOR user guide* gives the options and the paper's figures, the guide *decor spiral* gives the spiral model, and the guide *decor size vco* gives the sizing, its budget for lo4band and the schematic check.
 
 ## The core
 
-`lo4band_core` is an NMOS pair MN1/MN2 (nfet_01v8_lvt, L = 0.15 um) and a PMOS pair MP1/MP2 (pfet_01v8_lvt, L = 0.35 um) on a PMOS tail that mirrors the reference current at 38 to 1. The PMOS pair's n-well is tied to its common source. The sizing and its operating point at every corner are in `doc/core_sizing.md`.
+`lo4band_core` is an NMOS pair MN1/MN2 (nfet_01v8_lvt, L = 0.15 um) and a PMOS pair MP1/MP2 (pfet_01v8_lvt, L = 0.35 um) on a PMOS tail that mirrors the reference current. The PMOS pair's n-well is tied to its common source. `decor size vco` sets the widths and the mirror ratio, and writes the schematic `xschem/lo4band_core.sch`. The hand sizing of the first cut and its operating point at every corner are in `doc/core_sizing.md`.
 
 | port | direction | function |
 |---|---|---|

@@ -1,6 +1,8 @@
 # lo4band core sizing
 
-This guide gives the first-cut sizes of the lo4band core, the hand arithmetic behind them, and the operating point that the core's .op bench measures at the seven locked corners. Read it before you change a device of the core or the reference current. Every simulated figure below names the command that produced it. They come from the schematic netlist, so layout parasitics are not included, except in the section "Extracted core", which runs the same bench on the layout's extracted netlist.
+This guide gives the first-cut sizes of the lo4band core, the hand arithmetic behind them, and the operating point that the core's .op bench measures at the seven locked corners. Read it before you change a device of the core or the reference current.
+
+The tables below belong to the first cut, with both pairs at 32 fingers of 5 um and the tail at 152 fingers, as `plans/core_first_cut.tcl` holds it. `decor size vco` now sizes the core as part of the whole block and writes `xschem/lo4band_core.sch`, so the committed core differs from the first cut. The guide *decor size vco* gives its sizes and budget, and `make core-op` runs the same bench on it. Every simulated figure below names the command that produced it. They come from the schematic netlist, so layout parasitics are not included, except in the section "Extracted core", which runs the same bench on the layout's extracted netlist.
 
 ## The core
 

@@ -1,6 +1,6 @@
 # DECOR user guide
 
-DECOR sizes the switched-bank LC VCO lo4band from its band plan. This guide covers the commands that are written now: `decor tank`, `decor fom` and `decor spiral`. The commands `decor size vco`, `decor noise`, `decor cace` and `decor size cp` are not written yet. Each of them stops with one line that names its open row in `signoff/pending`.
+DECOR sizes the switched-bank LC VCO lo4band from its band plan. This guide covers `decor tank`, `decor fom` and `decor spiral`. The guide *decor size vco* covers the sizing of the whole block. The commands `decor noise`, `decor cace` and `decor size cp` are not written yet. Each of them stops with one line that names its open row in `signoff/pending`.
 
 ## Calling DECOR
 
