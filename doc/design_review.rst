@@ -97,7 +97,7 @@ Findings 15 to 21 were raised against the plan as it was changed for those five 
      - With crowding, rm5 at 125 C and the plan's 1.8 mS of other band-1 loss, the best square spiral near 3.6 nH leaves band-1 Rp at about 145 ohm. That is 0.66 V of swing at 3.6 mA, and no track width or strapping changes it.
      - Misses the swing row
      - L goes up as far as band 4's fixed capacitance allows, which gives about 196 ohm at 4.7 nH. The core's wiring capacitance comes down to make room. When no point meets the swing row, the solve reports its best swing.
-     - The budget table of ``decor size vco``, which reports the best swing it finds (0.572 V at ff_hot), and the swing row (``lo4band:spec:swing``).
+     - The budget table of ``decor size vco``, which reports the best swing it finds (0.574 V at ff_hot), and the swing row (``lo4band:spec:swing``).
    * - 16
      - The marker splits the trace, so Magic extracts 50.7 fF straight from outp to outn where the two halves run side by side (4 turns, 260 um outer, 15 um tracks). Silicon's graded voltage leaves about 10 fF of it. The benches carry about 41 fF too much, and band 4 runs 52 MHz to 60 MHz low against silicon.
      - Band edges miss in silicon

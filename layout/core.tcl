@@ -42,6 +42,12 @@ if {$tail_fingers % 4 || $ref_fingers % 4} {
     exit 1
 }
 
+# Refuse a tail that cannot sit evenly on both sides of the reference
+if {$tail_fingers % 8} {
+    puts stderr "core.tcl: tail fingers must be a multiple of 8, so that half the tail's units sit on each side of the reference"
+    exit 1
+}
+
 drc off
 units internal
 snap internal

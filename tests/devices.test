@@ -135,7 +135,7 @@ test devices-corners-reserved {a corner may not take the name of a MIM capacitan
 
 puts "devices.test: sweeps, junctions and the MIM fit"
 
-test devices-sweeps {the sweeps hold the brief's points} -body {
+test devices-sweeps {the sweeps hold the planned points} -body {
     set nmos [::decor::devices::sweep 0.40 1.00 0.02]
     set varactor [::decor::devices::sweep -1.60 1.60 0.05]
     list [llength $nmos] [lindex $nmos 0] [lindex $nmos end] [llength $varactor] [lindex $varactor 32] \

@@ -78,4 +78,14 @@ test layout-odd-reference {reference fingers that do not split over two rows fai
     list $status $written [regexp {multiples of 4} $lines]
 } -result {1 0 1}
 
+test layout-odd-tail-units {a tail of an odd number of four-finger units fails instead of dropping one} -body {
+    lassign [draw_core [sizes_with odd_tail {^set core_tail_fingers 152$} {set core_tail_fingers 156}]] status written lines
+    list $status $written [regexp {multiple of 8} $lines]
+} -result {1 0 1}
+
+test layout-tail-eights {a tail one step of eight away from the first cut draws} -body {
+    lassign [draw_core [sizes_with tail_eights {^set core_tail_fingers 152$} {set core_tail_fingers 160}]] status written lines
+    list $status $written
+} -result {0 1}
+
 cleanupTests

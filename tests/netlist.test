@@ -48,7 +48,7 @@ test core-sim {the simulation netlist carries the junction areas} {
 test core-devices {each device has the sized terminals and dimensions} {
     set text [read_file [file join $rundir lvs lo4band_core.spice]]
     lmap line [lsort [regexp -all -inline -line {^XM\S+ .*$} $text]] {lrange $line 0 8}
-} {{XMN1 outp outn vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=120 nf=24} {XMN2 outn outp vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=120 nf=24} {XMP1 outp outn tail tail sky130_fd_pr__pfet_01v8_lvt L=0.35 W=160 nf=32} {XMP2 outn outp tail tail sky130_fd_pr__pfet_01v8_lvt L=0.35 W=160 nf=32} {XMR ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=80 nf=4} {XMT1 tail ibias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=780 nf=39} {XMT2 tail ibias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=780 nf=39} {XMT3 tail ibias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=780 nf=39} {XMT4 tail ibias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=780 nf=39}}
+} {{XMN1 outp outn vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=140 nf=28} {XMN2 outn outp vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=140 nf=28} {XMP1 outp outn tail tail sky130_fd_pr__pfet_01v8_lvt L=0.35 W=140 nf=28} {XMP2 outn outp tail tail sky130_fd_pr__pfet_01v8_lvt L=0.35 W=140 nf=28} {XMR ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=80 nf=4} {XMT1 tail ibias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=760 nf=38} {XMT2 tail ibias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=760 nf=38} {XMT3 tail ibias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=760 nf=38} {XMT4 tail ibias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=760 nf=38}}
 
 puts "netlist.test: refused inputs"
 

@@ -37,9 +37,9 @@ N 20 0 140 0 {lab=vdd}
 C {lab_pin.sym} 140 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
 T {tail} 260 -110 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 320 0 0 0 {name=MT1
-W=780
+W=760
 L=0.5
-nf=39
+nf=38
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -58,9 +58,9 @@ C {lab_pin.sym} 340 50 0 1 {name=l7 sig_type=std_logic lab=tail}
 N 340 0 460 0 {lab=vdd}
 C {lab_pin.sym} 460 0 0 1 {name=l8 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 320 140 0 0 {name=MT2
-W=780
+W=760
 L=0.5
-nf=39
+nf=38
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -79,9 +79,9 @@ C {lab_pin.sym} 340 190 0 1 {name=l11 sig_type=std_logic lab=tail}
 N 340 140 460 140 {lab=vdd}
 C {lab_pin.sym} 460 140 0 1 {name=l12 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 320 280 0 0 {name=MT3
-W=780
+W=760
 L=0.5
-nf=39
+nf=38
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -100,9 +100,9 @@ C {lab_pin.sym} 340 330 0 1 {name=l15 sig_type=std_logic lab=tail}
 N 340 280 460 280 {lab=vdd}
 C {lab_pin.sym} 460 280 0 1 {name=l16 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 320 420 0 0 {name=MT4
-W=780
+W=760
 L=0.5
-nf=39
+nf=38
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -122,9 +122,9 @@ N 340 420 460 420 {lab=vdd}
 C {lab_pin.sym} 460 420 0 1 {name=l20 sig_type=std_logic lab=vdd}
 T {PMOS pair} 580 -110 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 0 0 0 {name=MP1
-W=160
+W=140
 L=0.35
-nf=32
+nf=28
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -143,9 +143,9 @@ C {lab_pin.sym} 660 50 0 1 {name=l23 sig_type=std_logic lab=outp}
 N 660 0 780 0 {lab=tail}
 C {lab_pin.sym} 780 0 0 1 {name=l24 sig_type=std_logic lab=tail}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 140 0 0 {name=MP2
-W=160
+W=140
 L=0.35
-nf=32
+nf=28
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -165,9 +165,9 @@ N 660 140 780 140 {lab=tail}
 C {lab_pin.sym} 780 140 0 1 {name=l28 sig_type=std_logic lab=tail}
 T {NMOS pair} 900 -110 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 0 0 0 {name=MN1
-W=120
+W=140
 L=0.15
-nf=24
+nf=28
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -186,9 +186,9 @@ C {lab_pin.sym} 980 50 0 1 {name=l31 sig_type=std_logic lab=vss}
 N 980 0 1100 0 {lab=vss}
 C {lab_pin.sym} 1100 0 0 1 {name=l32 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 140 0 0 {name=MN2
-W=120
+W=140
 L=0.15
-nf=24
+nf=28
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -582,13 +582,15 @@ proc ::decor::vco::core_candidates {plan devices divider_current} {
         foreach n $nmos_fingers {
             foreach p $pmos_fingers {
                 # Bisect on the tail, whose current rises with its fingers
+                # The layout puts half the tail's four-finger units on each
+                # side of the reference, so the tail takes fingers in eights.
                 set best {}
-                set low 25
-                set high 50
+                set low 13
+                set high 25
                 while {$low <= $high} {
                     set middle [expr {($low + $high) / 2}]
                     set fitted [core_fit $plan $devices $corners \
-                        [dict create nmos_fingers $n pmos_fingers $p tail_fingers [expr {4 * $middle}] \
+                        [dict create nmos_fingers $n pmos_fingers $p tail_fingers [expr {8 * $middle}] \
                             ref_fingers $ref_fingers mirror_l $length] $limit $ibias $divider_current]
                     if {$fitted ne ""} {
                         set best $fitted

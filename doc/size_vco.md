@@ -90,7 +90,7 @@ DECOR characterises the unit devices at each corner in one ngspice deck per corn
 
 ### Unknowns and rows
 
-The search tries 106 spirals (3 to 5 turns, 180 um to 300 um outer, 10 um to 20 um wide, with and without met4 strapping) whose L lies in the plan's range, 40 core sizes with the tail at the most fingers that keep the supply current inside 4 mA and the headroom line at every corner, and branch switches from 8 to 48 fingers. It ranks the spirals with a reference core, tries every core with the two best spirals, and refines the switches of the three best designs.
+The search tries 106 spirals (3 to 5 turns, 180 um to 300 um outer, 10 um to 20 um wide, with and without met4 strapping) whose L lies in the plan's range, up to 40 core sizes with the tail at the most fingers, in steps of 8 so that the layout can split it evenly, that keep the supply current inside 4 mA and the headroom line at every corner, and branch switches from 8 to 48 fingers. It ranks the spirals with a reference core, tries every core with the two best spirals, and refines the switches of the three best designs.
 
 For one spiral, core and pair of switches, the capacitances are shared out by a least-cost linear solve. Its unknowns are the always-on varactor's width, each branch's MIM and each branch's varactor width. Each code's capacitance is linear in them at fixed amplitudes. The solve holds both edges of every band at every corner, the lower edge with no load and the upper edge with 40 fF on each output, both with the plan's spread and the MIM capacitance corner that hurts the edge. It also holds the area row. Its cost is the tank loss of band 1 at vtune_lo at the corner with the least swing. The solve is repeated four times, each time with the swings and off-branch capacitances of the last, and the result is rounded to drawn fingers and MIM squares.
 
@@ -113,85 +113,85 @@ These figures come from `make sizes`, which ran `bin/decor size vco -plan plans/
 | part | size |
 |---|---|
 | spiral | 5 turns, 200 um outer, 12 um wide, 2 um space, met4 strapped, 4.067 nH, 75.2 fF across the tank |
-| core | NMOS 24 x 5 um, PMOS 32 x 5 um, tail 156 x 20 um over 4 x 20 um at L 0.5 um |
-| always-on varactor | 11 x 20 fingers of 4.98 um per side, coupled by 4 MIMs of 26.82 um |
-| branch 0 (b0) | MIM of 2 um (none needed), 13 x 20 fingers of 4.96 um of varactor, 24 x 5 um switch |
-| branch 1 (b1) | MIM of 11.50 um, 19 x 20 fingers of 4.82 um of varactor, 24 x 5 um switch |
+| core | NMOS 28 x 5 um, PMOS 28 x 5 um, tail 152 x 20 um over 4 x 20 um at L 0.5 um |
+| always-on varactor | 11 x 19 fingers of 4.95 um per side, coupled by 4 MIMs of 26.06 um |
+| branch 0 (b0) | MIM of 2 um (none needed), 14 x 20 fingers of 4.77 um of varactor, 32 x 5 um switch |
+| branch 1 (b1) | MIM of 11.82 um, 19 x 20 fingers of 4.85 um of varactor, 32 x 5 um switch |
 | bias | vbias 1.0 V from 4 over 5 units of res_xhigh_po, about 100 kohm to every biased node |
 
 | row | limit | worst | where | state |
 |---|---|---|---|---|
-| b1_low_edge | at most 1585 MHz | 1579.1 MHz | ss_cold | holds |
-| b1_high_edge | at least 1715 MHz | 1824.6 MHz | ff_cold | holds |
-| b2_low_edge | at most 1865 MHz | 1774.2 MHz | ss_cold | holds |
-| b2_high_edge | at least 1995 MHz | 2001.3 MHz | ff_cold | holds |
-| b3_low_edge | at most 2085 MHz | 1958.6 MHz | ss_cold | holds |
-| b3_high_edge | at least 2215 MHz | 2217.1 MHz | ff_cold | holds |
-| b4_low_edge | at most 2385 MHz | 2364.6 MHz | ss_cold | holds |
-| b4_high_edge | at least 2515 MHz | 2556.1 MHz | ff_hot | holds |
-| swing | at least 0.8 V | 0.572 V | ff_hot, band 1, vtune_lo | fails |
-| loop_gain | at least 2.5 | 1.930 | ff_hot, band 1, vtune_lo | fails |
-| off switch nodes | 0 V to 1.95 V | 0.091 V and 1.909 V | ss_cold, band 4, vtune_hi | holds |
-| core_current | at most 4 mA | 3.918 mA | ff_hot | holds |
-| headroom | at least 0 mV | 8 mV | ss_cold | holds |
-| area | at most 160000 um2 | 159042 um2 | estimate | holds |
+| b1_low_edge | at most 1585 MHz | 1578.8 MHz | ss_cold | holds |
+| b1_high_edge | at least 1715 MHz | 1823.7 MHz | ff_cold | holds |
+| b2_low_edge | at most 1865 MHz | 1777.0 MHz | ss_cold | holds |
+| b2_high_edge | at least 1995 MHz | 2001.1 MHz | ff_cold | holds |
+| b3_low_edge | at most 2085 MHz | 1956.0 MHz | ss_cold | holds |
+| b3_high_edge | at least 2215 MHz | 2217.0 MHz | ff_cold | holds |
+| b4_low_edge | at most 2385 MHz | 2366.6 MHz | ss_cold | holds |
+| b4_high_edge | at least 2515 MHz | 2558.2 MHz | ff_hot | holds |
+| swing | at least 0.8 V | 0.574 V | ff_hot, band 1, vtune_lo | fails |
+| loop_gain | at least 2.5 | 2.019 | ff_hot, band 1, vtune_lo | fails |
+| off switch nodes | 0 V to 1.95 V | 0.130 V and 1.870 V | ss_cold, band 4, vtune_hi | holds |
+| core_current | at most 4 mA | 3.815 mA | ff_hot | holds |
+| headroom | at least 0 mV | 3 mV | ss_cold | holds |
+| area | at most 160000 um2 | 159084 um2 | estimate | holds |
 
 The binding row is swing. The swing and loop-gain rows stand open in `signoff/pending`, so the command writes its outputs and reports them as unmet.
 
 | band | corner | lowest fmin (MHz) | highest fmax (MHz) | swing lo/hi (V) | loop gain lo/hi | Idd (mA) | headroom (mV) | binding |
 |---|---|---|---|---|---|---|---|---|
-| 1 | ss_cold | 1579.1 | 1911.4 | 0.901 / 1.308 | 4.57 / 7.50 | 3.475 | 8 | b1_low_edge |
-| 1 | tt | 1494.7 | 1873.7 | 0.740 / 1.161 | 3.15 / 5.69 | 3.727 | 228 | swing |
-| 1 | ff_hot | 1435.8 | 1826.5 | 0.572 / 0.921 | 1.93 / 3.65 | 3.918 | 478 | swing |
-| 4 | ss_cold | 2364.6 | 2605.9 | 1.551 / 1.902 | 9.65 / 13.49 | 3.475 | 8 | headroom |
-| 4 | tt | 2277.2 | 2591.7 | 1.337 / 1.737 | 7.00 / 10.76 | 3.727 | 228 | b4_high_edge |
-| 4 | ff_hot | 2188.4 | 2556.1 | 1.037 / 1.384 | 4.36 / 7.14 | 3.918 | 478 | b4_high_edge |
+| 1 | ss_cold | 1578.8 | 1907.6 | 0.899 / 1.294 | 4.75 / 7.73 | 3.378 | 3 | headroom |
+| 1 | tt | 1495.6 | 1871.1 | 0.740 / 1.150 | 3.29 / 5.89 | 3.630 | 220 | swing |
+| 1 | ff_hot | 1437.9 | 1825.8 | 0.574 / 0.917 | 2.02 / 3.79 | 3.815 | 468 | swing |
+| 4 | ss_cold | 2366.6 | 2589.0 | 1.521 / 1.845 | 9.82 / 13.47 | 3.378 | 3 | headroom |
+| 4 | tt | 2287.6 | 2582.1 | 1.316 / 1.692 | 7.19 / 10.86 | 3.630 | 220 | b4_high_edge |
+| 4 | ff_hot | 2207.9 | 2558.2 | 1.030 / 1.366 | 4.51 / 7.30 | 3.815 | 468 | b4_high_edge |
 
-`build/lo4band/budget.md` holds the same table for all four bands and seven corners. At tt and vtune_hi band 4 holds 405.7 fF of core with its 40 fF of wiring, 75.2 fF of spiral, 20 fF of other wiring, 305.0 fF of always-on varactor, 78.6 fF of off branches and 20 fF of load, 904.5 fF in all.
+`build/lo4band/budget.md` holds the same table for all four bands and seven corners. At tt and vtune_hi band 4 holds 404.9 fF of core with its 40 fF of wiring, 75.2 fF of spiral, 20 fF of other wiring, 288.0 fF of always-on varactor, 103.3 fF of off branches and 20 fF of load, 911.4 fF in all.
 
 ### Why the swing row is out of reach here
 
-The edges must hold with the varactor's process spread (its largest capacitance moves by about 15 % between ss and ff), the core's capacitance moving by 50 fF over the corners, the MIM corners and the 2 % spread, all at once. Over the seven corners the usable ratio of one varactor's capacitance at vtune_lo to that at vtune_hi is only about 2.1, against 2.9 at tt. Band 1 therefore needs a very wide tuning range, and band 4's fixed capacitance caps L near 4 nH. Most of band 1's capacitance is then varactor, and at ff_hot band 1 tunes down to about 1450 MHz, where the spiral's loss is highest. The worst loss is 4.9 mS in the spiral, 1.9 mS in the varactors and switches and 1.7 mS of pair gds, so Rp is 118 ohm.
+The edges must hold with the varactor's process spread (its largest capacitance moves by about 15 % between ss and ff), the core's capacitance moving by 50 fF over the corners, the MIM corners and the 2 % spread, all at once. Over the seven corners the usable ratio of one varactor's capacitance at vtune_lo to that at vtune_hi is only about 2.1, against 2.9 at tt. Band 1 therefore needs a very wide tuning range, and band 4's fixed capacitance caps L near 4 nH. Most of band 1's capacitance is then varactor, and at ff_hot band 1 tunes down to about 1450 MHz, where the spiral's loss is highest. The worst loss is 4.9 mS in the spiral, 1.7 mS in the varactors and switches and 1.6 mS of pair gds, so Rp is 122 ohm.
 
 `study/size_vco/variants.sh` sizes three variants of the plan with the same device table, each a copy of the plan with one or two keys changed. Their worst figures follow.
 
 | variant | worst swing | worst loop gain | what binds |
 |---|---|---|---|
-| the plan as committed (coupling_ratio 3, bias 1.0) | 0.572 V | 1.93 | swing, with area 0.6 % inside its row |
-| coupling_ratio 4, bias 1.1 | 0.553 V | 1.97 | swing, with area 1.0 % inside its row |
-| coupling_ratio 3, bias 1.1 | none written | | off switch nodes reach 1.970 V, over 1.95 V |
-| area_max 1e-6 (no area row) | 0.645 V | 2.24 | swing, at 184620 um2 of area |
+| the plan as committed (coupling_ratio 3, bias 1.0) | 0.574 V | 2.02 | swing, with area 0.6 % inside its row and the off switch nodes at 1.870 V |
+| coupling_ratio 4, bias 1.1 | 0.542 V | 1.83 | swing, with the off switch nodes at 1.937 V |
+| coupling_ratio 3, bias 1.1 | 0.606 V | 2.16 | swing, with the off switch nodes at 1.941 V, 9 mV inside 1.95 V |
+| area_max 1e-6 (no area row) | 0.633 V | 2.28 | swing, at 182864 um2 of area |
 
-The swing row cannot be met by any spiral, core and bank that the search tries under this plan. It stays open in `signoff/pending` with 0.572 V as the best figure of the solve, and the osc bench on the extracted block has the last word.
+A vbias of 1.1 V buys 32 mV of swing at the cost of all but 9 mV of the off switch nodes' stress margin, so the plan keeps 1.0 V, the bias that the architecture gives the off switch nodes. The swing row cannot be met by any spiral, core and bank that the search tries under this plan. It stays open in `signoff/pending` with 0.574 V as the best figure of the solve, and the osc bench on the extracted block has the last word.
 
 ## The schematic check
 
-`make size-check` runs `benches/size_check.tcl -misses tests/known_misses.txt`. It netlists the DECOR-written lo4band with the spiral's ladder, runs a 25 ns transient at tt for each band at vtune_lo with no load and at vtune_hi with 40 fF on each output, and compares the frequency of the last five periods with `predicted.tcl`. Every band oscillates. Three of the eight points lie within 3 % of the prediction and five lie below it by 3.5 % to 9.0 %. Those five are listed in `tests/known_misses.txt`, so the check reports them without failing.
+`make size-check` runs `benches/size_check.tcl -misses tests/known_misses.txt`. It netlists the DECOR-written lo4band with the spiral's ladder, runs a 25 ns transient at tt for each band at vtune_lo with no load and at vtune_hi with 40 fF on each output, and compares the frequency of the last five periods with `predicted.tcl`. Every band oscillates. Three of the eight points lie within 3 % of the prediction and five lie below it by 3.6 % to 8.6 %. Those five are listed in `tests/known_misses.txt`, so the check reports them without failing.
 
 | band | end | predicted (MHz) | simulated (MHz) | difference | swing (V) | Idd (mA) |
 |---|---|---|---|---|---|---|
-| 1 | vtune_lo | 1452.2 | 1479.9 | +1.91 % | 1.031 | 3.824 |
-| 1 | vtune_hi | 1911.3 | 1845.2 | -3.46 % | 1.361 | 3.759 |
-| 2 | vtune_lo | 1641.4 | 1663.4 | +1.34 % | 1.125 | 3.811 |
-| 2 | vtune_hi | 2085.3 | 1993.8 | -4.39 % | 1.418 | 3.740 |
-| 3 | vtune_lo | 1815.2 | 1814.2 | -0.05 % | 1.227 | 3.790 |
-| 3 | vtune_hi | 2297.6 | 2151.3 | -6.37 % | 1.500 | 3.708 |
-| 4 | vtune_lo | 2239.4 | 2142.7 | -4.32 % | 1.386 | 3.745 |
-| 4 | vtune_hi | 2623.9 | 2387.9 | -8.99 % | 1.582 | 3.669 |
+| 1 | vtune_lo | 1452.8 | 1478.0 | +1.73 % | 1.029 | 3.725 |
+| 1 | vtune_hi | 1909.1 | 1840.6 | -3.59 % | 1.352 | 3.663 |
+| 2 | vtune_lo | 1646.5 | 1664.7 | +1.10 % | 1.126 | 3.712 |
+| 2 | vtune_hi | 2081.8 | 1990.6 | -4.38 % | 1.413 | 3.645 |
+| 3 | vtune_lo | 1816.1 | 1812.4 | -0.20 % | 1.215 | 3.694 |
+| 3 | vtune_hi | 2292.9 | 2147.7 | -6.33 % | 1.485 | 3.617 |
+| 4 | vtune_lo | 2250.2 | 2153.7 | -4.29 % | 1.372 | 3.651 |
+| 4 | vtune_hi | 2614.0 | 2390.6 | -8.55 % | 1.567 | 3.579 |
 
-The misses matter for the design and not only for the model. At tt the schematic's upper edges of bands 2, 3 and 4 lie at 1993.8 MHz, 2151.3 MHz and 2387.9 MHz, below the rows' 1995 MHz, 2215 MHz and 2515 MHz. The sized block therefore does not cover bands 2 to 4 in the schematic, although the solve places them with margin. Those band-edge rows stand open in `signoff/pending` until the osc bench measures them on the extracted block.
+The misses matter for the design and not only for the model. At tt the schematic's upper edges of bands 2, 3 and 4 lie at 1990.6 MHz, 2147.7 MHz and 2390.6 MHz, below the rows' 1995 MHz, 2215 MHz and 2515 MHz. The sized block therefore does not cover bands 2 to 4 in the schematic, although the solve places them with margin. Those band-edge rows stand open in `signoff/pending` until the osc bench measures them on the extracted block.
 
 The error grows with the swing. `study/size_vco/run.sh` drives the sized core, and then the sized block without its spiral, with a sine across outp and outn at tt, and reads the fundamental's conductance and capacitance.
 
 | amplitude (V) | core -G (mS) | core C (pF) | block without spiral, band 4, vtune_hi, C (pF) |
 |---|---|---|---|
-| 0.05 (0.02 for the block) | 15.8 | 0.385 | 0.741 |
-| 0.4 | 10.0 | 0.335 | |
-| 0.8 | 6.4 | 0.316 | 0.674 |
-| 1.2 | 3.7 | 0.383 | 0.754 |
-| 1.5 | 2.3 | 0.445 | 0.847 |
+| 0.05 (0.02 for the block) | 15.9 | 0.380 | 0.738 |
+| 0.4 | 9.7 | 0.327 | |
+| 0.8 | 6.2 | 0.312 | 0.673 |
+| 1.2 | 3.6 | 0.378 | 0.755 |
+| 1.5 | 2.2 | 0.437 | 0.851 |
 
-At band 4's swing of about 1.5 V the block presents about 0.11 pF more than its small-signal capacitance, and the core accounts for about 0.06 pF of it. The rest of the gap to the simulated frequency comes from the harmonics of the voltage-limited waveform. The solve takes the core's small-signal capacitance, which is why it predicts high where the swing is large. The same drive shows where the swing model stands. The core's -G(A) meets band 1's tank loss at tt (about 5.2 mS) near 1.0 V, close to the 1.031 V that the schematic check measures, while 4/pi x Itail x Rp gives 0.740 V. A solve on the core's describing function would predict both better. It is not written yet.
+At band 4's swing of about 1.5 V the block presents about 0.11 pF more than its small-signal capacitance, and the core accounts for about 0.06 pF of it. The rest of the gap to the simulated frequency comes from the harmonics of the voltage-limited waveform. The solve takes the core's small-signal capacitance, which is why it predicts high where the swing is large. The same drive shows where the swing model stands. The core's -G(A) meets band 1's tank loss at tt (about 5.1 mS) near 1.0 V, close to the 1.029 V that the schematic check measures, while 4/pi x Itail x Rp gives 0.740 V. A solve on the core's describing function would predict both better. It is not written yet.
 
 ## Second methods
 
