@@ -197,7 +197,7 @@ At band 4's swing of about 1.5 V the block presents about 0.11 pF more than its 
 
 | figure | second method | agreement | test |
 |---|---|---|---|
-| core tail current, capacitance and -Re(Y) | `benches/core_op.tcl` on the sized core at the seven corners | tail within 1.2 %, -Re(Y) within 4.8 %, capacitance from +4.0 % (ss_hot) to -8.1 % (ff_cold) against the test's 8 %, so the test is a listed miss | `second-core-bench` in `tests/size_vco.test` |
+| core tail current, capacitance and -Re(Y) | `benches/core_op.tcl` on the sized core at the seven corners | tail within 1.3 %, -Re(Y) within 4.7 %, capacitance from +4.3 % (ss_hot) to -7.6 % (ff_cold), inside the test's 3 %, 10 % and 8 % | `second-core-bench` in `tests/size_vco.test` |
 | spiral capacitance across the tank | resonance of its 32-section ladder with 1.1 pF | within 5 % | `second-spiral-ladder` in `tests/size_vco.test` |
 | large-signal varactor capacitance | a transient of one 5 um finger at -0.29 V with 0.6 V of drive at 2.4 GHz | 3.15 fF from the tables against 3.29 fF | a run outside the tests |
 | least-cost solve | a two-unknown case with a known optimum, an infeasible case and a just-feasible case | exact | `solve-*` in `tests/size_vco.test` |
