@@ -8,8 +8,14 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky1
 OUT = build/lo4band
 CORE_GDS = $(OUT)/layout/lo4band_core.gds
 CORE_SPICE = $(OUT)/lo4band_core.spice
+VARACTOR_GDS = $(OUT)/layout/lo4band_varactor.gds
+BANK_GDS = $(OUT)/layout/lo4band_bank.gds
+SPIRAL_GDS = $(OUT)/layout/lo4band_spiral.gds
+TANK_CELLS = lo4band_varactor lo4band_bank lo4band_spiral
+TANK_SPICE = $(foreach cell,$(TANK_CELLS),$(OUT)/$(cell).spice)
+LAYOUT_PARTS = core varactor bank spiral
 
-.PHONY: all build sizes schematics update-schematics netlist layout structure core-op core-op-extracted size-check study signoff pending test test-tcl test-tank clean
+.PHONY: all build sizes schematics update-schematics netlist layout structure magic-drc spiral-extracted bank-off core-op core-op-extracted size-check study signoff pending test test-tcl test-tank clean
 
 all: build signoff
 
@@ -19,7 +25,7 @@ build: sizes schematics netlist layout
 # Rows that stand open in signoff/pending are reported as unmet without stopping the build.
 DECOR_SOURCES = $(wildcard lib/decor/*.tcl) bin/decor
 CELLS = lo4band lo4band_core lo4band_varactor lo4band_bank
-SCHEMATICS = $(foreach cell,$(CELLS),$(cell).sch $(cell).sym) lo4band_spiral.sym lo4band_dut.sym lo4band_cap_var.sym
+SCHEMATICS = $(foreach cell,$(CELLS),$(cell).sch $(cell).sym) lo4band_spiral.sch lo4band_spiral.sym lo4band_dut.sym lo4band_cap_var.sym
 
 sizes: $(OUT)/sizes.tcl
 
@@ -41,7 +47,7 @@ update-schematics: sizes
 
 # Schematic netlists
 # The LVS form goes to signoff; the simulation form carries the junction areas.
-netlist: $(CORE_SPICE) $(OUT)/sim/lo4band_core.spice
+netlist: $(CORE_SPICE) $(OUT)/sim/lo4band_core.spice $(TANK_SPICE)
 
 $(CORE_SPICE): xschem/lo4band_core.sch xschem/xschemrc xschem/netlist.sh
 	sh xschem/netlist.sh lo4band_core $(OUT)
@@ -49,19 +55,45 @@ $(CORE_SPICE): xschem/lo4band_core.sch xschem/xschemrc xschem/netlist.sh
 $(OUT)/sim/lo4band_core.spice: xschem/lo4band_core.sch xschem/xschemrc xschem/netlist.sh
 	sh xschem/netlist.sh lo4band_core $(OUT) sim
 
+$(TANK_SPICE): $(OUT)/%.spice: xschem/%.sch xschem/xschemrc xschem/netlist.sh
+	sh xschem/netlist.sh $* $(OUT)
+
 # Layout
 # Always redrawn, so that a planted patch in a copy of the project takes effect.
-# Magic goes on after a Tcl error, so the log is read for the written line.
+# Magic goes on after a Tcl error, so each log is read for the written line.
 layout: sizes
 	@mkdir -p $(OUT)/layout
-	@rm -f $(CORE_GDS)
-	$(MAGIC) layout/core.tcl < /dev/null > $(OUT)/layout/core.log 2>&1 || { cat $(OUT)/layout/core.log; exit 1; }
-	@grep "^core.tcl:" $(OUT)/layout/core.log
-	@grep -q "^core.tcl: wrote" $(OUT)/layout/core.log && test -s $(CORE_GDS) || { cat $(OUT)/layout/core.log; echo "layout: no $(CORE_GDS)"; exit 1; }
+	@for part in $(LAYOUT_PARTS); do \
+	    gds=$(OUT)/layout/lo4band_$$part.gds; log=$(OUT)/layout/$$part.log; \
+	    rm -f $$gds; \
+	    echo "layout: drawing lo4band_$$part"; \
+	    $(MAGIC) layout/$$part.tcl < /dev/null > $$log 2>&1 || { cat $$log; exit 1; }; \
+	    grep "^$$part.tcl:" $$log; \
+	    grep -q "^$$part.tcl: wrote" $$log && test -s $$gds || { cat $$log; echo "layout: no $$gds"; exit 1; }; \
+	done
 
 # Own layout checks
+# The bank's switch and driver have guard rings too, so its rings are checked with its dummies.
 structure: layout
-	$(PYTHON_EXE) checks/structure.py $(CORE_GDS)
+	$(PYTHON_EXE) checks/structure.py --check rings $(CORE_GDS)
+	$(PYTHON_EXE) checks/structure.py --check rings --check dummies $(BANK_GDS)
+	$(PYTHON_EXE) checks/structure.py --check marker $(SPIRAL_GDS)
+
+# Magic's full rules on the cells with varactors
+# Stands in for signoff's drc on licon.16, which Magic flags on every varactor gate (signoff/pending).
+magic-drc: layout
+	sh checks/magic_drc.sh $(VARACTOR_GDS) lo4band_varactor
+	sh checks/magic_drc.sh $(BANK_GDS) lo4band_bank
+
+# Spiral's own extraction for its second methods
+# The plate check in tests/spiral_layout.test reads it, so test-tcl runs after it.
+spiral-extracted: layout netlist
+	signoff extract signoff/lo4band.toml lo4band_spiral
+
+# Bank off state on the extracted bank, at ff_hot with 0.6 V per side
+bank-off: layout netlist
+	signoff extract signoff/lo4band.toml lo4band_bank
+	tclsh benches/bank_off.tcl -netlist build/extracted/lo4band_bank.spice
 
 # Core operating point at the seven corners
 core-op: netlist
@@ -91,7 +123,7 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@grep -vE '^\s*(#|$$)' signoff/pending || echo "  none"
 
-test-tcl:
+test-tcl: spiral-extracted
 	tclsh tests/all.tcl
 
 # DECOR's tank arithmetic on the reference paper's plan
@@ -102,7 +134,7 @@ test-tank:
 	bin/decor tank -L 2.3n -bands '$(PAPER_BANDS)' -branches 2 2>&1
 	tclsh tests/all.tcl units.test tank.test fom.test
 
-test: test-tcl structure core-op core-op-extracted size-check study signoff
+test: test-tcl structure magic-drc bank-off core-op core-op-extracted size-check study signoff
 
 clean:
 	rm -rf build

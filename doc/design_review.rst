@@ -42,7 +42,7 @@ Findings 15 to 21 were raised against the plan as it was changed for those five 
      - In code 00 the switch nodes float, swing below ground at ff and 125 C, and turn the off switch on at the peaks. That adds capacitance and loss that only a transient shows, and b4_fmax falls past its margin.
      - Misses b4_high_edge
      - A high-value resistor gives every switch node a DC path, to vss when its switch is on. Band 4 is sized from the large-signal osc bench. Finding 14 replaces vdd as the off-state bias with about 1.0 V.
-     - The osc bench's b4_high_edge at ff_hot (``lo4band:spec:b4_high_edge``). The one-branch off-state transient at ff and 125 C is ``case5_switch.spice`` of ``study/review2/run.sh``, whose node trough stays at 1.28 V (1.8 V bias) or 0.49 V (1.0 V bias).
+     - The osc bench's b4_high_edge at ff_hot (``lo4band:spec:b4_high_edge``). The one-branch off-state transient at ff and 125 C is ``case5_switch.spice`` of ``study/review2/run.sh``, whose node trough stays at 1.28 V (1.8 V bias) or 0.49 V (1.0 V bias). On the extracted bank, ``make bank-off`` runs ``benches/bank_off.tcl`` at ff_hot with 0.6 V a side: the least switch node is 0.518 V and the off bank adds 0.21 fF at most, against limits of -0.1 V and 2 fF (``tests/bank_off.test`` holds the cases just past each limit).
    * - 5
      - A bench deck netlisted for CACE would carry model lines, CACE tokens or xschem's own lo4band subcircuit. ngspice then either stops on the parameter mismatch or keeps whichever lo4band comes first.
      - Blocks every row
@@ -127,7 +127,7 @@ Findings 15 to 21 were raised against the plan as it was changed for those five 
      - cap_var_lvt tunes over the whole 0.4 V to 1.4 V only with its n-well on the tank and its gate on vtune. With the gate on the tank, Cmax/Cmin falls to 1.27 at ss and 125 C. The well then loads each tank node with 0.12 fF/um2 of area capacitance in Magic's extraction, and with substrate loss that no model holds. An always-on varactor of about 750 um per side, enough for band 1 on its own, adds tens of fF at band 4 on top of its Cmin.
      - Eats band 4's budget and band 1's swing
      - Every varactor is drawn at L 0.18 um, where the worst Q at 1.6 GHz and 125 C is 9.8, against 3.1 at 0.5 um. The tuning range is spread over the branches, so the always-on varactor stays small. The solve counts the well's area capacitance.
-     - The budget table of ``decor size vco``, which draws every varactor with its n-well on vtune or on an internal branch node, so no well sits on the tank. The band-4 edge rows on the extracted block (``lo4band:spec:b4_low_edge``, ``lo4band:spec:b4_high_edge``, ``unbuilt:cell:lo4band``). The tank Q of the pnoise bench (``lo4band:spec:phase_noise``).
+     - The budget table of ``decor size vco``, which draws every varactor with its n-well on vtune or on an internal branch node, so no well sits on the tank. The solve does not yet carry the well's capacitance on an internal branch node, which the extracted bank shows (case T-2 below). The band-4 edge rows on the extracted block (``lo4band:spec:b4_low_edge``, ``lo4band:spec:b4_high_edge``, ``unbuilt:cell:lo4band``). The tank Q of the pnoise bench (``lo4band:spec:phase_noise``).
 
 Findings of the core's first cut
 --------------------------------
@@ -163,3 +163,39 @@ The core's sizing run found these. The figures and the commands that made them a
      - Eats band 4's margin
      - None yet. ``decor size vco`` takes the extracted core capacitance into band 4's budget, and a later cut of the layout can trade finger pitch and bus placement for wiring.
      - ``benches/core_op.tcl -extracted`` on the extraction from ``signoff extract``. Band 4's upper edge (``lo4band:spec:b4_high_edge``) and the sizing of ``decor size vco``.
+
+Findings of the tank cells' layout
+----------------------------------
+
+Drawing and extracting the varactor, bank and spiral cells found these. The guides *lo4band varactor cell*, *lo4band bank cell* and *lo4band spiral cell* give the commands and figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 10 32 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - T-1
+     - Magic's full rules report "All taps must be contacted (licon.16)" on every cap_var_lvt gate, 418 in the varactor cell and 1,320 in the bank. The kit's own varactor from its device generator draws the same error, one per gate, and the kit's KLayout deck passes the cells.
+     - signoff's drc cannot pass a cell with varactors
+     - None in the drawing. The item stands in ``signoff/pending`` with a reason that starts with "tool:", and ``make magic-drc`` stands in for it. It passes a cell only when every Magic error is licon.16 and lies wholly on a varactor gate. Magic's licon.16 does not fire on an uncontacted n-tap island at all, so the stand-in cannot catch one either; that case is a listed miss.
+     - ``checks/magic_drc.tcl`` and ``tests/magic_drc.test``. The pending rows ``lo4band:drc:lo4band_varactor/licon.16`` and ``lo4band:drc:lo4band_bank/licon.16``.
+   * - T-2
+     - The extracted bank in the off state puts 669 fF across the tank at ff_hot and vtune 0.4 V, against 82 fF in the schematic. The branch varactors' n-well junction on the floating well nodes gives 239 fF of it, the gate and switch nodes' plates and wiring 158 fF, the other extracted capacitors 101 fF and the per-finger devices of the extraction 89 fF. Band 4's whole tank may hold only 0.985 pF at its top edge.
+     - Misses band 4's rows
+     - None in the layout, since the well's junction is its area. ``decor size vco`` has to carry each floating branch node's capacitance to the substrate, or the branch has to keep its varactor wells on a node that is quiet in the off state.
+     - ``make bank-off`` and ``study/bank_off/breakdown.tcl``. The band-4 edge rows on the extracted block (``lo4band:spec:b4_low_edge``, ``lo4band:spec:b4_high_edge``).
+   * - T-3
+     - A dummy MIM whose plates are tied only to each other leaves a node that only capacitors reach. ngspice's operating point of the extracted bank then fails on a singular matrix, and its gmin and source stepping fail.
+     - Blocks every bench of the extracted bank
+     - Each dummy's island is tied to the substrate by a p-tap under its tab. LVS still drops the dummy as a shorted capacitor.
+     - ``make bank-off``, whose runs start every switch node within 10 mV of vbias, and ``checks/structure.py --check dummies``.
+   * - T-4
+     - ngspice's default sparse solver takes about 2.5 s a time point on the extracted bank, whose 1,320 varactor fingers each bring their own instance.
+     - Costs CI time
+     - The off-state bench sets ``.options klu``, about 25 times faster on the same deck, and a 5 ps step, since its drive frequency is fixed. The bench takes 264 s on two runs at a time.
+     - The CI time of every landing. The osc bench will meet the same netlist in the block (``unbuilt:cell:lo4band``).
+

@@ -12,25 +12,12 @@ if {[info exists env(CORE_SIZES)]} {set sizes_file $env(CORE_SIZES)}
 set out_dir build/lo4band/layout
 if {[info exists env(CORE_OUT)]} {set out_dir $env(CORE_OUT)}
 
-# Read the sizes in a safe interpreter
-set reader [interp create -safe]
-if {[catch {
-    set handle [open $sizes_file]
-    $reader eval [read $handle]
-    close $handle
-} message]} {
-    puts stderr "core.tcl: cannot read sizes from $sizes_file: $message"
-    exit 1
+# Read the sizes
+set keys {nmos_fingers nmos_finger_w nmos_l pmos_fingers pmos_finger_w pmos_l
+          tail_fingers ref_fingers mirror_finger_w mirror_l}
+dict for {key value} [draw::read_sizes core.tcl $sizes_file [lmap key $keys {string cat core_ $key}]] {
+    set [string range $key 5 end] $value
 }
-foreach key {nmos_fingers nmos_finger_w nmos_l pmos_fingers pmos_finger_w pmos_l
-             tail_fingers ref_fingers mirror_finger_w mirror_l} {
-    if {![$reader eval [list info exists core_$key]]} {
-        puts stderr "core.tcl: $sizes_file has no core_$key"
-        exit 1
-    }
-    set $key [$reader eval [list set core_$key]]
-}
-interp delete $reader
 
 # Check the finger counts
 if {$nmos_fingers % 4 || $pmos_fingers % 4} {
@@ -222,25 +209,5 @@ set label_y [expr {([lindex [dict get $nmos bars bottom] 3] + $ny1) / 2.0}]
 draw::pin outp metal3 [expr {$left_x1 + 0.9}] [expr {$label_y - 0.1}] [expr {$left_x1 + 1.1}] [expr {$label_y + 0.1}] 4
 draw::pin outn metal3 [expr {$right_x1 + 0.9}] [expr {$label_y - 0.1}] [expr {$right_x1 + 1.1}] [expr {$label_y + 0.1}] 5
 
-# Write the views
-#
-# Writes the GDS before saving, because saving under a path renames the cell.
-file mkdir $out_dir
-gds write $out_dir/lo4band_core.gds
-save $out_dir/lo4band_core.mag
-puts "core.tcl: wrote $out_dir/lo4band_core.gds"
-
-# Report DRC
-select top cell
-drc style drc(full)
-drc on
-drc check
-drc catchup
-set errors [drc list count total]
-puts "core.tcl: Magic DRC errors $errors"
-if {$errors > 0} {
-    foreach {why boxes} [drc listall why] {
-        puts "core.tcl: DRC [llength $boxes] x $why"
-    }
-}
-quit -noprompt
+# Write the views and report DRC
+draw::finish core.tcl lo4band_core $out_dir

@@ -3,10 +3,29 @@
 # Coordinates are in microns on the 5 nm grid. Each procedure paints Magic
 # types of the sky130A technology into the edit cell.
 
-namespace eval draw {}
+namespace eval draw {
+    # Mirror axes in x and in y, or empty for none
+    variable flip ""
+    variable flip_y ""
+}
 
 # Paint one rectangle
+#
+# With draw::flip set to an x coordinate, the rectangle is mirrored about
+# that vertical axis, and with draw::flip_y set to a y coordinate about that
+# horizontal axis, so that one side of a differential cell can be drawn twice
+# by the same code.
 proc draw::rect {type x1 y1 x2 y2} {
+    variable flip
+    variable flip_y
+    if {$flip ne ""} {
+        set x1 [expr {2 * $flip - $x1}]
+        set x2 [expr {2 * $flip - $x2}]
+    }
+    if {$flip_y ne ""} {
+        set y1 [expr {2 * $flip_y - $y1}]
+        set y2 [expr {2 * $flip_y - $y2}]
+    }
     if {$x2 < $x1} {lassign [list $x1 $x2] x2 x1}
     if {$y2 < $y1} {lassign [list $y1 $y2] y2 y1}
     box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
@@ -18,6 +37,14 @@ proc draw::rect {type x1 y1 x2 y2} {
 # Magic's port command fails without a message when it is called from inside
 # a namespace, so both commands run at global level.
 proc draw::pin {name layer x1 y1 x2 y2 index} {
+    variable flip
+    variable flip_y
+    if {$flip ne ""} {
+        lassign [list [expr {2 * $flip - $x2}] [expr {2 * $flip - $x1}]] x1 x2
+    }
+    if {$flip_y ne ""} {
+        lassign [list [expr {2 * $flip_y - $y2}] [expr {2 * $flip_y - $y1}]] y1 y2
+    }
     box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
     uplevel #0 [list label $name c $layer]
     uplevel #0 [list port make $index]
@@ -202,4 +229,303 @@ proc draw::abba {units a b} {
         lappend owners [expr {($unit % 4) in {0 3} ? $a : $b}]
     }
     return $owners
+}
+
+# Via stacks on the upper metals
+proc draw::via3 {x1 y1 x2 y2} {
+    rect metal3 [expr {$x1 - 0.06}] [expr {$y1 - 0.06}] [expr {$x2 + 0.06}] [expr {$y2 + 0.06}]
+    rect metal4 [expr {$x1 - 0.06}] [expr {$y1 - 0.06}] [expr {$x2 + 0.06}] [expr {$y2 + 0.06}]
+    rect via3 $x1 $y1 $x2 $y2
+}
+
+proc draw::via4 {x1 y1 x2 y2} {
+    rect metal4 [expr {$x1 - 0.12}] [expr {$y1 - 0.12}] [expr {$x2 + 0.12}] [expr {$y2 + 0.12}]
+    rect metal5 [expr {$x1 - 0.12}] [expr {$y1 - 0.12}] [expr {$x2 + 0.12}] [expr {$y2 + 0.12}]
+    rect via4 $x1 $y1 $x2 $y2
+}
+
+# MIM capacitor unit
+#
+# Paints the cap_mim_m3_1 top plate of w by l with its lower-left corner at
+# x y, the contact array inside it and met4 over it. The met3 bottom plate is
+# the caller's, so that units in a row can share one plate. Returns the met4
+# box of the top plate.
+proc draw::mim {x y w l} {
+    set x2 [expr {$x + $w}]
+    set y2 [expr {$y + $l}]
+    rect mimcap $x $y $x2 $y2
+    rect mimcc [expr {$x + 0.4}] [expr {$y + 0.4}] [expr {$x2 - 0.4}] [expr {$y2 - 0.4}]
+    rect metal4 [expr {$x + 0.3}] [expr {$y + 0.3}] [expr {$x2 - 0.3}] [expr {$y2 - 0.3}]
+    return [list [expr {$x + 0.3}] [expr {$y + 0.3}] [expr {$x2 - 0.3}] [expr {$y2 - 0.3}]]
+}
+
+# Varactor row
+#
+# Draws fingers gates of cap_var_lvt, each w wide (across the n-tap stripe)
+# and l long, with n-tap contact columns between and outside them. The gates
+# are tied by poly bars above and below the stripe, each with a met1 bar. The
+# contact columns carry met1 up to a met2 bus across the row's middle. The
+# n-well is the caller's. Returns a dict of the stripe, the two met1 gate bars
+# and the met2 bus.
+proc draw::varactor_row {x y w l fingers} {
+    set pitch [expr {$l + 0.17 + 2 * 0.25}]
+    set y1 [expr {$y + $w}]
+    set columns [expr {$fingers + 1}]
+    set xc0 [expr {$x + 0.085}]
+    set xcn [expr {$xc0 + $fingers * $pitch}]
+
+    # stripe and gates
+    rect nsd [expr {$xc0 - 0.205}] $y [expr {$xcn + 0.205}] $y1
+    for {set finger 0} {$finger < $fingers} {incr finger} {
+        set gx [expr {$xc0 + 0.085 + 0.25 + $finger * $pitch}]
+        rect poly $gx [expr {$y - 0.3}] [expr {$gx + $l}] [expr {$y1 + 0.3}]
+    }
+
+    # poly bars with contacts
+    set bars [dict create]
+    foreach {side by1 by2} [list bottom [expr {$y - 0.8}] [expr {$y - 0.3}] top [expr {$y1 + 0.3}] [expr {$y1 + 0.8}]] {
+        set gx1 [expr {$xc0 + 0.085 + 0.25}]
+        set gx2 [expr {$gx1 + ($fingers - 1) * $pitch + $l}]
+        rect poly [expr {$gx1 - 0.1}] $by1 [expr {$gx2 + 0.1}] $by2
+        set cy [expr {($by1 + $by2) / 2.0}]
+        for {set finger 0} {$finger < $fingers} {incr finger} {
+            set cx [expr {$gx1 + $finger * $pitch + $l / 2.0}]
+            rect polycont [expr {$cx - 0.085}] [expr {$cy - 0.085}] [expr {$cx + 0.085}] [expr {$cy + 0.085}]
+        }
+        rect locali [expr {$gx1 + $l / 2.0 - 0.165}] [expr {$cy - 0.085}] [expr {$gx2 - $l / 2.0 + 0.165}] [expr {$cy + 0.085}]
+        rect mcon [expr {$gx1 + $l / 2.0 - 0.085}] [expr {$cy - 0.085}] [expr {$gx2 - $l / 2.0 + 0.085}] [expr {$cy + 0.085}]
+        set bar [list [expr {$gx1 + $l / 2.0 - 0.145}] [expr {$cy - 0.145}] [expr {$gx2 - $l / 2.0 + 0.145}] [expr {$cy + 0.145}]]
+        rect metal1 {*}$bar
+        dict set bars $side $bar
+    }
+
+    # contact columns and well bus
+    set ym [expr {($y + $y1) / 2.0}]
+    set bus [list [expr {$xc0 - 0.13}] [expr {$ym - 0.7}] [expr {$xcn + 0.13}] [expr {$ym + 0.7}]]
+    for {set column 0} {$column < $columns} {incr column} {
+        set xc [expr {$xc0 + $column * $pitch}]
+        rect nsc [expr {$xc - 0.085}] [expr {$y + 0.12}] [expr {$xc + 0.085}] [expr {$y1 - 0.12}]
+        rect locali [expr {$xc - 0.085}] [expr {$y + 0.04}] [expr {$xc + 0.085}] [expr {$y1 - 0.04}]
+        rect mcon [expr {$xc - 0.085}] [expr {$y + 0.12}] [expr {$xc + 0.085}] [expr {$y1 - 0.12}]
+        rect metal1 [expr {$xc - 0.13}] [expr {$y + 0.06}] [expr {$xc + 0.13}] [expr {$y1 - 0.06}]
+        rect via1 [expr {$xc - 0.13}] [expr {$ym - 0.6}] [expr {$xc + 0.13}] [expr {$ym + 0.6}]
+    }
+    rect metal2 {*}$bus
+    return [dict create diff [list [expr {$xc0 - 0.205}] $y [expr {$xcn + 0.205}] $y1] bars $bars bus $bus pitch $pitch]
+}
+
+# High-value poly resistor
+#
+# Draws a res_xhigh_po body w wide and l long between two contact heads,
+# running upwards from x y. Each head ends in a met1 pad. Returns the lower
+# and upper met1 pads.
+proc draw::xres {x y w l} {
+    set head 2.16
+    set yb [expr {$y + $head}]
+    set yt [expr {$yb + $l}]
+    rect xpc $x $y [expr {$x + $w}] $yb
+    rect xpres $x $yb [expr {$x + $w}] $yt
+    rect xpc $x $yt [expr {$x + $w}] [expr {$yt + $head}]
+    set pads {}
+    foreach {hy1 hy2} [list $y $yb $yt [expr {$yt + $head}]] {
+        rect locali $x $hy1 [expr {$x + $w}] $hy2
+        set cx [expr {$x + $w / 2.0}]
+        rect mcon [expr {$cx - 0.085}] [expr {$hy1 + 0.3}] [expr {$cx + 0.085}] [expr {$hy2 - 0.3}]
+        set pad [list [expr {$cx - 0.145}] [expr {$hy1 + 0.24}] [expr {$cx + 0.145}] [expr {$hy2 - 0.24}]]
+        rect metal1 {*}$pad
+        lappend pads $pad
+    }
+    return $pads
+}
+
+# Varactor array
+#
+# Draws units varactor rows of fingers gates each, in columns side by side,
+# filling each column from the bottom. Each column has a gate spine on its
+# left, tied to both gate bars of every row, and a well spine on its right,
+# tied to every row's well bus, both on met3 or both on met2 as spine says.
+# One n-well covers the array. Returns a dict of the n-well box and the
+# lists of gate and well spine boxes. The spines span the array's height and
+# the caller extends them.
+proc draw::varactor_array {x y w l fingers units columns {spine metal3}} {
+    set per_column [expr {($units + $columns - 1) / $columns}]
+    set pitch [expr {$l + 0.17 + 2 * 0.25}]
+    set row_length [expr {$fingers * $pitch + 0.58}]
+    set row_pitch [expr {$w + 2.2}]
+    set column_pitch [expr {$row_length + 5.0}]
+    set top [expr {$y + ($per_column - 1) * $row_pitch + $w + 0.8}]
+    set gate_spines {}
+    set well_spines {}
+    set placed 0
+    for {set column 0} {$column < $columns && $placed < $units} {incr column} {
+        set gate_x1 [expr {$x + $column * $column_pitch}]
+        set row_x [expr {$gate_x1 + 2.12}]
+        set well_x1 [expr {$row_x + $row_length + 0.8}]
+        set gate_spine [list $gate_x1 [expr {$y - 0.8}] [expr {$gate_x1 + 1.0}] $top]
+        set well_spine [list $well_x1 [expr {$y - 0.8}] [expr {$well_x1 + 1.0}] $top]
+        rect $spine {*}$gate_spine
+        rect $spine {*}$well_spine
+        lappend gate_spines $gate_spine
+        lappend well_spines $well_spine
+
+        # rows of this column
+        for {set index 0} {$index < $per_column && $placed < $units} {incr index} {
+            set row_y [expr {$y + $index * $row_pitch}]
+            set row [varactor_row $row_x $row_y $w $l $fingers]
+            incr placed
+
+            # tie the gate bars to the gate spine
+            foreach side {top bottom} {
+                lassign [dict get $row bars $side] bx1 by1 bx2 by2
+                set cy [expr {($by1 + $by2) / 2.0}]
+                via1 [expr {$bx1 + 0.03}] [expr {$cy - 0.13}] [expr {$bx1 + 0.33}] [expr {$cy + 0.13}]
+                rect metal2 [expr {$gate_x1 + 0.2}] [expr {$cy - 0.16}] [expr {$bx1 + 0.36}] [expr {$cy + 0.16}]
+                if {$spine eq "metal3"} {
+                    via2 [expr {$gate_x1 + 0.3}] [expr {$cy - 0.14}] [expr {$gate_x1 + 0.7}] [expr {$cy + 0.14}]
+                }
+            }
+
+            # tie the well bus to the well spine
+            lassign [dict get $row bus] - wy1 wx2 wy2
+            set cy [expr {($wy1 + $wy2) / 2.0}]
+            rect metal2 $wx2 [expr {$cy - 0.5}] [expr {$well_x1 + 0.8}] [expr {$cy + 0.5}]
+            if {$spine eq "metal3"} {
+                via2 [expr {$well_x1 + 0.3}] [expr {$cy - 0.3}] [expr {$well_x1 + 0.7}] [expr {$cy + 0.3}]
+            }
+        }
+    }
+
+    # n-well over the rows
+    set last [lindex $well_spines end]
+    set well [list [expr {$x + 2.12 - 0.12 - 0.6}] [expr {$y - 1.3}] [expr {[lindex $last 0] - 0.8 + 0.12 + 0.6}] [expr {$top + 0.5}]]
+    rect nwell {*}$well
+    return [dict create well $well gate_spines $gate_spines well_spines $well_spines]
+}
+
+# MIM units on one bottom plate
+#
+# Draws count units of w by l in a row from x y on a shared met3 plate, with
+# their met4 top plates joined. Returns a dict of the met3 plate, the met4
+# top strap and the capm boxes.
+proc draw::mim_group {x y w l count} {
+    set space 1.0
+    set enclosure 0.3
+    set length [expr {$count * $w + ($count - 1) * $space}]
+    set plate [list [expr {$x - $enclosure}] [expr {$y - $enclosure}] [expr {$x + $length + $enclosure}] [expr {$y + $l + $enclosure}]]
+    rect metal3 {*}$plate
+    set units {}
+    for {set unit 0} {$unit < $count} {incr unit} {
+        set ux [expr {$x + $unit * ($w + $space)}]
+        draw::mim $ux $y $w $l
+        lappend units [list $ux $y [expr {$ux + $w}] [expr {$y + $l}]]
+    }
+    set strap [list [expr {$x + 0.3}] [expr {$y + 0.3}] [expr {$x + $length - 0.3}] [expr {$y + $l - 0.3}]]
+    rect metal4 {*}$strap
+    return [dict create plate $plate strap $strap units $units]
+}
+
+# Dummy MIM unit
+#
+# Draws a unit of w by l at x y on a met3 island of its own, ties its top
+# plate to the island with a via3 array on a tab beside it, and ties the
+# island to the substrate under the tab. side is left or right, the side of
+# the tab. Returns the island box, tab included.
+proc draw::mim_dummy {x y w l side} {
+    set enclosure 0.3
+    set tab 2.0
+    set x2 [expr {$x + $w}]
+    set y2 [expr {$y + $l}]
+    draw::mim $x $y $w $l
+    if {$side eq "left"} {
+        set island [list [expr {$x - $enclosure - $tab}] [expr {$y - $enclosure}] [expr {$x2 + $enclosure}] [expr {$y2 + $enclosure}]]
+        set tx1 [expr {$x - $enclosure - $tab + 0.3}]
+        rect metal4 $tx1 [expr {$y + 0.3}] [expr {$x + 0.3}] [expr {$y2 - 0.3}]
+    } else {
+        set island [list [expr {$x - $enclosure}] [expr {$y - $enclosure}] [expr {$x2 + $enclosure + $tab}] [expr {$y2 + $enclosure}]]
+        set tx1 [expr {$x2 + 0.8}]
+        rect metal4 [expr {$x2 - 0.3}] [expr {$y + 0.3}] [expr {$x2 + $enclosure + $tab - 0.3}] [expr {$y2 - 0.3}]
+    }
+    rect metal3 {*}$island
+    via3 $tx1 [expr {$y + 0.5}] [expr {$tx1 + 1.0}] [expr {$y2 - 0.5}]
+    substrate_tie $tx1 [expr {$y + 0.5}]
+    return $island
+}
+
+# Substrate tie
+#
+# Paints a 1 um p-tap square at x y with a contact stack up to met3, so that
+# a dummy plate sits at the substrate's potential. A plate tied to nothing
+# else leaves a node that only capacitors reach, and ngspice's operating
+# point then fails on a singular matrix.
+proc draw::substrate_tie {x y} {
+    set x2 [expr {$x + 1.0}]
+    set y2 [expr {$y + 1.0}]
+    set cx [expr {$x + 0.5}]
+    set cy [expr {$y + 0.5}]
+    rect psd $x $y $x2 $y2
+    rect psc [expr {$cx - 0.085}] [expr {$cy - 0.085}] [expr {$cx + 0.085}] [expr {$cy + 0.085}]
+    rect locali [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
+    rect mcon [expr {$cx - 0.085}] [expr {$cy - 0.085}] [expr {$cx + 0.085}] [expr {$cy + 0.085}]
+    via1 [expr {$cx - 0.15}] [expr {$cy - 0.15}] [expr {$cx + 0.15}] [expr {$cy + 0.15}]
+    via2 [expr {$cx - 0.16}] [expr {$cy - 0.16}] [expr {$cx + 0.16}] [expr {$cy + 0.16}]
+}
+
+# Read sizes
+#
+# Evaluates the sizes file in a safe interpreter and returns a dict of the
+# keys asked for. Stops the script with one line naming the file or the
+# first missing key.
+proc draw::read_sizes {script path keys} {
+    set reader [interp create -safe]
+    if {[catch {
+        set handle [open $path]
+        $reader eval [read $handle]
+        close $handle
+    } message]} {
+        puts stderr "$script: cannot read sizes from $path: $message"
+        exit 1
+    }
+    set sizes [dict create]
+    foreach key $keys {
+        if {![$reader eval [list info exists $key]]} {
+            puts stderr "$script: $path has no $key"
+            exit 1
+        }
+        dict set sizes $key [$reader eval [list set $key]]
+    }
+    interp delete $reader
+    return $sizes
+}
+
+# Write the views and report DRC
+#
+# Writes the GDS before saving, because saving under a path renames the
+# cell. Magic's commands run at global level, as the drawing's do. Each
+# error line names the rule and its first two places, and every place when
+# LAYOUT_DRC_ALL is set.
+proc draw::finish {script cell out_dir} {
+    file mkdir $out_dir
+    uplevel #0 [list gds write $out_dir/$cell.gds]
+    uplevel #0 [list save $out_dir/$cell.mag]
+    puts "$script: wrote $out_dir/$cell.gds"
+
+    # run Magic's full rules
+    uplevel #0 {
+        select top cell
+        drc style drc(full)
+        drc on
+        drc check
+        drc catchup
+    }
+    set errors [uplevel #0 {drc list count total}]
+    puts "$script: Magic DRC errors $errors"
+    if {$errors > 0} {
+        foreach {why boxes} [uplevel #0 {drc listall why}] {
+            puts "$script: DRC [llength $boxes] x $why at [lrange $boxes 0 1]"
+            if {[info exists ::env(LAYOUT_DRC_ALL)]} {
+                foreach place $boxes {puts "  $place"}
+            }
+        }
+    }
+    uplevel #0 {quit -noprompt}
 }

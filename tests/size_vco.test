@@ -201,7 +201,7 @@ test solve-lo4band {lo4band's plan places all four codes at every corner} -body 
     }
     list $lo4band_outcome $held [file exists [file join $lo4band_out sizes.tcl]] \
         [llength [glob -directory [file join $lo4band_out xschem] *.sch *.sym]]
-} -result {ok {1 1 1 1 1 1 1 1} 1 11}
+} -result {ok {1 1 1 1 1 1 1 1} 1 12}
 
 test solve-first-lines {every file the sizing writes says in its first line that DECOR wrote it} -body {
     set missing {}

@@ -24,7 +24,7 @@ file mkdir $rundir
 
 set cell_files [list \
     lo4band_core.sch lo4band_core.sym lo4band_varactor.sch lo4band_varactor.sym \
-    lo4band_bank.sch lo4band_bank.sym lo4band_spiral.sym lo4band.sch lo4band.sym lo4band_dut.sym lo4band_cap_var.sym]
+    lo4band_bank.sch lo4band_bank.sym lo4band_spiral.sch lo4band_spiral.sym lo4band.sch lo4band.sym lo4band_dut.sym lo4band_cap_var.sym]
 set ignored_keys {spiral_turns spiral_outer spiral_width spiral_space}
 
 proc read_text {path} {
@@ -202,7 +202,7 @@ test write-twice {the same sizes give byte-identical files in another folder} {
     lmap name $cell_files {
         expr {[read_text [file join $folder $name]] eq [read_text [file join $again $name]]}
     }
-} [lrepeat 11 1]
+} [lrepeat 12 1]
 
 test netlist-all {xschem reads every schematic back and netlists it in both forms} {
     set result {}
@@ -361,6 +361,14 @@ test spiral-lvs {the LVS form holds one res_generic_m5, in .subckt lo4band_spira
         [regexp {\.include} $text]
 } {1 {p n} 1 {p n} res_generic_m5 15 1 0}
 
+test spiral-sheet {the spiral's own sheet netlists to the same marker as the symbol's LVS view} {
+    lassign [run_netlist [file join $folder lo4band_spiral.sch] $net lvs] status output
+    set own [lindex [devices [read_netlist [netlist_path $net lvs lo4band_spiral]] lo4band_spiral] 0]
+    set placed [lindex [devices [read_netlist [netlist_path $net lvs lo4band]] lo4band_spiral] 0]
+    list $status [lsort [dict get $own nodes]] [dict get $own model] \
+        [expr {[parameter $own W] == [parameter $placed W]}] [expr {[parameter $own L] == [parameter $placed L]}]
+} {0 {n p} res_generic_m5 1 1}
+
 test spiral-sim {the simulation form calls the ladder, includes its file and holds no res_generic_m5} {
     set text [read_text [netlist_path $net sim lo4band]]
     set netlist [read_netlist [netlist_path $net sim lo4band]]
@@ -455,7 +463,7 @@ test ignored-keys {the spiral's geometry keys are not needed by the writer} {
     set folder [file join $rundir no_geometry]
     set paths [::decor::xschem::write_cells [dict remove $small {*}$ignored_keys] $folder]
     llength $paths
-} 11
+} 12
 
 test path-keys-unread {a branch without varactors needs none of its path keys} {
     set sizes $small
@@ -463,7 +471,7 @@ test path-keys-unread {a branch without varactors needs none of its path keys} {
         set sizes [dict remove $sizes bank0_$name]
     }
     llength [::decor::xschem::write_cells $sizes [file join $rundir no_path_keys]]
-} 11
+} 12
 
 test malformed-sizes {malformed sizes fail with one line naming the key and write nothing} {
     set result {}
@@ -489,7 +497,7 @@ test least-sizes {the least accepted values just inside each limit write the cel
         dict set sizes $key $value
     }
     llength [::decor::xschem::write_cells $sizes [file join $rundir least]]
-} 11
+} 12
 
 test not-a-dict {sizes that are not a dict fail with one line} {
     lrange [refuse {core_nmos_fingers 4 core_nmos_l}] 0 3

@@ -818,20 +818,25 @@ proc ::decor::devices::collect {name} {
 
 # Run the decks, at most two at once
 #
-# order lists the run names and their folders. Returns a dict of name to
-# {log status seconds}. No run starts after one has failed.
-proc ::decor::devices::run_all {order} {
+# order lists the run names and their folders, each folder holding its
+# deck.spice. label starts the progress lines and what names a run in a
+# failure, and jobs caps the runs at once below the default of two. Returns
+# a dict of name to {log status seconds}. No run starts after one has failed.
+proc ::decor::devices::run_all {order {label devices} {what corner} {jobs ""}} {
     variable runs [dict create]
     variable finished {}
     variable most_at_once
+    if {$jobs eq "" || $jobs > $most_at_once} {
+        set jobs $most_at_once
+    }
     set queue $order
     set running 0
     set failed ""
     set results [dict create]
     while {[llength $queue] > 0 || $running > 0} {
-        while {$failed eq "" && $running < $most_at_once && [llength $queue] > 0} {
+        while {$failed eq "" && $running < $jobs && [llength $queue] > 0} {
             set queue [lassign $queue name folder]
-            puts "devices: $name started"
+            puts "$label: $name started"
             flush stdout
             start_run $name $folder
             incr running
@@ -845,9 +850,9 @@ proc ::decor::devices::run_all {order} {
             set run [dict get $runs $name]
             ::decor::write_file [file join [dict get $run folder] ngspice.log] [dict get $run log]
             if {[dict get $run status] ne "0" && $failed eq ""} {
-                set failed "devices: corner $name: ngspice exited with [dict get $run status] (see [file join [dict get $run folder] ngspice.log])"
+                set failed "$label: $what $name: ngspice exited with [dict get $run status] (see [file join [dict get $run folder] ngspice.log])"
             }
-            puts [format "devices: %s finished in %.1f s" $name [dict get $run seconds]]
+            puts [format "%s: %s finished in %.1f s" $label $name [dict get $run seconds]]
             flush stdout
             dict set results $name [dict filter $run key log status seconds]
         }

@@ -64,6 +64,7 @@ namespace eval ::decor::xschem {
         sky130_fd_pr/cap_var_lvt.sym {c0 {0 -30} c1 {0 30} b {-40 20}}
         lo4band_cap_var.sym {c0 {0 -30} c1 {0 30} b {-40 20}}
         sky130_fd_pr/res_xhigh_po.sym {P {0 -30} M {0 30} B {-20 0}}
+        sky130_fd_pr/res_generic_m5.sym {P {0 -30} M {0 30}}
     }
 
     # Drawing pitches
@@ -479,6 +480,22 @@ proc ::decor::xschem::varactor_sheet {sizes} {
     return [finish]
 }
 
+# Draw lo4band_spiral
+#
+# The sheet is the spiral's LVS view for its own layout check, the one met5
+# marker resistor. The symbol's spice_sym_def stands in for this sheet when a
+# cell above netlists the spiral.
+proc ::decor::xschem::spiral_sheet {sizes} {
+    dict with sizes {}
+    begin "lo4band spiral" "LVS view of the met5 spiral: the resistor marker at the trace's midpoint, which Magic\nextracts as one res_generic_m5. Simulations use the ladder model instead. Written by DECOR from the sizes."
+    ports lo4band_spiral
+    heading 0 0 "marker"
+    device sky130_fd_pr/res_generic_m5.sym 0 0 \
+        "name=RMARKER W=[number $spiral_marker_w] L=[number $spiral_marker_l] model=res_generic_m5 mult=1" \
+        [list P p M n]
+    return [finish]
+}
+
 # Draw lo4band_bank
 proc ::decor::xschem::bank_sheet {sizes} {
     variable column_pitch
@@ -687,6 +704,7 @@ proc ::decor::xschem::write_cells {sizes folder} {
     dict set files lo4band_varactor.sym [subcircuit_symbol lo4band_varactor "varactor pair"]
     dict set files lo4band_bank.sch [bank_sheet $sizes]
     dict set files lo4band_bank.sym [subcircuit_symbol lo4band_bank "switched bank"]
+    dict set files lo4band_spiral.sch [spiral_sheet $sizes]
     dict set files lo4band_spiral.sym [spiral_symbol $sizes]
     dict set files lo4band.sch [top_sheet $sizes]
     dict set files lo4band.sym [subcircuit_symbol lo4band "four-band VCO"]

@@ -1,4 +1,4 @@
-# Guard ring test layouts
+# Layout structure test layouts
 
 import os
 import sys
@@ -14,6 +14,12 @@ LAYERS = {
     "li1": (67, 20),
     "mcon": (67, 44),
     "met1": (68, 20),
+    "met3": (70, 20),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "met5": (72, 20),
+    "rm5": (72, 13),
+    "capm": (89, 44),
     "nsdm": (93, 44),
     "psdm": (94, 20),
 }
@@ -29,13 +35,24 @@ GATE_CENTRE = (3.0, 2.5)
 # The gap sits halfway up the right side of a ring
 GAP_Y = 2.5
 
+# MIM unit in um, from the lower left corner of its capm
+UNIT_SIDE = 2.0
+PLATE_MARGIN = 0.4
+UNIT_PITCH = 3.5
+ROW_PITCH = 4.0
+
+# Spiral turn in um, with the marker across the top bar
+TRACE_WIDTH = 2.0
+TURN_OUTER = 20.0
+MARKER_X = (9.0, 10.0)
+
 
 class Case:
-    def __init__(self, name):
+    def __init__(self, name, top_name=None):
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.name = name
-        self.top = self.layout.create_cell(name)
+        self.top = self.layout.create_cell(top_name or name)
 
     def cell(self, name):
         return self.layout.create_cell(name)
@@ -122,6 +139,181 @@ def nwell_over(case, cell, outer):
     case.box(cell, "nwell", *grown(outer, WELL_MARGIN))
 
 
+def mim_unit(case, kind):
+    # Draw one MIM unit, its top plate on met4 and, for a dummy, tied down to its met3 plate
+    cell = case.cell("%s_mim_%s" % (case.name, kind))
+    side = UNIT_SIDE
+    margin = PLATE_MARGIN
+    case.box(cell, "met3", -margin, -margin, side + margin, side + margin)
+    case.box(cell, "capm", 0.0, 0.0, side, side)
+    case.box(cell, "via3", 0.9, 0.9, 1.1, 1.1)
+    if kind == "real":
+        case.box(cell, "met4", 0.8, 0.8, 1.2, 1.2)
+        return cell
+
+    # Run met4 past the capm edge, with the via3 down to met3 left out of an untied unit
+    case.box(cell, "met4", 0.8, 0.8, 1.2, side + 0.35)
+    if kind == "dummy":
+        case.box(cell, "via3", 0.9, side + 0.1, 1.1, side + 0.3)
+    return cell
+
+
+def bank(case, rows, name="lo4band_bank"):
+    # Draw a bank from rows given as (x, y, pattern), D a dummy, R a real unit and U an untied end unit
+    cell = case.top if case.top.name == name else case.cell(name)
+    kinds = {"D": "dummy", "R": "real", "U": "untied"}
+    units = {}
+    for x, y, pattern in rows:
+        for position, letter in enumerate(pattern):
+            kind = kinds[letter]
+            if kind not in units:
+                units[kind] = mim_unit(case, kind)
+            case.place(units[kind], x + position * UNIT_PITCH, y, parent=cell)
+    return cell
+
+
+def branch_rows(*patterns):
+    return [(0.0, row * ROW_PITCH, pattern) for row, pattern in enumerate(patterns)]
+
+
+def bank_case(name, *patterns, at=(10.0, 20.0)):
+    case = Case(name)
+    case.place(bank(case, branch_rows(*patterns)), *at)
+    return case
+
+
+def spiral(case, marker="on", name="lo4band_spiral"):
+    # Draw one open met5 turn, the top bar whole under the marker or split at it
+    cell = case.top if case.top.name == name else case.cell(name)
+    outer = TURN_OUTER
+    width = TRACE_WIDTH
+    case.box(cell, "met5", 4.0, 0.0, outer, width)
+    case.box(cell, "met5", outer - width, width, outer, outer - width)
+    case.box(cell, "met5", 0.0, 2 * width, width, outer - width)
+    left, right = MARKER_X
+    if marker == "split":
+        case.box(cell, "met5", 0.0, outer - width, left, outer)
+        case.box(cell, "met5", right, outer - width, outer, outer)
+    elif marker == "gap_one_dbu":
+        case.box(cell, "met5", 0.0, outer - width, left, outer)
+        case.box(cell, "met5", right + case.layout.dbu, outer - width, outer, outer)
+    else:
+        case.box(cell, "met5", 0.0, outer - width, outer, outer)
+
+    # Place the marker across the top bar
+    if marker in ("on", "split", "gap_one_dbu"):
+        case.box(cell, "rm5", left, outer - width, right, outer)
+    elif marker == "narrow":
+        case.box(cell, "rm5", left, outer - width + 0.5, right, outer - 0.5)
+    elif marker == "trace_end":
+        case.box(cell, "rm5", 3.0, 0.0, 4.0, width)
+    return cell
+
+
+def bank_cases():
+    cases = []
+
+    # Banks that pass, placed twice under a block and as the top
+    case = Case("bank_pass_hier")
+    cell = bank(case, branch_rows("DRRD", "DRRRRD"))
+    case.place(cell, 10.0, 20.0)
+    case.place(cell, 10.0, 40.0)
+    cases.append(case)
+
+    case = Case("bank_pass_top", top_name="lo4band_bank")
+    bank(case, branch_rows("DRRD", "DRRRRD"))
+    cases.append(case)
+
+    # A missing dummy at each end
+    cases.append(bank_case("bank_left_missing", "RRRD", "DRRD"))
+    cases.append(bank_case("bank_right_missing", "DRRD", "DRRR"))
+    cases.append(bank_case("bank_middle_dummy", "RDRD", "DRRD"))
+    cases.append(bank_case("bank_end_untied", "DRRU", "DRRD"))
+
+    # Rows that meet in y stay apart, rows that overlap by one database unit join
+    case = Case("bank_rows_touch")
+    case.place(bank(case, [(0.0, 0.0, "DRD"), (15.0, UNIT_SIDE, "RRD")]))
+    cases.append(case)
+
+    case = Case("bank_rows_overlap")
+    case.place(bank(case, [(0.0, 0.0, "DRD"), (15.0, UNIT_SIDE - case.layout.dbu, "RRD")]))
+    cases.append(case)
+
+    # Units with no bank cell around them
+    case = Case("bank_no_cell")
+    bank(case, branch_rows("DRRD"), name="bank_no_cell")
+    cases.append(case)
+
+    # A bank with plates and capm but no capm over met3
+    case = Case("bank_no_unit")
+    cell = case.cell("lo4band_bank")
+    case.box(cell, "met3", 0.0, 0.0, 10.0, 3.0)
+    case.box(cell, "met4", 0.0, 0.0, 10.0, 3.0)
+    case.box(cell, "capm", 0.0, 5.0, 2.0, 7.0)
+    case.place(cell, 10.0, 20.0)
+    cases.append(case)
+    return cases
+
+
+def marker_cases():
+    cases = []
+
+    # Markers that pass, in the spiral as the top and in a placed spiral with a split trace
+    case = Case("marker_pass_top", top_name="lo4band_spiral")
+    spiral(case)
+    cases.append(case)
+
+    case = Case("marker_pass_hier")
+    case.place(spiral(case, marker="split"), 30.0, 40.0)
+    cases.append(case)
+
+    # No marker and two markers
+    case = Case("marker_none", top_name="lo4band_spiral")
+    spiral(case, marker="none")
+    cases.append(case)
+
+    case = Case("marker_two")
+    cell = spiral(case)
+    case.box(cell, "rm5", TURN_OUTER - TRACE_WIDTH, 9.0, TURN_OUTER, 10.0)
+    case.place(cell)
+    cases.append(case)
+
+    # A marker on a lead outside the spiral, and one reaching a database unit past its outline
+    case = Case("marker_outside")
+    case.place(spiral(case, marker="none"))
+    case.box(case.top, "met5", 30.0, 0.0, 40.0, TRACE_WIDTH)
+    case.box(case.top, "rm5", 34.0, 0.0, 35.0, TRACE_WIDTH)
+    cases.append(case)
+
+    case = Case("marker_out_one_dbu")
+    case.place(spiral(case, marker="none"))
+    left, right = MARKER_X
+    case.box(case.top, "rm5", left, TURN_OUTER - TRACE_WIDTH, right, TURN_OUTER + case.layout.dbu)
+    cases.append(case)
+
+    # Markers that cut no trace
+    for name, marker in (("marker_trace_end", "trace_end"), ("marker_gap_one_dbu", "gap_one_dbu"), ("marker_narrow", "narrow")):
+        case = Case(name)
+        case.place(spiral(case, marker=marker))
+        cases.append(case)
+
+    # A marked trace with no spiral cell
+    case = Case("marker_no_spiral")
+    spiral(case, name="marker_no_spiral")
+    cases.append(case)
+    return cases
+
+
+def block_case():
+    # Place a ringed NMOS, a bank and a spiral under one top
+    case = Case("block_all")
+    case.place(mos(case, "NMOS"))
+    case.place(ring(case, "p-tap"))
+    case.place(bank(case, branch_rows("DRRD", "DRRRD")), 0.0, 10.0)
+    case.place(spiral(case), 40.0, 0.0)
+    return case
+
+
 def build_cases():
     cases = []
 
@@ -177,6 +369,11 @@ def build_cases():
     other = case.cell("two_tops_other")
     case.place(ring(case, "n-tap"), parent=other)
     cases.append(case)
+
+    # Bank, marker and whole-block layouts
+    cases += bank_cases()
+    cases += marker_cases()
+    cases.append(block_case())
     return cases
 
 

@@ -1,0 +1,2 @@
+# spiral sizes with an unclosed brace
+set spiral_turns {5

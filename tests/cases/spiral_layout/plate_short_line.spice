@@ -1,0 +1,6 @@
+* spiral extraction with a capacitor line cut short
+.subckt lo4band_spiral p n
+R0 n p sky130_fd_pr__res_generic_m5 w=12 l=12
+Cw2 n untied_substrate 1.9e-13
+Cw5 p untied_substrate
+.ends lo4band_spiral

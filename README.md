@@ -2,7 +2,7 @@
 
 DECOR sizes a switched-bank LC VCO on SKY130 1.8 V devices from a band plan. It returns sizes, xschem schematics, testbenches and a CACE datasheet, and you call it from tclsh or from the xschem console. Its product is lo4band, a four-band LO core from 1.6 GHz to 2.5 GHz that is laid out whole in Magic Tcl and signed off. The 50 uA charge pump cp50 is the second proof.
 
-This release holds the first cell of lo4band, the complementary cross-coupled core `lo4band_core`, from schematic to a signed-off layout, and the DECOR commands `decor tank`, `decor fom`, `decor spiral` and `decor size vco`. `decor size vco` sizes the whole block from its band plan and writes the schematics of its five cells. The tank cells' layouts and the whole block's layout follow. What is still open is listed in `signoff/pending`.
+This release holds the four cells of lo4band that have their own layout, the core `lo4band_core`, the always-on varactor `lo4band_varactor`, the switched bank `lo4band_bank` and the met5 spiral `lo4band_spiral`, each drawn in Magic Tcl and run through DRC, LVS and extraction. It also holds the DECOR commands `decor tank`, `decor fom`, `decor spiral` and `decor size vco`. `decor size vco` sizes the whole block from its band plan and writes the schematics of its cells. The whole block's layout follows. What is still open is listed in `signoff/pending`.
 
 ## What you need
 
@@ -25,7 +25,7 @@ This release holds the first cell of lo4band, the complementary cross-coupled co
 | command | what it does |
 |---|---|
 | `make` | sizes lo4band from `plans/lo4band.tcl`, checks the committed schematics against DECOR's, builds the core's netlist and layout into `build/`, then runs `signoff run signoff/lo4band.toml` and prints the open list |
-| `make test` | runs the Tcl tests (`tests/all.tcl`), the structure check on the built layout, the core's operating-point bench at seven corners on the schematic and on the extracted layout, the schematic check of the sized block, the studies, and then the same build and sign-off |
+| `make test` | runs the Tcl tests (`tests/all.tcl`), the structure checks and Magic's rules on the built layouts, the bank's off-state bench on its extraction, the core's operating-point bench at seven corners on the schematic and on the extracted layout, the schematic check of the sized block, the studies, and then the same build and sign-off |
 
 Each command sets up what it needs on a fresh machine. CI calls `.ci/run`, which checks that the tools are on PATH, runs with an empty HOME and calls `make test`.
 
@@ -37,9 +37,12 @@ Other targets are useful while you work.
 | `make schematics` | fails when a file under `xschem/` differs from the one DECOR just wrote |
 | `make update-schematics` | copies DECOR's schematics over the committed ones |
 | `make size-check` | runs `benches/size_check.tcl`, the sized block's oscillation at tt in every band against the solve's frequencies |
-| `make layout` | redraws `build/lo4band/layout/lo4band_core.gds` and prints Magic's DRC count |
-| `make netlist` | writes `build/lo4band/lo4band_core.spice` from `xschem/lo4band_core.sch` |
-| `make structure` | runs `checks/structure.py` on the core's GDS |
+| `make layout` | redraws the core, varactor, bank and spiral GDS under `build/lo4band/layout/` and prints Magic's DRC count of each |
+| `make netlist` | writes the LVS netlists of the four cells from `xschem/`, and the core's simulation netlist |
+| `make structure` | runs `checks/structure.py`: the tap rings of the core and the bank, the bank's dummies and the spiral's marker |
+| `make magic-drc` | runs `checks/magic_drc.sh` on the varactor and the bank, which stands in for signoff's licon.16 item (see below) |
+| `make spiral-extracted` | extracts the spiral alone with `signoff extract`, for the plate check of `tests/spiral_layout.test` |
+| `make bank-off` | extracts the bank and runs `benches/bank_off.tcl`, the off state at ff_hot with 0.6 V a side |
 | `make core-op` | runs `benches/core_op.tcl`, the core's .op and differential admittance at seven corners |
 | `make core-op-extracted` | extracts the core with `signoff extract` and runs the same bench on it |
 | `make study` | runs `study/review2/run.sh`, the short decks and hand arithmetic of the second review, and `study/size_vco/run.sh`, the sized block's large-signal admittance |
@@ -72,6 +75,18 @@ DECOR's options take case-sensitive SI prefixes (f p n u m k M G, and meg). So `
 | outp, outn | output | tank nodes |
 
 `layout/core.tcl` draws the core in Magic from the sizes in `build/lo4band/sizes.tcl`. Each pair is one row of interdigitated fingers in an A B B A pattern, so both devices share one centroid. The NMOS pair sits in a closed p-tap ring tied to vss, the PMOS pair in a closed n-tap ring tied to its common source, and the tail mirror in its own n-well with a ring tied to vdd. `checks/structure.py` confirms that every transistor lies inside a closed tap ring of its own type, tied on met1.
+
+## The tank cells
+
+The tank is the spiral between outp and outn, the always-on varactor pair and the two switched branches of the bank. Each cell has its own guide.
+
+| cell | drawn by | guide |
+|---|---|---|
+| `lo4band_varactor` | `layout/varactor.tcl` | *lo4band varactor cell* |
+| `lo4band_bank` | `layout/bank.tcl` | *lo4band bank cell* |
+| `lo4band_spiral` | `layout/spiral.tcl` | *lo4band spiral cell* |
+
+Magic's full rules report "All taps must be contacted (licon.16)" on every cap_var_lvt gate, the kit's own generated varactor included, while the kit's KLayout deck passes the same cells. The item stands in `signoff/pending` with a reason that starts with "tool:", and `make magic-drc` stands in for it: it passes a cell only when every Magic error is licon.16 and lies wholly on a varactor gate.
 
 ## Tests
 
