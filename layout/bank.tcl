@@ -320,7 +320,6 @@ proc draw_axis {branch axis node_up node_down half_right column_x} {
     draw::rect metal2 $nb_x [expr {$nb_bottom - 0.03}] [expr {$nb_x + 0.4}] [expr {$nb_top + 0.03}]
 
     return [dict create ring $ring pring $pring gate_run $gate_run \
-        vbias_bus [list $px1 [lindex [dict get $pfet buses S] 0] $px2 [lindex [dict get $pfet buses S] 1]] \
         pfet_bus [list [lindex [dict get $pfet diff] 0] [lindex [dict get $pfet buses S] 0] [lindex [dict get $pfet diff] 2] [lindex [dict get $pfet buses S] 1]] \
         right [expr {$wx2 + 0.4}]]
 }
