@@ -14,12 +14,13 @@ SPIRAL_GDS = $(OUT)/layout/lo4band_spiral.gds
 TANK_CELLS = lo4band_varactor lo4band_bank lo4band_spiral
 TANK_SPICE = $(foreach cell,$(TANK_CELLS),$(OUT)/$(cell).spice)
 LAYOUT_PARTS = core varactor bank spiral
+LAYOUT_GDS = $(foreach part,$(LAYOUT_PARTS),$(OUT)/layout/lo4band_$(part).gds)
 
-.PHONY: all build sizes schematics update-schematics netlist layout structure magic-drc spiral-extracted bank-off core-op core-op-extracted size-check study signoff pending test test-tcl test-tank clean
+.PHONY: all build sizes schematics update-schematics netlist layout structure magic-drc spiral-extracted bank-off core-op core-op-extracted size-check study signoff pending test test-tcl test-tank bank-op clean
 
 all: build signoff
 
-build: sizes schematics netlist layout
+build: sizes schematics netlist $(LAYOUT_GDS)
 
 # Sizes, budget, spiral model and schematics from the band plan
 # Rows that stand open in signoff/pending are reported as unmet without stopping the build.
@@ -59,41 +60,50 @@ $(TANK_SPICE): $(OUT)/%.spice: xschem/%.sch xschem/xschemrc xschem/netlist.sh
 	sh xschem/netlist.sh $* $(OUT)
 
 # Layout
-# Always redrawn, so that a planted patch in a copy of the project takes effect.
+# make layout always redraws, so that a planted patch in a copy of the project
+# takes effect. The checks below depend on the drawn files, which are redrawn
+# only when a script or the sizes change.
 # Magic goes on after a Tcl error, so each log is read for the written line.
+DRAW = \
+	mkdir -p $(OUT)/layout; \
+	gds=$(OUT)/layout/lo4band_$$part.gds; log=$(OUT)/layout/$$part.log; \
+	rm -f $$gds; \
+	echo "layout: drawing lo4band_$$part"; \
+	$(MAGIC) layout/$$part.tcl < /dev/null > $$log 2>&1 || { cat $$log; exit 1; }; \
+	grep "^$$part.tcl:" $$log; \
+	grep -q "^$$part.tcl: wrote" $$log && test -s $$gds || { cat $$log; echo "layout: no $$gds"; exit 1; }
+
 layout: sizes
-	@mkdir -p $(OUT)/layout
-	@for part in $(LAYOUT_PARTS); do \
-	    gds=$(OUT)/layout/lo4band_$$part.gds; log=$(OUT)/layout/$$part.log; \
-	    rm -f $$gds; \
-	    echo "layout: drawing lo4band_$$part"; \
-	    $(MAGIC) layout/$$part.tcl < /dev/null > $$log 2>&1 || { cat $$log; exit 1; }; \
-	    grep "^$$part.tcl:" $$log; \
-	    grep -q "^$$part.tcl: wrote" $$log && test -s $$gds || { cat $$log; echo "layout: no $$gds"; exit 1; }; \
-	done
+	@for part in $(LAYOUT_PARTS); do $(DRAW); done
+
+$(OUT)/layout/lo4band_%.gds: layout/%.tcl layout/draw.tcl layout/draw_spiral.tcl $(OUT)/sizes.tcl
+	@part=$*; $(DRAW)
 
 # Own layout checks
 # The bank's switch and driver have guard rings too, so its rings are checked with its dummies.
-structure: layout
+structure: $(LAYOUT_GDS)
 	$(PYTHON_EXE) checks/structure.py --check rings $(CORE_GDS)
 	$(PYTHON_EXE) checks/structure.py --check rings --check dummies $(BANK_GDS)
 	$(PYTHON_EXE) checks/structure.py --check marker $(SPIRAL_GDS)
 
-# Magic's full rules on the cells with varactors
+# Magic's full rules on the cell with varactors
 # Stands in for signoff's drc on licon.16, which Magic flags on every varactor gate (signoff/pending).
-magic-drc: layout
+magic-drc: $(VARACTOR_GDS)
 	sh checks/magic_drc.sh $(VARACTOR_GDS) lo4band_varactor
-	sh checks/magic_drc.sh $(BANK_GDS) lo4band_bank
 
 # Spiral's own extraction for its second methods
 # The plate check in tests/spiral_layout.test reads it, so test-tcl runs after it.
-spiral-extracted: layout netlist
+spiral-extracted: $(SPIRAL_GDS) netlist
 	signoff extract signoff/lo4band.toml lo4band_spiral
 
-# Bank off state on the extracted bank, at ff_hot with 0.6 V per side
-bank-off: layout netlist
+# Bank off state on the extracted bank at ff_hot, against the solve's off bank
+bank-off: $(BANK_GDS) $(OUT)/lo4band_bank.spice
 	signoff extract signoff/lo4band.toml lo4band_bank
-	tclsh benches/bank_off.tcl -netlist build/extracted/lo4band_bank.spice
+	tclsh benches/bank_off.tcl -netlist build/extracted/lo4band_bank.spice -predicted $(OUT)/predicted.tcl
+
+# Decoder lines and switch-node bias of the sized block at the seven corners
+bank-op: sizes schematics
+	tclsh benches/bank_op.tcl
 
 # Core operating point at the seven corners
 core-op: netlist
@@ -134,7 +144,15 @@ test-tank:
 	bin/decor tank -L 2.3n -bands '$(PAPER_BANDS)' -branches 2 2>&1
 	tclsh tests/all.tcl units.test tank.test fom.test
 
-test: test-tcl structure magic-drc bank-off core-op core-op-extracted size-check study signoff
+# Each step is timed, so that CI's log gives the budget of doc/ci_budget.md.
+TEST_STEPS = build spiral-extracted test-tcl structure magic-drc bank-op bank-off core-op core-op-extracted size-check study signoff
+
+test:
+	@for step in $(TEST_STEPS); do \
+	    start=$$(date +%s); \
+	    $(MAKE) --no-print-directory $$step || { echo "make test: $$step failed"; exit 1; }; \
+	    echo "make test: $$step took $$(( $$(date +%s) - start )) s"; \
+	done
 
 clean:
 	rm -rf build

@@ -5,17 +5,16 @@ package require Tcl 8.6
 namespace eval bank_off {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable cell lo4band_bank
-    variable ports {outp outn vtune vbias b0 b1 vdd vss}
-    variable switch_nodes {a0p a0n a1p a1n}
+    variable ports {outp outn vbias b0 b1 vdd vss}
+    variable switch_nodes {a1p a1n a2p a2n a3p a3n}
     variable max_jobs 2
 
-    # Corner and bias, both branches off
+    # Corner and bias, every branch off (code 00, band 4)
     variable corner ff_hot
     variable process ff
     variable temp 125
     variable vdd 1.8
     variable vbias 1.0
-    variable vtunes {lo 0.4 hi 1.4}
 
     # Tank common mode
     # The core's .op at ff_hot puts outp and outn at 0.613 V (benches/core_op.tcl
@@ -25,16 +24,20 @@ namespace eval bank_off {
 
     # Drive per side, at the top of band 4
     variable frequency 2.5e9
-    variable swings {600mv 0.6 10mv 0.01}
+    variable drives {600mv 0.6 10mv 0.01}
 
     # Transient
     #
     # The drive's frequency is fixed here, so the 2 ps step that the osc bench
     # needs for its frequency is not needed. At 5 ps a period holds 80 points,
     # and the 10 mV transient still agrees with .ac within the 2 % check.
+    # Every node starts at its bias, so the fundamentals settle within the
+    # first period. Runs with -settle 40 -measure 10 give the same figures
+    # (guide lo4band bank cell, section Results).
     variable step 5e-12
-    variable settle_periods 10
-    variable measured_periods 10
+    variable settle_periods 1
+    variable measured_periods 2
+    variable periods_most 50
 
     # Limits of the bank issue
     variable node_least -0.1
@@ -45,14 +48,16 @@ namespace eval bank_off {
     variable start_most 0.01
     variable drive_most 0.01
 
+    # Check against the sizing solve
+    variable predicted_default [file join $root build lo4band predicted.tcl]
+    variable solve_most 0.05
+
     # Figures that every run must print
     variable wave_figures {i_cos i_sin v_cos v_sin c_ac g_ac tran_end}
     variable node_figures {start least mean peak}
 
-    # Figures that the judge needs for each vtune
-    variable judged_figures {
-        vtune start_a0p start_a0n start_a1p start_a1n least_a0p least_a0n least_a1p least_a1n c_large c_small c_ac
-    }
+    # Figures that the judge needs
+    variable judged_figures {c_large c_small c_ac}
 
     # ngspice output that means the run is not to be trusted
     variable error_patterns {
@@ -78,7 +83,7 @@ proc bank_off::fail {message} {
 }
 
 proc bank_off::usage {} {
-    return "usage: tclsh benches/bank_off.tcl -netlist FILE ?-vcm VOLTS? ?-out DIR? ?-jobs 1|2?\n       tclsh benches/bank_off.tcl -figures FILE"
+    return "usage: tclsh benches/bank_off.tcl -netlist FILE ?-predicted FILE? ?-vcm VOLTS? ?-settle PERIODS? ?-measure PERIODS? ?-out DIR? ?-jobs 1|2?\n       tclsh benches/bank_off.tcl -figures FILE ?-predicted FILE?"
 }
 
 # Accept plain decimal numbers only, since Tcl also reads nan and inf as doubles
@@ -105,7 +110,12 @@ proc bank_off::parse_args {argv} {
     variable vcm
     variable vdd
     variable max_jobs
-    set options [dict create netlist "" figures "" vcm $vcm out [file join $root build bank_off] jobs $max_jobs]
+    variable predicted_default
+    variable settle_periods
+    variable measured_periods
+    variable periods_most
+    set options [dict create netlist "" figures "" predicted $predicted_default vcm $vcm \
+        settle $settle_periods measure $measured_periods out [file join $root build bank_off] jobs $max_jobs]
     set given {}
     set rest $argv
     while {[llength $rest] > 0} {
@@ -121,12 +131,19 @@ proc bank_off::parse_args {argv} {
         switch -- $key {
             -netlist { dict set options netlist $value }
             -figures { dict set options figures $value }
+            -predicted { dict set options predicted $value }
             -out { dict set options out $value }
             -vcm {
                 if {![is_number $value] || $value <= 0 || $value >= $vdd} {
                     fail "-vcm must be a voltage between 0 and $vdd V, not '$value'"
                 }
                 dict set options vcm $value
+            }
+            -settle - -measure {
+                if {![string is integer -strict $value] || $value < 1 || $value > $periods_most} {
+                    fail "$key must be a whole number of periods from 1 to $periods_most, not '$value'"
+                }
+                dict set options [string range $key 1 end] [expr {$value}]
             }
             -jobs {
                 if {![string is integer -strict $value] || $value < 1 || $value > $max_jobs} {
@@ -142,13 +159,68 @@ proc bank_off::parse_args {argv} {
     if {($netlist eq "") == ($figures eq "")} {
         fail "give either -netlist or -figures\n[usage]"
     }
-    if {$figures ne "" && [llength $given] > 1} {
-        fail "-figures judges a written file and takes no other option"
+    if {$figures ne "" && [llength [lsearch -all -inline -not -exact $given -predicted]] > 1} {
+        fail "-figures judges a written file and takes no option but -predicted"
     }
     if {[dict get $options out] eq ""} {
         fail "-out is empty"
     }
     return $options
+}
+
+# Read the solve's off-bank capacitance at one corner
+#
+# decor size vco writes predicted.tcl as "set NAME VALUE" lines, with
+# off_bank a list of corner and capacitance in F. The file is read as data
+# and never evaluated, and any line of another form fails.
+proc bank_off::read_predicted {path corner} {
+    if {![file isfile $path] || ![file readable $path]} {
+        fail "cannot read the solve's prediction $path (decor size vco writes it; run make sizes)"
+    }
+    set found ""
+    set number 0
+    foreach line [split [read_text $path] \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {![string is list $line] || [llength $line] != 3 || [lindex $line 0] ne "set"} {
+            fail "$path line $number is not 'set NAME VALUE': '$line'"
+        }
+        if {[lindex $line 1] ne "off_bank"} {
+            continue
+        }
+        if {$found ne ""} {
+            fail "$path line $number gives off_bank a second time"
+        }
+        set found [list $number [lindex $line 2]]
+    }
+    if {$found eq ""} {
+        fail "$path holds no off_bank line"
+    }
+    lassign $found number entries
+    if {![string is list $entries] || [llength $entries] % 2 != 0} {
+        fail "$path line $number: off_bank is not a list of corner and capacitance pairs"
+    }
+    set seen {}
+    set value ""
+    foreach {name capacitance} $entries {
+        if {$name in $seen} {
+            fail "$path line $number: off_bank gives corner $name twice"
+        }
+        lappend seen $name
+        if {$name eq $corner} {
+            set value $capacitance
+        }
+    }
+    if {$value eq ""} {
+        fail "$path line $number: off_bank has no corner $corner"
+    }
+    if {![is_number $value] || $value <= 0} {
+        fail "$path line $number: off_bank at $corner is not a capacitance in F: '$value'"
+    }
+    return [expr {double($value)}]
 }
 
 # Join continuation lines, so that every device is one line
@@ -261,31 +333,16 @@ proc bank_off::prepare_netlist {text path} {
     return [join $kept \n]
 }
 
-# Name the runs, as lo_600mv, lo_10mv, hi_600mv, hi_10mv
-proc bank_off::runs {} {
-    variable vtunes
-    variable swings
-    set result {}
-    foreach {tag vtune} $vtunes {
-        foreach {label amplitude} $swings {
-            lappend result ${tag}_$label [dict create tag $tag vtune $vtune label $label amplitude $amplitude]
-        }
-    }
-    return $result
-}
-
 # Measured window, whole periods after the settling ones
-proc bank_off::window {} {
+proc bank_off::window {settle measure} {
     variable frequency
-    variable settle_periods
-    variable measured_periods
-    set from [expr {$settle_periods / $frequency}]
-    set to [expr {($settle_periods + $measured_periods) / $frequency}]
+    set from [expr {$settle / $frequency}]
+    set to [expr {($settle + $measure) / $frequency}]
     return [list $from $to]
 }
 
 # Write one run's deck
-proc bank_off::deck_text {run vcm section netlist_path} {
+proc bank_off::deck_text {amplitude vcm section netlist_path from to} {
     variable cell
     variable corner
     variable temp
@@ -294,30 +351,26 @@ proc bank_off::deck_text {run vcm section netlist_path} {
     variable frequency
     variable step
     variable switch_nodes
-    set vtune [dict get $run vtune]
-    set amplitude [dict get $run amplitude]
-    lassign [window] from to
     set omega [format %.10g [expr {2 * acos(-1) * $frequency}]]
 
-    set text "* $cell off state, $corner, vtune $vtune V, $amplitude V a side at [format %g [expr {$frequency / 1e9}]] GHz\n"
+    set text "* $cell off state, $corner, $amplitude V a side at [format %g [expr {$frequency / 1e9}]] GHz\n"
     append text [join $section \n] \n
     append text ".temp $temp\n"
-    # KLU solves the extracted bank's 1,320 varactor fingers about 25 times
-    # faster than ngspice's default sparse solver.
+    # Solve with KLU, which runs a deck of the extracted bank in 2.3 s
+    # against 2.5 s with ngspice's default sparse solver.
     append text ".options klu\n"
     append text ".include \"$netlist_path\"\n"
-    append text "\n* supply, bias and band select, both branches off\n"
+    append text "\n* supply, bias and band select, every branch off\n"
     append text "Vdd vdd 0 $vdd\n"
     append text "Vbias vbias 0 $vbias\n"
-    append text "Vtune vtune 0 $vtune\n"
     append text "Vb0 b0 0 0\n"
     append text "Vb1 b1 0 0\n"
     append text "\n* differential drive about the tank's common mode\n"
     append text "* Both sines start at their zero crossing, so the operating point that the\n"
-    append text "* transient starts from holds every switch, gate and well node at its bias.\n"
+    append text "* transient starts from holds every switch node at its bias.\n"
     append text "Vp outp 0 DC $vcm AC 0.5 0 SIN($vcm $amplitude $frequency 0 0 0)\n"
     append text "Vn outn 0 DC $vcm AC 0.5 180 SIN($vcm -$amplitude $frequency 0 0 0)\n"
-    append text "\nX1 outp outn vtune vbias b0 b1 vdd 0 $cell\n"
+    append text "\nX1 outp outn vbias b0 b1 vdd 0 $cell\n"
     append text "\n.control\n"
     append text "set num_threads=1\n"
     append text "op\n"
@@ -409,11 +462,10 @@ proc bank_off::parse_log {text} {
 # The fundamentals come from the integrals of i and v against cos and sin
 # over whole periods. Y = I / V of the differential drive, with
 # I = (i(outp) - i(outn)) / 2, so C is the capacitance across the tank.
-proc bank_off::derive {raw amplitude} {
+proc bank_off::derive {raw amplitude from to} {
     variable frequency
     variable switch_nodes
     variable drive_most
-    lassign [window] from to
 
     # Check the run covers the window
     if {[dict get $raw tran_end] < $to * (1 - 1e-6)} {
@@ -451,48 +503,37 @@ proc bank_off::derive {raw amplitude} {
     return $figures
 }
 
-# Gather the runs into the figures of each vtune
+# Gather the two runs into one set of figures
 #
-# derived is a dict of run name to derived figures. The node figures come
-# from the large swing, and c_ac from the small-swing deck.
-proc bank_off::summarise {derived} {
-    variable vtunes
+# The node figures come from the large drive, and c_ac from the small one.
+proc bank_off::summarise {large small} {
     variable switch_nodes
     set figures [dict create]
-    foreach {tag vtune} $vtunes {
-        set large [dict get $derived ${tag}_600mv]
-        set small [dict get $derived ${tag}_10mv]
-        set entry [dict create vtune $vtune]
-        foreach node $switch_nodes {
-            foreach figure {start least mean peak} {
-                dict set entry ${figure}_$node [dict get $large ${figure}_$node]
-            }
+    foreach node $switch_nodes {
+        foreach figure {start least mean peak} {
+            dict set figures ${figure}_$node [dict get $large ${figure}_$node]
         }
-        dict set entry c_large [dict get $large c_tran]
-        dict set entry g_large [dict get $large g_tran]
-        dict set entry c_small [dict get $small c_tran]
-        dict set entry g_small [dict get $small g_tran]
-        dict set entry c_ac [dict get $small c_ac]
-        dict set entry g_ac [dict get $small g_ac]
-        dict set figures $tag $entry
     }
+    dict set figures c_large [dict get $large c_tran]
+    dict set figures g_large [dict get $large g_tran]
+    dict set figures c_small [dict get $small c_tran]
+    dict set figures g_small [dict get $small g_tran]
+    dict set figures c_ac [dict get $small c_ac]
+    dict set figures g_ac [dict get $small g_ac]
     return $figures
 }
 
-# Write the figures, one "TAG NAME VALUE" line each
+# Write the figures, one "NAME VALUE" line each
 proc bank_off::figures_text {figures command} {
     set text "# lo4band bank off-state figures, written by benches/bank_off.tcl ($command)\n"
-    dict for {tag entry} $figures {
-        dict for {name value} $entry {
-            append text "$tag $name [format %.6g $value]\n"
-        }
+    dict for {name value} $figures {
+        append text "$name [format %.6g $value]\n"
     }
     return $text
 }
 
 # Read a figures file that the bench wrote
 proc bank_off::read_figures {path} {
-    variable vtunes
     if {![file isfile $path] || ![file readable $path]} {
         fail "cannot read the figures file $path"
     }
@@ -504,71 +545,64 @@ proc bank_off::read_figures {path} {
         if {$line eq "" || [string index $line 0] eq "#"} {
             continue
         }
-        if {![regexp {^(\S+)\s+(\S+)\s+(\S+)$} $line -> tag name value]} {
-            fail "$path line $number is not 'TAG NAME VALUE': '$line'"
-        }
-        if {![dict exists $vtunes $tag]} {
-            fail "$path line $number names vtune '$tag', not one of [join [dict keys $vtunes] {, }]"
+        if {![regexp {^(\S+)\s+(\S+)$} $line -> name value]} {
+            fail "$path line $number is not 'NAME VALUE': '$line'"
         }
         if {![is_number $value]} {
             fail "$path line $number: $name is not a number: '$value'"
         }
-        if {[dict exists $figures $tag $name]} {
-            fail "$path line $number gives $tag $name a second time"
+        if {[dict exists $figures $name]} {
+            fail "$path line $number gives $name a second time"
         }
-        dict set figures $tag $name $value
+        dict set figures $name $value
     }
     return $figures
 }
 
 # Check that the judge has every figure it needs
 proc bank_off::check_figures {figures} {
-    variable vtunes
     variable judged_figures
-    foreach {tag vtune} $vtunes {
-        if {![dict exists $figures $tag]} {
-            fail "the figures of vtune_$tag ($vtune V) are missing"
+    variable switch_nodes
+    set needed $judged_figures
+    foreach node $switch_nodes {
+        lappend needed start_$node least_$node
+    }
+    foreach name $needed {
+        if {![dict exists $figures $name]} {
+            fail "figure $name is missing"
         }
-        foreach name $judged_figures {
-            if {![dict exists $figures $tag $name]} {
-                fail "figure $name of vtune_$tag is missing"
-            }
-            if {![is_number [dict get $figures $tag $name]]} {
-                fail "figure $name of vtune_$tag is not a number: '[dict get $figures $tag $name]'"
-            }
+        if {![is_number [dict get $figures $name]]} {
+            fail "figure $name is not a number: '[dict get $figures $name]'"
         }
     }
 }
 
-# Find the least switch node over both vtune values
+# Find the least switch node
 #
-# Returns {tag node value}. A tie keeps the first in the order of vtunes
-# and switch_nodes.
+# Returns {node value}. A tie keeps the first in the order of switch_nodes.
 proc bank_off::least_node {figures} {
-    variable vtunes
     variable switch_nodes
     check_figures $figures
     set least {}
-    foreach {tag vtune} $vtunes {
-        foreach node $switch_nodes {
-            set value [dict get $figures $tag least_$node]
-            if {$least eq "" || $value < [lindex $least 2]} {
-                set least [list $tag $node $value]
-            }
+    foreach node $switch_nodes {
+        set value [dict get $figures least_$node]
+        if {$least eq "" || $value < [lindex $least 1]} {
+            set least [list $node $value]
         }
     }
     return $least
 }
 
-# Find the switch node that starts farthest from vbias in one vtune's figures
+# Find the switch node that starts farthest from vbias
 #
 # Returns {node start}. A tie keeps the first in the order of switch_nodes.
-proc bank_off::farthest_start {entry} {
+proc bank_off::farthest_start {figures} {
     variable switch_nodes
     variable vbias
+    check_figures $figures
     set farthest {}
     foreach node $switch_nodes {
-        set start [dict get $entry start_$node]
+        set start [dict get $figures start_$node]
         if {$farthest eq "" || abs($start - $vbias) > abs([lindex $farthest 1] - $vbias)} {
             set farthest [list $node $start]
         }
@@ -578,67 +612,77 @@ proc bank_off::farthest_start {entry} {
 
 # Judge every figure against its limit
 #
-# Returns a dict of rows, each {tag name value limit pass text}, and pass,
-# which is 1 only when every row passes.
-proc bank_off::judge {figures} {
-    variable vtunes
+# predicted is the solve's off-bank capacitance at the bench's corner, in F.
+# Returns a dict of rows, each {name value limit pass text}, and pass, which
+# is 1 only when every row passes.
+proc bank_off::judge {figures predicted} {
     variable switch_nodes
     variable vbias
+    variable corner
     variable start_most
     variable node_least
     variable added_most
     variable agreement_most
+    variable solve_most
     check_figures $figures
-    set rows {}
-    foreach {tag -} $vtunes {
-        set entry [dict get $figures $tag]
-        set vtune [dict get $entry vtune]
-
-        # Check the nodes start at their bias
-        # The transient starts from the operating point, so a node away from
-        # vbias there has no working bias path.
-        lassign [farthest_start $entry] node start
-        set offset [expr {$start - $vbias}]
-        lappend rows [dict create tag $tag name start value $offset limit $start_most pass [expr {abs($offset) <= $start_most}] \
-            text [format "vtune %.1f V, switch node %s starts farthest from vbias, at %.4f V, limit within %.0f mV of %.1f V" \
-                $vtune $node $start [expr {1e3 * $start_most}] $vbias]]
-
-        foreach node $switch_nodes {
-            set value [dict get $entry least_$node]
-            set pass [expr {$value > $node_least}]
-            lappend rows [dict create tag $tag name least_$node value $value limit $node_least pass $pass \
-                text [format "vtune %.1f V, switch node %s least %.3f V, limit above %.3f V" $vtune $node $value $node_least]]
-        }
-
-        set large [dict get $entry c_large]
-        set small [dict get $entry c_small]
-        set added [expr {$large - $small}]
-        lappend rows [dict create tag $tag name added value $added limit $added_most pass [expr {$added < $added_most}] \
-            text [format "vtune %.1f V, added capacitance %.2f fF (%.2f fF at 0.6 V less %.2f fF at 10 mV), limit below %.1f fF" \
-                $vtune [expr {1e15 * $added}] [expr {1e15 * $large}] [expr {1e15 * $small}] [expr {1e15 * $added_most}]]]
-
-        set ac [dict get $entry c_ac]
-        if {$ac <= 0} {
-            fail [format "c_ac of vtune_%s is %.4g F, and a bank capacitance must be positive" $tag $ac]
-        }
-        set difference [expr {$small / $ac - 1.0}]
-        lappend rows [dict create tag $tag name agreement value $difference limit $agreement_most \
-            pass [expr {abs($difference) <= $agreement_most}] \
-            text [format "vtune %.1f V, second method: %.2f fF at 10 mV against %.2f fF by .ac, %+.2f %%, limit %.0f %%" \
-                $vtune [expr {1e15 * $small}] [expr {1e15 * $ac}] [expr {100 * $difference}] [expr {100 * $agreement_most}]]]
+    if {![is_number $predicted] || $predicted <= 0} {
+        fail "the solve's off-bank capacitance must be a positive number, not '$predicted'"
     }
+    set rows {}
+
+    # Check the nodes start at their bias
+    # The transient starts from the operating point, so a node away from
+    # vbias there has no working bias path.
+    lassign [farthest_start $figures] node start
+    set offset [expr {$start - $vbias}]
+    lappend rows [dict create name start value $offset limit $start_most pass [expr {abs($offset) <= $start_most}] \
+        text [format "switch node %s starts farthest from vbias, at %.4f V, limit within %.0f mV of %.1f V" \
+            $node $start [expr {1e3 * $start_most}] $vbias]]
+
+    # Check each node stays above the limit
+    foreach node $switch_nodes {
+        set value [dict get $figures least_$node]
+        lappend rows [dict create name least_$node value $value limit $node_least pass [expr {$value > $node_least}] \
+            text [format "switch node %s least %.3f V, limit above %.3f V" $node $value $node_least]]
+    }
+
+    # Check what the large drive adds
+    set large [dict get $figures c_large]
+    set small [dict get $figures c_small]
+    set added [expr {$large - $small}]
+    lappend rows [dict create name added value $added limit $added_most pass [expr {$added < $added_most}] \
+        text [format "added capacitance %.2f fF (%.2f fF at 0.6 V less %.2f fF at 10 mV), limit below %.1f fF" \
+            [expr {1e15 * $added}] [expr {1e15 * $large}] [expr {1e15 * $small}] [expr {1e15 * $added_most}]]]
+
+    # Compare the small drive with .ac
+    set ac [dict get $figures c_ac]
+    if {$ac <= 0} {
+        fail [format "c_ac is %.4g F, and a bank capacitance must be positive" $ac]
+    }
+    set difference [expr {$small / $ac - 1.0}]
+    lappend rows [dict create name agreement value $difference limit $agreement_most \
+        pass [expr {abs($difference) <= $agreement_most}] \
+        text [format "second method: %.2f fF at 10 mV against %.2f fF by .ac, %+.2f %%, limit %.0f %%" \
+            [expr {1e15 * $small}] [expr {1e15 * $ac}] [expr {100 * $difference}] [expr {100 * $agreement_most}]]]
+
+    # Compare the small drive with the solve
+    set gap [expr {$small / $predicted - 1.0}]
+    lappend rows [dict create name solve value $gap limit $solve_most pass [expr {abs($gap) <= $solve_most}] \
+        text [format "off bank %.2f fF at 10 mV against %.2f fF in the solve at %s, %+.2f %%, limit %.0f %%" \
+            [expr {1e15 * $small}] [expr {1e15 * $predicted}] $corner [expr {100 * $gap}] [expr {100 * $solve_most}]]]
+
     set pass [expr {[llength [lsearch -all -exact [lmap row $rows {dict get $row pass}] 0]] == 0}]
     return [dict create rows $rows pass $pass]
 }
 
 # Print the verdict and return the exit code
-proc bank_off::report {figures} {
-    set verdict [judge $figures]
+proc bank_off::report {figures predicted} {
+    set verdict [judge $figures $predicted]
     foreach row [dict get $verdict rows] {
         puts "bank_off: [dict get $row text]: [expr {[dict get $row pass] ? "PASS" : "FAIL"}]"
     }
-    lassign [least_node $figures] tag node value
-    puts [format "bank_off: least switch node %s at %.3f V (vtune %.1f V)" $node $value [dict get $figures $tag vtune]]
+    lassign [least_node $figures] node value
+    puts [format "bank_off: least switch node %s at %.3f V" $node $value]
     if {[dict get $verdict pass]} {
         puts "bank_off: PASS"
         return 0
@@ -648,53 +692,57 @@ proc bank_off::report {figures} {
     return 1
 }
 
-proc bank_off::table_text {figures command netlist vcm seconds} {
+proc bank_off::table_text {figures predicted command netlist options seconds} {
     variable root
     variable switch_nodes
     variable corner
     variable vbias
     variable frequency
     variable step
-    variable settle_periods
-    variable measured_periods
     if {[string first $root/ $netlist] == 0} {
         set netlist [string range $netlist [string length $root/] end]
     }
     set text "# lo4band bank off state\n\n"
     append text "Made by `$command` from `$netlist` in [format %.0f $seconds] s.\n"
-    append text [format "Both branches off at %s, vbias %.1f V, common mode %.3f V, %g GHz, %g ps step, %d periods to settle and %d measured.\n\n" \
-        $corner $vbias $vcm [expr {$frequency / 1e9}] [expr {1e12 * $step}] $settle_periods $measured_periods]
-    append text "| vtune (V) | node | start (V) | least (V) | mean (V) | peak (V) |\n|---|---|---|---|---|---|\n"
-    dict for {tag entry} $figures {
-        foreach node $switch_nodes {
-            append text [format "| %.1f | %s | %.3f | %.3f | %.3f | %.3f |\n" [dict get $entry vtune] $node \
-                [dict get $entry start_$node] [dict get $entry least_$node] [dict get $entry mean_$node] [dict get $entry peak_$node]]
-        }
+    append text [format "Every branch off at %s, vbias %.1f V, common mode %.3f V, %g GHz and a %g ps step. The transient skips %d and measures %d periods.\n\n" \
+        $corner $vbias [dict get $options vcm] [expr {$frequency / 1e9}] [expr {1e12 * $step}] \
+        [dict get $options settle] [dict get $options measure]]
+    append text "| node | start (V) | least (V) | mean (V) | peak (V) |\n|---|---|---|---|---|\n"
+    foreach node $switch_nodes {
+        append text [format "| %s | %.3f | %.3f | %.3f | %.3f |\n" $node \
+            [dict get $figures start_$node] [dict get $figures least_$node] [dict get $figures mean_$node] [dict get $figures peak_$node]]
     }
-    append text "\n| vtune (V) | C at 10 mV (fF) | C at 0.6 V (fF) | added (fF) | C by .ac (fF) | G at 10 mV (uS) | G at 0.6 V (uS) | G by .ac (uS) |\n"
+    append text "\n| C at 10 mV (fF) | C at 0.6 V (fF) | added (fF) | C by .ac (fF) | C in the solve (fF) | G at 10 mV (uS) | G at 0.6 V (uS) | G by .ac (uS) |\n"
     append text "|---|---|---|---|---|---|---|---|\n"
-    dict for {tag entry} $figures {
-        append text [format "| %.1f | %.2f | %.2f | %+.2f | %.2f | %.1f | %.1f | %.1f |\n" [dict get $entry vtune] \
-            [expr {1e15 * [dict get $entry c_small]}] [expr {1e15 * [dict get $entry c_large]}] \
-            [expr {1e15 * ([dict get $entry c_large] - [dict get $entry c_small])}] [expr {1e15 * [dict get $entry c_ac]}] \
-            [expr {1e6 * [dict get $entry g_small]}] [expr {1e6 * [dict get $entry g_large]}] [expr {1e6 * [dict get $entry g_ac]}]]
-    }
+    append text [format "| %.2f | %.2f | %+.2f | %.2f | %.2f | %.1f | %.1f | %.1f |\n" \
+        [expr {1e15 * [dict get $figures c_small]}] [expr {1e15 * [dict get $figures c_large]}] \
+        [expr {1e15 * ([dict get $figures c_large] - [dict get $figures c_small])}] [expr {1e15 * [dict get $figures c_ac]}] \
+        [expr {1e15 * $predicted}] \
+        [expr {1e6 * [dict get $figures g_small]}] [expr {1e6 * [dict get $figures g_large]}] [expr {1e6 * [dict get $figures g_ac]}]]
     return $text
 }
 
 proc bank_off::main {argv} {
     variable root
     variable cell
+    variable corner
     variable process
+    variable drives
     variable switch_nodes
     set started [clock milliseconds]
     set options [parse_args $argv]
     set command [join [concat tclsh benches/bank_off.tcl $argv] " "]
 
+    # Read the solve's figure first, so that a bad file stops every mode
+    set predicted_path [file normalize [dict get $options predicted]]
+    set predicted [read_predicted $predicted_path $corner]
+    puts [format "bank_off: the solve puts %.2f fF of off bank across the tank at %s (%s)" \
+        [expr {1e15 * $predicted}] $corner $predicted_path]
+
     # Judge a written figures file
     if {[dict get $options figures] ne ""} {
         puts "bank_off: judging [dict get $options figures]"
-        return [report [read_figures [dict get $options figures]]]
+        return [report [read_figures [dict get $options figures]] $predicted]
     }
 
     # Read the netlist whole before writing anything
@@ -718,40 +766,37 @@ proc bank_off::main {argv} {
     set out [file normalize [dict get $options out]]
     set vcm [dict get $options vcm]
     set jobs [dict get $options jobs]
+    lassign [window [dict get $options settle] [dict get $options measure]] from to
     file mkdir $out
     foreach name {figures.txt table.md} {
         file delete [file join $out $name]
     }
     set copy [file join $out $cell.spice]
     write_file $copy "$netlist\n"
-    set order {}
-    foreach {name run} [runs] {
+    set folders {}
+    foreach {name amplitude} $drives {
         set dir [file join $out $name]
         file mkdir $dir
         file delete [file join $dir ngspice.log]
         write_file [file join $dir .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-        write_file [file join $dir deck.spice] [deck_text $run $vcm $section $copy]
-        lappend order $name
+        write_file [file join $dir deck.spice] [deck_text $amplitude $vcm $section $copy $from $to]
+        lappend folders $name $dir
     }
-    puts "bank_off: netlist $path, common mode $vcm V, [llength $order] runs in $out, $jobs at once"
+    puts [format "bank_off: netlist %s, common mode %s V, %d runs of %.1f ns in %s, %d at once" \
+        $path $vcm [dict size $drives] [expr {1e9 * $to}] $out $jobs]
     flush stdout
 
     # Run the decks, at most $jobs at once
     #
     # ngspice's exit status is judged by the runner, and each log is judged
     # here once every run has ended.
-    set plan [runs]
-    set folders {}
-    foreach name $order {
-        lappend folders $name [file join $out $name]
-    }
     if {[catch {::decor::devices::run_all $folders bank_off run $jobs} results]} {
         fail [regsub {^decor: bank_off: } $results {}]
     }
     set derived [dict create]
-    foreach name $order {
+    foreach {name amplitude} $drives {
         set log [file join $out $name ngspice.log]
-        if {[catch {derive [parse_log [dict get $results $name log]] [dict get $plan $name amplitude]} figures]} {
+        if {[catch {derive [parse_log [dict get $results $name log]] $amplitude $from $to} figures]} {
             fail "$name: $figures (see $log)"
         }
         dict set derived $name $figures
@@ -761,12 +806,12 @@ proc bank_off::main {argv} {
     }
 
     # Write the figures and the table, then judge
-    set figures [summarise $derived]
+    set figures [summarise [dict get $derived 600mv] [dict get $derived 10mv]]
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     write_file [file join $out figures.txt] [figures_text $figures $command]
-    write_file [file join $out table.md] [table_text $figures $command $path $vcm $seconds]
+    write_file [file join $out table.md] [table_text $figures $predicted $command $path $options $seconds]
     puts "bank_off: wrote [file join $out figures.txt] and [file join $out table.md] after [format %.1f $seconds] s"
-    return [report $figures]
+    return [report $figures $predicted]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -17,19 +17,43 @@ namespace eval size_check {
     variable ends {lo hi}
 
     # Transient
+    # A 5 ps step moves the frequency by about 7 MHz, so the step stays at 2 ps.
     variable step 2e-12
-    variable stop 25e-9
+    variable stop 10e-9
 
-    # Differential kick, after the operating point
-    variable kick_current 1e-3
-    variable kick_delay 100e-12
-    variable kick_edge 10e-12
-    variable kick_width 100e-12
+    # Differential impulse after the operating point
+    # Its charge is the predicted tank capacitance times the predicted swing,
+    # so the tank starts near its final amplitude. 20 ps is 3 % to 5 % of a
+    # period in the plan's bands.
+    variable impulse_delay 10e-12
+    variable impulse_edge 2e-12
+    variable impulse_width 20e-12
+
+    # Probe of the coupled nodes
+    # A short run from the same start gives each coupled node's mean in
+    # oscillation. The measured run then starts each node that much the other
+    # way, so that its mean lands on its bias.
+    variable probe_stop 4e-9
+    variable probe_periods 3
+
+    # Nodes that settle slowly through a device rather than a resistor
+    # The tail mirror's gate settles through its diode in about 8 ns after
+    # the tail's step at the start couples onto it, and left alone it drifted
+    # band 3's frequency at vtune_hi by 0.1 % over a 10 ns run. Its own
+    # operating point is its bias.
+    variable slow_nodes {ibias}
 
     # Measurement and limits
     variable periods 5
     variable swing_least 0.1
     variable tolerance 0.03
+
+    # Coupled nodes' means against their bias over the measured periods
+    variable gate_offset_most 0.020
+    variable node_offset_most 0.050
+
+    # Largest predicted capacitance that can be in farads
+    variable capacitance_most 100e-12
 
     # Settling limits between the last five periods and the five before them
     variable swing_drift_most 0.01
@@ -39,10 +63,11 @@ namespace eval size_check {
     variable settle_swing 0.01
     variable settle_frequency 0.001
 
-    # Figures that every run must print, and the columns of its waveform
+    # Figures that every probe run must print, and the columns of a waveform
     variable raw_figures {vcm_dc vdiff_dc idd_dc}
     variable wave_columns {time vdiff idd}
     variable wave_file wave.data
+    variable node_file nodes.data
 
     # ngspice output that means the run is not to be trusted
     variable error_patterns {
@@ -60,6 +85,10 @@ namespace eval size_check {
         {(?i)can't find}
     }
 }
+
+# Take the kit's model section from DECOR
+lappend auto_path [file join $size_check::root lib]
+package require decor
 
 proc size_check::fail {message} {
     return -code error -errorcode {SIZE_CHECK FAIL} $message
@@ -140,15 +169,17 @@ proc size_check::write_file {path text} {
     close $handle
 }
 
-# Read the predicted frequencies
+# Read the predicted frequencies, swings and capacitances
 #
 # The file holds comments and `set name value` lines only. It is parsed as
 # lists and never evaluated. Returns a dict of corner, vtune_lo, vtune_hi,
-# load and predicted, the last a dict of band to {code f_lo f_hi}.
+# load, predicted, swing and capacitance. The last three are dicts of band to
+# {code lo hi}: the frequency in Hz, the differential peak swing in V and the
+# differential tank capacitance in F, load included at vtune_hi.
 proc size_check::read_predicted {path} {
-    variable codes
     variable vdd
     variable process
+    variable capacitance_most
     if {![file isfile $path] || ![file readable $path]} {
         fail "no predicted frequencies $path; run 'decor size vco' first"
     }
@@ -181,7 +212,9 @@ proc size_check::read_predicted {path} {
     }
 
     # Check each line and take its value
-    set keys {corner vtune_lo vtune_hi load predicted}
+    # off_bank is the bank_off bench's, so this check reads past it.
+    set keys {corner vtune_lo vtune_hi load predicted swing capacitance}
+    set others {off_bank}
     set values [dict create]
     foreach {line command} $commands {
         if {[regexp {[\[\$\\;]} $command]} {
@@ -191,8 +224,8 @@ proc size_check::read_predicted {path} {
             fail "$path line $line is not a 'set name value' line"
         }
         set name [lindex $command 1]
-        if {$name ni $keys} {
-            fail "$path line $line sets an unknown key '$name' (known: [join $keys {, }])"
+        if {$name ni $keys && $name ni $others} {
+            fail "$path line $line sets an unknown key '$name' (known: [join [concat $keys $others] {, }])"
         }
         if {[dict exists $values $name]} {
             fail "$path line $line sets $name a second time"
@@ -203,6 +236,9 @@ proc size_check::read_predicted {path} {
         if {![dict exists $values $name]} {
             fail "$path has no $name"
         }
+    }
+    foreach name $others {
+        dict unset values $name
     }
 
     # Check the conditions
@@ -227,39 +263,57 @@ proc size_check::read_predicted {path} {
         fail "$path: load [dict get $values load] F is more than 1 pF; give it in farads"
     }
 
-    # Check one entry per band with its own code
-    set predicted [dict create]
-    if {[catch {llength [dict get $values predicted]}]} {
-        fail "$path: predicted is not a list"
+    # Check the per-band tables
+    dict set values predicted [band_table $path predicted [dict get $values predicted] \
+        {band code f_lo f_hi} frequency Hz]
+    set most [expr {2.0 * $vdd}]
+    dict set values swing [band_table $path swing [dict get $values swing] \
+        {band code swing_lo swing_hi} swing V $most "twice the $vdd V supply; give it in volts"]
+    dict set values capacitance [band_table $path capacitance [dict get $values capacitance] \
+        {band code c_lo c_hi} capacitance F $capacitance_most "[format %g [expr {1e12 * $capacitance_most}]] pF; give it in farads"]
+    return $values
+}
+
+# Check one entry per band with its own code and two positive numbers
+#
+# Returns a dict of band to {code lo hi}. A value above most fails with the
+# given reason, which names the unit that the file must use.
+proc size_check::band_table {path key value form quantity unit {most ""} {reason ""}} {
+    variable codes
+    if {[catch {llength $value}]} {
+        fail "$path: $key is not a list"
     }
-    foreach entry [dict get $values predicted] {
+    set table [dict create]
+    foreach entry $value {
         if {[catch {llength $entry} count] || $count != 4} {
-            fail "$path: predicted entry '$entry' is not {band code f_lo f_hi}"
+            fail "$path: $key entry '$entry' is not {$form}"
         }
         lassign $entry band code low high
         if {![dict exists $codes $band]} {
-            fail "$path: predicted entry '$entry' names no band 1 to 4"
+            fail "$path: $key entry '$entry' names no band 1 to 4"
         }
         if {$code ne [dict get $codes $band]} {
-            fail "$path: band $band has code '$code', not [dict get $codes $band]"
+            fail "$path: $key: band $band has code '$code', not [dict get $codes $band]"
         }
-        if {[dict exists $predicted $band]} {
-            fail "$path: band $band is predicted twice"
+        if {[dict exists $table $band]} {
+            fail "$path: $key: band $band is given twice"
         }
-        foreach value [list $low $high] {
-            if {![is_number $value] || $value <= 0} {
-                fail "$path: band $band frequency '$value' is not a positive number in Hz"
+        foreach number [list $low $high] {
+            if {![is_number $number] || $number <= 0} {
+                fail "$path: band $band $quantity '$number' is not a positive number in $unit"
+            }
+            if {$most ne "" && $number > $most} {
+                fail "$path: band $band $quantity $number $unit lies above $reason"
             }
         }
-        dict set predicted $band [list $code $low $high]
+        dict set table $band [list $code $low $high]
     }
     foreach {band code} $codes {
-        if {![dict exists $predicted $band]} {
-            fail "$path: band $band has no prediction"
+        if {![dict exists $table $band]} {
+            fail "$path: $key: band $band has no entry"
         }
     }
-    dict set values predicted $predicted
-    return $values
+    return $table
 }
 
 # Netlist lo4band in simulation form
@@ -308,28 +362,245 @@ proc size_check::check_netlist {text} {
     return $path
 }
 
-# Write one run's deck
-proc size_check::deck_text {run conditions netlist_path} {
+# Read the subcircuits of a netlist
+#
+# Returns a dict of subcircuit name to {ports devices}, each device a list of
+# {name model nodes}. Continuation lines are joined and quoted expressions
+# dropped, so a device's nodes and model are the words before its first
+# name=value.
+proc size_check::subcircuits {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string index $line 0] eq "+" && [llength $lines] > 0} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    set result [dict create]
+    set name ""
+    foreach line $lines {
+        regsub -all {'[^']*'} $line {''} line
+        regsub -all {\{[^\}]*\}} $line {{}} line
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {[llength $words] == 0 || [string index [lindex $words 0] 0] eq "*"} {
+            continue
+        }
+        set plain {}
+        foreach word $words {
+            if {[string first = $word] >= 0} {
+                break
+            }
+            lappend plain $word
+        }
+        switch -- [lindex $plain 0] {
+            .subckt {
+                if {$name ne ""} {
+                    fail "the netlist opens .subckt [lindex $plain 1] inside $name"
+                }
+                set name [lindex $plain 1]
+                dict set result $name [dict create ports [lrange $plain 2 end] devices {}]
+            }
+            .ends {
+                if {$name eq ""} {
+                    fail "the netlist has an .ends outside any .subckt"
+                }
+                set name ""
+            }
+            default {
+                if {$name eq "" || [string index [lindex $plain 0] 0] eq "."} {
+                    continue
+                }
+                set device [lindex $plain 0]
+                switch -- [string index $device 0] {
+                    x { set model [lindex $plain end]; set nodes [lrange $plain 1 end-1] }
+                    m { set model [lindex $plain 5]; set nodes [lrange $plain 1 4] }
+                    default { set model [string index $device 0]; set nodes [lrange $plain 1 2] }
+                }
+                dict with result $name {
+                    lappend devices [list $device $model $nodes]
+                }
+            }
+        }
+    }
+    if {$name ne ""} {
+        fail "the netlist's .subckt $name has no .ends"
+    }
+    return $result
+}
+
+# Flatten one instance into kit devices with ngspice's node names
+proc size_check::flatten {subcircuits cell prefix ports} {
+    set definition [dict get $subcircuits $cell]
+    if {[llength [dict get $definition ports]] != [llength $ports]} {
+        fail "$prefix is an instance of $cell with [llength $ports] nodes, and $cell has [llength [dict get $definition ports]] ports"
+    }
+    set map [dict create]
+    foreach port [dict get $definition ports] node $ports {
+        dict set map $port $node
+    }
+    set leaves {}
+    foreach device [dict get $definition devices] {
+        lassign $device name model nodes
+        set flat {}
+        foreach node $nodes {
+            if {[dict exists $map $node]} {
+                lappend flat [dict get $map $node]
+            } elseif {$node eq "0"} {
+                lappend flat 0
+            } else {
+                lappend flat $prefix$node
+            }
+        }
+        if {[dict exists $subcircuits $model]} {
+            lappend leaves {*}[flatten $subcircuits $model $prefix$name. $flat]
+        } else {
+            lappend leaves [list $prefix$name $model $flat]
+        }
+    }
+    return $leaves
+}
+
+# Find the nodes that sit behind a capacitor on the tank
+#
+# Each is one end of a MIM whose other end is outp or outn, and it is biased
+# through a chain of resistors. Returns a list of dicts of node, bias (the
+# node at the chain's far end, where something other than the chain's
+# resistors connects) and kind (gate when a varactor's terminal is on the
+# node, node otherwise), in the names of an instance X1 in the deck.
+proc size_check::coupled_nodes {text} {
+    variable cell
+    set subcircuits [subcircuits $text]
+    if {![dict exists $subcircuits $cell]} {
+        fail "the netlist holds no .subckt $cell"
+    }
+    set tank {outp outn}
+    set leaves [flatten $subcircuits $cell x1. {vdd 0 ibias vtune b0 b1 outp outn}]
+
+    # Count each node's terminals, a resistor's first two only
+    set terminals [dict create]
+    set resistors [dict create]
+    set varactors [dict create]
+    set coupled {}
+    foreach leaf $leaves {
+        lassign $leaf name model nodes
+        if {[regexp {res_} $model] || $model eq "r"} {
+            set nodes [lrange $nodes 0 1]
+            lassign $nodes a b
+            dict lappend resistors $a [list $name $b]
+            dict lappend resistors $b [list $name $a]
+        }
+        if {[regexp {cap_var} $model]} {
+            foreach node [lrange $nodes 0 1] {
+                dict set varactors $node 1
+            }
+        }
+        if {[regexp {cap_mim} $model]} {
+            lassign $nodes a b
+            if {$a in $tank && $b ni $tank && $b ne "0"} {
+                lappend coupled $b
+            } elseif {$b in $tank && $a ni $tank && $a ne "0"} {
+                lappend coupled $a
+            }
+        }
+        foreach node $nodes {
+            dict incr terminals $node
+        }
+    }
+    set coupled [lsort -unique $coupled]
+    if {[llength $coupled] == 0} {
+        fail "the netlist has no node behind a MIM on outp or outn, so there is no varactor gate to check"
+    }
+
+    # Follow each node's resistor chain to its bias
+    set result {}
+    foreach node $coupled {
+        set chain [expr {[dict exists $resistors $node] ? [dict get $resistors $node] : {}}]
+        if {[llength $chain] != 1} {
+            fail "coupled node $node has [llength $chain] bias resistors, and the check follows exactly one"
+        }
+        lassign [lindex $chain 0] through bias
+        set steps 0
+        while {[dict get $terminals $bias] == 2 && [llength [dict get $resistors $bias]] == 2} {
+            if {[incr steps] > 100} {
+                fail "the bias chain of $node does not end"
+            }
+            foreach pair [dict get $resistors $bias] {
+                lassign $pair resistor other
+                if {$resistor ne $through} {
+                    break
+                }
+            }
+            set through $resistor
+            set bias $other
+        }
+        set kind [expr {[dict exists $varactors $node] ? "gate" : "node"}]
+        lappend result [dict create node $node bias $bias kind $kind]
+    }
+    return $result
+}
+
+# Take the kit's section for this corner as include lines
+#
+# A .lib line naming sky130.lib.spice costs about 13 s a run, against about
+# 2 s for the section's own includes, and gives the same operating point.
+proc size_check::model_lines {} {
     variable process
+    variable models
+    if {![info exists models]} {
+        if {[catch {::decor::devices::section_lines $process} lines]} {
+            fail [regsub {^decor: } $lines {}]
+        }
+        set models $lines
+    }
+    return $models
+}
+
+# Charge and current of the start impulse
+#
+# The charge is the predicted differential capacitance times the predicted
+# differential peak swing at the run's point.
+proc size_check::impulse {run conditions} {
+    variable impulse_width
+    set band [dict get $run band]
+    set index [expr {[dict get $run end] eq "lo" ? 1 : 2}]
+    set swing [lindex [dict get $conditions swing $band] $index]
+    set capacitance [lindex [dict get $conditions capacitance $band] $index]
+    set charge [expr {$capacitance * $swing}]
+    return [dict create swing $swing capacitance $capacitance charge $charge \
+        current [expr {$charge / $impulse_width}]]
+}
+
+# Write one run's deck
+#
+# run holds band, end and predicted, and may hold stage (probe or measure,
+# measure when absent), nodes (further nodes to write into the node file) and
+# initial (a dict of node to the voltage that the operating point holds it
+# at, written as .ic).
+proc size_check::deck_text {run conditions netlist_path} {
     variable temp
     variable vdd
     variable iref
     variable codes
     variable step
     variable stop
-    variable kick_current
-    variable kick_delay
-    variable kick_edge
-    variable kick_width
+    variable probe_stop
+    variable impulse_delay
+    variable impulse_edge
+    variable impulse_width
     variable wave_file
+    variable node_file
     set band [dict get $run band]
     set end [dict get $run end]
     set code [dict get $codes $band]
     set vtune [dict get $conditions vtune_$end]
-    set lib [file join $::env(PDK_ROOT) sky130A libs.tech ngspice sky130.lib.spice]
+    set stage [expr {[dict exists $run stage] ? [dict get $run stage] : "measure"}]
+    set nodes [expr {[dict exists $run nodes] ? [dict get $run nodes] : {}}]
+    set initial [expr {[dict exists $run initial] ? [dict get $run initial] : {}}]
+    set impulse [impulse $run $conditions]
 
-    set text "* lo4band oscillation check, band $band (code $code) at vtune_$end\n"
-    append text ".lib $lib $process\n"
+    set text "* lo4band oscillation check, band $band (code $code) at vtune_$end, $stage run\n"
+    append text "[join [model_lines] \n]\n"
     append text ".temp $temp\n"
     append text ".include $netlist_path\n"
     append text ".param spiral_temp=$temp spiral_freq=[dict get $run predicted]\n"
@@ -344,35 +615,64 @@ proc size_check::deck_text {run conditions netlist_path} {
         append text "Cloadp outp 0 [dict get $conditions load]\n"
         append text "Cloadn outn 0 [dict get $conditions load]\n"
     }
-    append text "\n* differential kick, zero at the operating point\n"
-    append text "Ikick outp outn DC 0 PULSE(0 $kick_current $kick_delay $kick_edge $kick_edge $kick_width 1)\n"
+    append text [format "\n* differential impulse into outp, %.4g pC for %g V across %.4g pF\n" \
+        [expr {1e12 * [dict get $impulse charge]}] [dict get $impulse swing] [expr {1e12 * [dict get $impulse capacitance]}]]
+    append text [format "Iimpulse outn outp DC 0 PULSE(0 %.6g %g %g %g %g 1)\n" \
+        [dict get $impulse current] $impulse_delay $impulse_edge $impulse_edge [expr {$impulse_width - $impulse_edge}]]
+    if {[dict size $initial] > 0} {
+        append text "\n* coupled nodes held at the operating point, then released\n"
+        dict for {node value} $initial {
+            append text [format ".ic v(%s)=%.6f\n" $node $value]
+        }
+    }
     append text "\nX1 vdd 0 ibias vtune b0 b1 outp outn lo4band\n"
     append text "\n.control\n"
     append text "set num_threads=1\n"
-    append text "op\n"
-    foreach {name expression} {
-        vcm_dc {(v(outp)+v(outn))/2}
-        vdiff_dc {v(outp)-v(outn)}
-        idd_dc {-i(Vdd)}
-    } {
-        append text "let $name = $expression\n"
-        append text "echo \"FIG $name \$&$name\"\n"
+
+    # Print the operating point in the probe only
+    # With .ic lines in the deck, ngspice's op command stepped a varactor's
+    # B-source out of the range of cosh in band 3 at vtune_hi, and printed an
+    # error before gmin stepping recovered. The transient's own operating
+    # point converged there without one.
+    if {$stage eq "probe"} {
+        append text "op\n"
+        foreach {name expression} {
+            vcm_dc {(v(outp)+v(outn))/2}
+            vdiff_dc {v(outp)-v(outn)}
+            idd_dc {-i(Vdd)}
+        } {
+            append text "let $name = $expression\n"
+            append text "echo \"FIG $name \$&$name\"\n"
+        }
     }
-    append text "save outp outn vdd#branch\n"
-    append text "tran $step $stop 0 $step\n"
+    append text "save outp outn vdd#branch [join $nodes { }]\n"
+    if {$stage eq "probe"} {
+        append text "tran $step $probe_stop 0 $step\n"
+    } else {
+        append text "tran $step $stop 0 $step\n"
+    }
     append text "let vdiff = v(outp)-v(outn)\n"
     append text "let idd = -i(Vdd)\n"
     append text "set wr_singlescale\n"
     append text "set wr_vecnames\n"
     append text "wrdata $wave_file vdiff idd\n"
+    if {[llength $nodes] > 0} {
+        append text "wrdata $node_file [join $nodes { }]\n"
+    }
     append text ".endc\n.end\n"
     return $text
 }
 
 # Read one run's log
-proc size_check::parse_log {text} {
+#
+# Fails on any line that means the run is not to be trusted, and on a missing
+# figure of those required, the operating-point figures unless given.
+proc size_check::parse_log {text {required default}} {
     variable raw_figures
     variable error_patterns
+    if {$required eq "default"} {
+        set required $raw_figures
+    }
     foreach line [split $text \n] {
         foreach pattern $error_patterns {
             if {[regexp $pattern $line]} {
@@ -391,7 +691,7 @@ proc size_check::parse_log {text} {
         }
         dict set figures $name $value
     }
-    foreach name $raw_figures {
+    foreach name $required {
         if {![dict exists $figures $name]} {
             fail "figure $name is missing from the ngspice output"
         }
@@ -403,19 +703,23 @@ proc size_check::parse_log {text} {
 #
 # The file has a header of the vector names and then one row per time point,
 # with wr_singlescale set so that time is written once. Returns a dict of
-# column name to list of values.
-proc size_check::read_wave {path} {
+# column name to list of values. The columns are time, vdiff and idd unless
+# given.
+proc size_check::read_wave {path {names ""}} {
     variable wave_columns
+    if {$names eq ""} {
+        set names $wave_columns
+    }
     if {![file isfile $path]} {
         fail "no waveform $path"
     }
     set handle [open $path r]
     set header [string trim [gets $handle]]
-    if {[regexp -all -inline {\S+} $header] ne $wave_columns} {
+    if {[regexp -all -inline {\S+} $header] ne $names} {
         close $handle
-        fail "$path: header '$header' is not '[join $wave_columns { }]'"
+        fail "$path: header '$header' is not '[join $names { }]'"
     }
-    set columns [llength $wave_columns]
+    set columns [llength $names]
     set values [lrepeat $columns {}]
     set number 1
     set last -Inf
@@ -450,7 +754,7 @@ proc size_check::read_wave {path} {
         fail "$path holds no waveform"
     }
     set wave [dict create]
-    foreach name $wave_columns value $values {
+    foreach name $names value $values {
         dict set wave $name $value
     }
     return $wave
@@ -594,23 +898,159 @@ proc size_check::check_settled {figures} {
     }
 }
 
-# Compare the simulated frequencies with the predictions
+# Mean of each node over one window, trapezoidal
+proc size_check::node_means {wave names start finish} {
+    set times [dict get $wave time]
+    set first [expr {[lsearch -sorted -real -bisect $times $start] + 1}]
+    set total [llength $times]
+    if {$first < 1 || $first >= $total || $finish <= $start || $finish > [lindex $times end]} {
+        fail [format "cannot average the nodes from %.3f ns to %.3f ns" [expr {1e9 * $start}] [expr {1e9 * $finish}]]
+    }
+    set means [dict create]
+    foreach name $names {
+        if {![dict exists $wave $name]} {
+            fail "the node waveform has no $name"
+        }
+        set values [dict get $wave $name]
+        set index $first
+        set t_prev $start
+        set v_prev [between $times $values $index $start]
+        set area 0.0
+        while {$index < $total && [lindex $times $index] < $finish} {
+            set t [lindex $times $index]
+            set v [lindex $values $index]
+            set area [expr {$area + 0.5 * ($v + $v_prev) * ($t - $t_prev)}]
+            set t_prev $t
+            set v_prev $v
+            incr index
+        }
+        set v_end [between $times $values $index $finish]
+        set area [expr {$area + 0.5 * ($v_end + $v_prev) * ($finish - $t_prev)}]
+        dict set means $name [expr {$area / ($finish - $start)}]
+    }
+    return $means
+}
+
+# Names of the coupled nodes, their biases and the slow nodes, each once
+proc size_check::node_names {coupled {slow {}}} {
+    set names {}
+    foreach entry $coupled {
+        foreach key {node bias} {
+            if {[dict get $entry $key] ni $names} {
+                lappend names [dict get $entry $key]
+            }
+        }
+    }
+    foreach node $slow {
+        if {$node ni $names} {
+            lappend names $node
+        }
+    }
+    return $names
+}
+
+# Measure a probe run and set the coupled nodes' start
 #
-# results is a dict of run name to figures, each run carrying band, end and
-# predicted. Returns a dict of rows (in the order given) and misses, the runs
-# that lie 3 % or more from the prediction, worst first.
+# Takes each node's and its bias's means over the probe's last whole periods.
+# Returns a dict of node to the voltage that the measured run holds it at
+# during its operating point: its own operating point moved by its offset
+# from its bias, the other way. A slow node is its own bias at its operating
+# point. Each bias is held at its operating point.
+proc size_check::correction {wave nodes coupled {slow {}}} {
+    variable probe_periods
+    set times [dict get $wave time]
+    set crossings [rising_crossings $times [dict get $wave vdiff]]
+    if {[llength $crossings] < $probe_periods + 1} {
+        fail [format "the probe does not oscillate: %d whole periods in %.1f ns, fewer than %d" \
+            [expr {max([llength $crossings] - 1, 0)}] [expr {1e9 * [lindex $times end]}] $probe_periods]
+    }
+    set names [node_names $coupled $slow]
+    set means [node_means $nodes $names [lindex $crossings end-$probe_periods] [lindex $crossings end]]
+    set initial [dict create]
+    foreach entry $coupled {
+        set node [dict get $entry node]
+        set bias [dict get $entry bias]
+        set start [lindex [dict get $nodes $node] 0]
+        dict set initial $node [expr {$start + [dict get $means $bias] - [dict get $means $node]}]
+    }
+    foreach node $slow {
+        set start [lindex [dict get $nodes $node] 0]
+        dict set initial $node [expr {2.0 * $start - [dict get $means $node]}]
+    }
+    foreach entry $coupled {
+        set bias [dict get $entry bias]
+        if {![dict exists $initial $bias]} {
+            dict set initial $bias [lindex [dict get $nodes $bias] 0]
+        }
+    }
+    return $initial
+}
+
+# Measure each coupled node's mean against its bias's over the measured periods
+#
+# Returns a dict of node to offset in V, and the largest offsets by kind as
+# gate_offset and node_offset, each with the node that sets it.
+proc size_check::coupled_offsets {nodes coupled start finish} {
+    set means [node_means $nodes [node_names $coupled] $start $finish]
+    set result [dict create offsets {} gate_offset 0.0 gate_worst "" node_offset 0.0 node_worst ""]
+    foreach entry $coupled {
+        set node [dict get $entry node]
+        set offset [expr {[dict get $means $node] - [dict get $means [dict get $entry bias]]}]
+        dict set result offsets $node $offset
+        set kind [dict get $entry kind]
+        if {[dict get $result ${kind}_worst] eq "" || abs($offset) > abs([dict get $result ${kind}_offset])} {
+            dict set result ${kind}_offset $offset
+            dict set result ${kind}_worst $node
+        }
+    }
+    return $result
+}
+
+# Check that each coupled node sits at its bias
+#
+# A varactor gate may lie less than 20 mV from its bias, and any other node
+# behind a MIM less than 50 mV.
+proc size_check::check_coupled {coupled offsets} {
+    variable gate_offset_most
+    variable node_offset_most
+    foreach entry $coupled {
+        set node [dict get $entry node]
+        if {![dict exists $offsets $node]} {
+            fail "coupled node $node has no mean"
+        }
+        set offset [dict get $offsets $node]
+        if {[dict get $entry kind] eq "gate"} {
+            set most $gate_offset_most
+            set noun "varactor gate"
+        } else {
+            set most $node_offset_most
+            set noun "coupled node"
+        }
+        if {abs($offset) >= $most} {
+            fail [format "has not settled: %s %s lies %+.1f mV from its bias %s over the measured periods, %g mV or more" \
+                $noun $node [expr {1e3 * $offset}] [dict get $entry bias] [expr {1e3 * $most}]]
+        }
+    }
+}
+
+# Compare the simulated frequencies and swings with the predictions
+#
+# results is a dict of run name to figures, each run carrying band, end,
+# predicted and swing_predicted. Returns a dict of rows (in the order given)
+# and misses, the runs whose frequency lies 3 % or more from the prediction,
+# worst first. The swing's difference is reported and judges nothing.
 proc size_check::compare {results} {
     variable codes
     variable tolerance
     set rows {}
     set misses {}
     dict for {name figures} $results {
-        foreach key {band end predicted frequency swing idd} {
+        foreach key {band end predicted frequency swing_predicted swing idd} {
             if {![dict exists $figures $key] || [dict get $figures $key] eq ""} {
                 fail "$name: figure $key is missing"
             }
         }
-        foreach key {predicted frequency swing idd} {
+        foreach key {predicted frequency swing_predicted swing idd} {
             if {![string is double -strict [dict get $figures $key]]
                 || [dict get $figures $key] != [dict get $figures $key]
                 || abs([dict get $figures $key]) == Inf} {
@@ -622,11 +1062,17 @@ proc size_check::compare {results} {
         if {$predicted <= 0} {
             fail "$name: predicted frequency $predicted is not positive"
         }
+        set swing_predicted [dict get $figures swing_predicted]
+        if {$swing_predicted <= 0} {
+            fail "$name: predicted swing $swing_predicted is not positive"
+        }
         set difference [expr {[dict get $figures frequency] / $predicted - 1.0}]
         set within [expr {abs($difference) < $tolerance}]
         set row [dict create name $name band $band code [dict get $codes $band] end [dict get $figures end] \
             predicted $predicted frequency [dict get $figures frequency] difference $difference \
-            swing [dict get $figures swing] idd [dict get $figures idd] within $within]
+            swing_predicted $swing_predicted swing [dict get $figures swing] \
+            swing_difference [expr {[dict get $figures swing] / $swing_predicted - 1.0}] \
+            idd [dict get $figures idd] within $within]
         lappend rows $row
         if {!$within} {
             lappend misses $row
@@ -681,37 +1127,46 @@ proc size_check::miss_text {misses} {
 
 # Format the progress line of one run
 proc size_check::summary_line {name figures} {
-    return [format "%s: %.1f MHz against %.1f MHz predicted (%+.2f %%), swing %.3f V, Idd %.3f mA, settled by %.1f ns, swing drift %+.2f %%" \
+    return [format "%s: %.1f MHz against %.1f MHz predicted (%+.2f %%), swing %.3f V against %.3f V (%+.1f %%), Idd %.3f mA, settled by %.1f ns, swing drift %+.2f %%, gates %+.1f mV and other coupled nodes %+.1f mV from their bias at worst" \
         $name [expr {1e-6 * [dict get $figures frequency]}] [expr {1e-6 * [dict get $figures predicted]}] \
         [expr {100 * ([dict get $figures frequency] / [dict get $figures predicted] - 1.0)}] \
-        [dict get $figures swing] [expr {1e3 * [dict get $figures idd]}] \
-        [expr {1e9 * [dict get $figures settled]}] [expr {100 * [dict get $figures swing_drift]}]]
+        [dict get $figures swing] [dict get $figures swing_predicted] \
+        [expr {100 * ([dict get $figures swing] / [dict get $figures swing_predicted] - 1.0)}] \
+        [expr {1e3 * [dict get $figures idd]}] \
+        [expr {1e9 * [dict get $figures settled]}] [expr {100 * [dict get $figures swing_drift]}] \
+        [expr {1e3 * [dict get $figures gate_offset]}] [expr {1e3 * [dict get $figures node_offset]}]]
 }
 
+# Write the table of results and settling
 proc size_check::table_text {comparison results command sizes conditions} {
     variable root
     variable tolerance
     variable step
     variable stop
+    variable probe_stop
+    variable probe_periods
+    variable slow_nodes
     variable periods
-    variable kick_current
-    variable kick_width
+    variable impulse_width
     variable swing_drift_most
     variable frequency_drift_most
     variable settle_swing
     variable settle_frequency
+    variable gate_offset_most
+    variable node_offset_most
     if {[string first $root/ $sizes] == 0} {
         set sizes [string range $sizes [string length $root/] end]
     }
     set percent [format %g [expr {100 * $tolerance}]]
     set text "# lo4band oscillation check\n\n"
     append text "Made by `$command` from the cells, ladder model and predictions in `$sizes`.\n"
-    append text [format "Each run is the schematic netlist at tt and 27 C, a %g ns transient at a %g ps step from the operating point, started by a %g mA differential current pulse of %g ps.\n" \
-        [expr {1e9 * $stop}] [expr {1e12 * $step}] [expr {1e3 * $kick_current}] [expr {1e12 * $kick_width}]]
+    append text [format "Each point is the schematic netlist at tt and 27 C, run twice at a %g ps step. Both runs start from the operating point with a %g ps differential current impulse whose charge is the predicted tank capacitance times the predicted swing. A %g ns probe run gives each node behind a MIM on the tank, and the slow node%s %s, its mean over its last %d periods. The measured run, %g ns long, holds each such node during its operating point at its operating-point voltage moved by that mean's offset from its bias, the other way, and holds each bias at its operating point. A slow node is its own bias.\n" \
+        [expr {1e12 * $step}] [expr {1e12 * $impulse_width}] [expr {1e9 * $probe_stop}] \
+        [expr {[llength $slow_nodes] == 1 ? "" : "s"}] [join $slow_nodes {, }] $probe_periods [expr {1e9 * $stop}]]
     append text [format "End lo runs at vtune_lo = %g V with no load, and end hi at vtune_hi = %g V with %g fF on each output.\n" \
         [dict get $conditions vtune_lo] [dict get $conditions vtune_hi] [expr {1e15 * [dict get $conditions load]}]]
-    append text "Frequency, swing and Idd come from the last $periods whole periods of v(outp) - v(outn). The swing is half the differential peak-to-peak, and Idd is the mean supply current over those periods.\n\n"
-    set header [list band code end "predicted (MHz)" "simulated (MHz)" "difference (%)" "swing (V)" "Idd (mA)" "within $percent %"]
+    append text "Frequency, swing and Idd come from the last $periods whole periods of v(outp) - v(outn). The swing is half the differential peak-to-peak, and Idd is the mean supply current over those periods. The frequency must lie within $percent % of the prediction. The swing's difference is reported and judges nothing.\n\n"
+    set header [list band code end "predicted (MHz)" "simulated (MHz)" "difference (%)" "predicted swing (V)" "swing (V)" "swing difference (%)" "Idd (mA)" "within $percent %"]
     append text "| [join $header { | }] |\n"
     append text "|[string repeat {---|} [llength $header]]\n"
     foreach row [dict get $comparison rows] {
@@ -719,7 +1174,9 @@ proc size_check::table_text {comparison results command sizes conditions} {
             [format %.1f [expr {1e-6 * [dict get $row predicted]}]] \
             [format %.1f [expr {1e-6 * [dict get $row frequency]}]] \
             [format %+.2f [expr {100 * [dict get $row difference]}]] \
+            [format %.3f [dict get $row swing_predicted]] \
             [format %.3f [dict get $row swing]] \
+            [format %+.1f [expr {100 * [dict get $row swing_difference]}]] \
             [format %.3f [expr {1e3 * [dict get $row idd]}]] \
             [expr {[dict get $row within] ? "yes" : "no"}]]
         append text "| [join $cells { | }] |\n"
@@ -727,10 +1184,11 @@ proc size_check::table_text {comparison results command sizes conditions} {
 
     # Settling
     append text "\n## Settling\n\n"
-    append text [format "A run has settled when its swing moved less than %g %% and its frequency less than %g %% between the %d periods before the measured ones and the measured ones. The settling time is the start of the first period after which every period's swing lies within %g %% and its frequency within %g %% of the measured figures.\n\n" \
+    append text [format "A run has settled when its swing moved less than %g %% and its frequency less than %g %% between the %d periods before the measured ones and the measured ones, and when over the measured periods every varactor gate's mean lies within %g mV of its bias's and every other node behind a MIM within %g mV. The settling time is the start of the first period after which every period's swing lies within %g %% and its frequency within %g %% of the measured figures. The probe's offsets are what a start that keeps the operating point's charge leaves.\n\n" \
         [expr {100 * $swing_drift_most}] [expr {100 * $frequency_drift_most}] $periods \
+        [expr {1e3 * $gate_offset_most}] [expr {1e3 * $node_offset_most}] \
         [expr {100 * $settle_swing}] [expr {100 * $settle_frequency}]]
-    set header {band end "settled by (ns)" "swing drift (%)" "frequency drift (%)" "periods" "Vcm at DC (V)" "Idd at DC (mA)"}
+    set header {band end "settled by (ns)" "swing drift (%)" "frequency drift (%)" "periods" "gate offset (mV)" "node offset (mV)" "probe gate offset (mV)" "probe node offset (mV)" "Vcm at DC (V)" "Idd at DC (mA)"}
     append text "| [join $header { | }] |\n"
     append text "|[string repeat {---|} [llength $header]]\n"
     foreach row [dict get $comparison rows] {
@@ -740,6 +1198,10 @@ proc size_check::table_text {comparison results command sizes conditions} {
             [format %+.3f [expr {100 * [dict get $f swing_drift]}]] \
             [format %+.4f [expr {100 * [dict get $f frequency_drift]}]] \
             [dict get $f periods] \
+            [format %+.1f [expr {1e3 * [dict get $f gate_offset]}]] \
+            [format %+.1f [expr {1e3 * [dict get $f node_offset]}]] \
+            [format %+.1f [expr {1e3 * [dict get $f probe_gate_offset]}]] \
+            [format %+.1f [expr {1e3 * [dict get $f probe_node_offset]}]] \
             [format %.3f [dict get $f vcm_dc]] \
             [format %.3f [expr {1e3 * [dict get $f idd_dc]}]]]
         append text "| [join $cells { | }] |\n"
@@ -784,17 +1246,65 @@ proc size_check::collect {name} {
     lappend finished $name
 }
 
-# Judge one finished run
+# Judge one finished probe run
+#
+# Returns the .ic voltages of the measured run and the offsets that the
+# probe's start left on the coupled nodes.
+proc size_check::judge_probe {run} {
+    variable wave_file
+    variable node_file
+    variable probe_periods
+    set figures [parse_log [dict get $run log]]
+    if {[dict get $run status] ne "0"} {
+        fail "ngspice exited with [dict get $run status]"
+    }
+    set coupled [dict get $run coupled]
+    set wave [read_wave [file join [dict get $run dir] $wave_file]]
+    set nodes [read_wave [file join [dict get $run dir] $node_file] [concat time [dict get $run nodes]]]
+    set initial [correction $wave $nodes $coupled [dict get $run slow]]
+    set crossings [rising_crossings [dict get $wave time] [dict get $wave vdiff]]
+    set offsets [coupled_offsets $nodes $coupled [lindex $crossings end-$probe_periods] [lindex $crossings end]]
+    return [dict merge $figures [dict create initial $initial \
+        probe_gate_offset [dict get $offsets gate_offset] probe_node_offset [dict get $offsets node_offset]]]
+}
+
+# Judge one finished measured run
+#
+# The operating-point figures are the probe's, carried in run.
 proc size_check::judge {run} {
     variable wave_file
-    set figures [parse_log [dict get $run log]]
+    variable node_file
+    variable raw_figures
+    parse_log [dict get $run log] {}
+    set figures [dict create]
+    foreach name $raw_figures {
+        dict set figures $name [dict get $run $name]
+    }
     if {[dict get $run status] ne "0"} {
         fail "ngspice exited with [dict get $run status]"
     }
     set measured [measure [read_wave [file join [dict get $run dir] $wave_file]]]
     check_settled $measured
+    set coupled [dict get $run coupled]
+    set nodes [read_wave [file join [dict get $run dir] $node_file] [concat time [dict get $run nodes]]]
+    set offsets [coupled_offsets $nodes $coupled [dict get $measured start] [dict get $measured finish]]
+    check_coupled $coupled [dict get $offsets offsets]
     return [dict merge $figures $measured [dict create \
-        band [dict get $run band] end [dict get $run end] predicted [dict get $run predicted]]]
+        band [dict get $run band] end [dict get $run end] predicted [dict get $run predicted] \
+        swing_predicted [dict get $run swing_predicted] \
+        gate_offset [dict get $offsets gate_offset] node_offset [dict get $offsets node_offset] \
+        probe_gate_offset [dict get $run probe_gate_offset] probe_node_offset [dict get $run probe_node_offset]]]
+}
+
+# Write one run's folder and deck
+proc size_check::prepare {run conditions netlist_path} {
+    variable wave_file
+    variable node_file
+    set dir [dict get $run dir]
+    file mkdir $dir
+    file delete [file join $dir ngspice.log] [file join $dir $wave_file] [file join $dir $node_file]
+    write_file [file join $dir .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+    write_file [file join $dir deck.spice] [deck_text $run $conditions $netlist_path]
 }
 
 proc size_check::main {argv} {
@@ -803,7 +1313,7 @@ proc size_check::main {argv} {
     variable max_jobs
     variable ladder
     variable codes
-    variable wave_file
+    variable slow_nodes
 
     set options [parse_args $argv]
     set sizes [dict get $options sizes]
@@ -820,6 +1330,7 @@ proc size_check::main {argv} {
     if {![file readable $lib]} {
         fail "cannot read the kit's library $lib"
     }
+    model_lines
 
     # Read the inputs whole before writing anything
     set schematic [file join $sizes xschem lo4band.sch]
@@ -840,61 +1351,87 @@ proc size_check::main {argv} {
     puts "size_check: netlisting $schematic"
     flush stdout
     set netlist_path [netlist $schematic $out]
-    set include [check_netlist [read_text $netlist_path]]
+    set netlist_text [read_text $netlist_path]
+    set include [check_netlist $netlist_text]
     set target [file join [file dirname $netlist_path] $include]
     file mkdir [file dirname $target]
     file copy -force $model $target
     puts "size_check: netlist $netlist_path, ladder copied to $target"
 
-    # Write the decks
+    # Find the nodes behind the tank's MIMs
+    set coupled [coupled_nodes $netlist_text]
+    set gates 0
+    foreach entry $coupled {
+        if {[dict get $entry kind] eq "gate"} {
+            incr gates
+        }
+    }
+    puts "size_check: [llength $coupled] nodes behind a MIM on the tank, $gates of them varactor gates"
+
+    # Write the probe decks
     set queue {}
     set plan [dict create]
     foreach {band code} $codes {
         lassign [dict get $conditions predicted $band] - low high
-        foreach end {lo hi} frequency [list $low $high] {
+        lassign [dict get $conditions swing $band] - swing_low swing_high
+        foreach end {lo hi} frequency [list $low $high] swing [list $swing_low $swing_high] {
             set name b${band}_$end
             if {$name ni [dict get $options only]} {
                 continue
             }
-            set dir [file join $out $name]
-            file mkdir $dir
-            file delete [file join $dir ngspice.log] [file join $dir $wave_file]
-            set run [dict create band $band end $end predicted $frequency dir $dir]
-            write_file [file join $dir .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\n"
-            write_file [file join $dir deck.spice] [deck_text $run $conditions $netlist_path]
-            dict set plan $name $run
-            lappend queue $name
+            set run [dict create name $name stage probe band $band end $end predicted $frequency \
+                swing_predicted $swing coupled $coupled slow $slow_nodes nodes [node_names $coupled $slow_nodes] \
+                dir [file join $out $name probe]]
+            file delete -force [file join $out $name measure]
+            prepare $run $conditions $netlist_path
+            dict set plan $name/probe $run
+            lappend queue $name/probe
         }
     }
-    puts "size_check: [llength $queue] runs under $out, $max_jobs at once"
+    puts "size_check: [llength $queue] points under $out, a probe and a measured run each, $max_jobs runs at once"
 
     # Run the decks, at most max_jobs at once
+    # A point's measured run goes to the front of the queue once its probe passes.
     set results [dict create]
     set failure ""
     set running 0
     set began [clock milliseconds]
     while {[llength $queue] > 0 || $running > 0} {
         while {$failure eq "" && $running < $max_jobs && [llength $queue] > 0} {
-            set queue [lassign $queue name]
-            puts "size_check: $name started"
+            set queue [lassign $queue job]
+            puts "size_check: $job started"
             flush stdout
-            set runs [dict merge $runs [dict create $name [dict get $plan $name]]]
-            start_run $name [dict get $plan $name dir]
+            set runs [dict merge $runs [dict create $job [dict get $plan $job]]]
+            start_run $job [dict get $plan $job dir]
             incr running
         }
         if {$running == 0} {
             break
         }
         vwait ::size_check::finished
-        foreach name $finished {
+        foreach job $finished {
             incr running -1
-            set run [dict get $runs $name]
+            set run [dict get $runs $job]
             write_file [file join [dict get $run dir] ngspice.log] [dict get $run log]
             if {$failure ne ""} {
                 continue
             }
+            set name [dict get $run name]
+            if {[dict get $run stage] eq "probe"} {
+                if {[catch {judge_probe $run} probe]} {
+                    set failure "$job: $probe (see [file join [dict get $run dir] ngspice.log])"
+                    continue
+                }
+                puts [format "size_check: %s: the probe's start leaves the gates %+.1f mV and the other coupled nodes %+.1f mV from their bias at worst" \
+                    $job [expr {1e3 * [dict get $probe probe_gate_offset]}] [expr {1e3 * [dict get $probe probe_node_offset]}]]
+                set measured [dict merge $run $probe [dict create stage measure dir [file join $out $name measure]]]
+                prepare $measured $conditions $netlist_path
+                dict set plan $name/measure $measured
+                set queue [linsert $queue 0 $name/measure]
+                continue
+            }
             if {[catch {judge $run} figures]} {
-                set failure "$name: $figures (see [file join [dict get $run dir] ngspice.log])"
+                set failure "$job: $figures (see [file join [dict get $run dir] ngspice.log])"
                 continue
             }
             dict set results $name $figures
@@ -906,7 +1443,7 @@ proc size_check::main {argv} {
     if {$failure ne ""} {
         fail $failure
     }
-    puts [format "size_check: %d runs in %.1f s" [dict size $results] [expr {([clock milliseconds] - $began) / 1000.0}]]
+    puts [format "size_check: %d points in %.1f s" [dict size $results] [expr {([clock milliseconds] - $began) / 1000.0}]]
 
     # Compare in band order and write the table
     set ordered [dict create]

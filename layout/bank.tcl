@@ -1,43 +1,72 @@
 # lo4band bank layout
-#
-# Run from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/bank.tcl
-# It reads the sizes in $BANK_SIZES (default build/lo4band/sizes.tcl) and
-# writes lo4band_bank.gds and .mag into $BANK_OUT (default build/lo4band/layout).
 
 source [file join [file dirname [info script]] draw.tcl]
 
+# Take the sizes file and the output folder
+#
+# Run from the project root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/bank.tcl
+# BANK_SIZES names the sizes file (default build/lo4band/sizes.tcl) and
+# BANK_OUT the folder for lo4band_bank.gds and .mag (default build/lo4band/layout).
 set sizes_file build/lo4band/sizes.tcl
 if {[info exists env(BANK_SIZES)]} {set sizes_file $env(BANK_SIZES)}
 set out_dir build/lo4band/layout
 if {[info exists env(BANK_OUT)]} {set out_dir $env(BANK_OUT)}
 
 # Read the sizes
-set keys {bias_resistor_w bias_resistor_l driver_nmos_w driver_pmos_w driver_l}
-foreach branch {0 1} {
-    foreach key {mim_units mim_w mim_l gate_cap_units gate_cap_w gate_cap_l well_cap_units
-                 well_cap_w well_cap_l var_units var_vm var_w var_l switch_fingers
-                 switch_finger_w switch_l} {
-        lappend keys bank${branch}_$key
+set branches {1 2 3}
+set keys {bias_resistor_w bias_resistor_l logic_nmos_w logic_pmos_w line_nmos_w line_pmos_w
+          driver_nmos_w driver_pmos_w logic_l}
+foreach k $branches {
+    foreach key {mim_units mim_w mim_l switch_fingers switch_finger_w switch_l} {
+        lappend keys bank${k}_$key
     }
 }
 dict for {key value} [draw::read_sizes bank.tcl $sizes_file $keys] {
     set $key $value
 }
 
+# Stop with one line
+proc refuse {message} {
+    puts stderr "bank.tcl: $message"
+    exit 1
+}
+
 # Check the counts
-foreach branch {0 1} {
-    foreach key {mim_units gate_cap_units well_cap_units var_units var_vm} {
-        set value [set bank${branch}_$key]
-        if {![string is integer -strict $value] || $value < 1} {
-            puts stderr "bank.tcl: bank${branch}_$key must be a whole number of at least 1, not '$value'"
-            exit 1
+foreach k $branches {
+    set units [set bank${k}_mim_units]
+    if {![string is integer -strict $units] || $units < 1} {
+        refuse "bank${k}_mim_units must be a whole number of at least 1, not '$units'"
+    }
+    set fingers [set bank${k}_switch_fingers]
+    if {![string is integer -strict $fingers] || $fingers < 2 || $fingers % 2} {
+        refuse "bank${k}_switch_fingers must be an even number of at least 2, not '$fingers'"
+    }
+}
+
+# Check the lengths
+foreach key $keys {
+    if {[string match *_units $key] || [string match *_fingers $key]} {
+        continue
+    }
+    set value [set $key]
+    if {![string is double -strict $value] || !($value > 0 && $value < Inf)} {
+        refuse "$key must be a finite length in um above 0, not '$value'"
+    }
+}
+
+# Refuse sizes that the drawing cannot hold
+#
+# A dummy's via3 array and substrate tie need 2 um of unit, and a switch
+# finger needs 0.42 um, the least width of nfet_01v8 in the kit.
+foreach k $branches {
+    foreach key {mim_w mim_l} {
+        if {[set bank${k}_$key] < 2.0} {
+            refuse "bank${k}_$key must be at least 2 um, so that a dummy unit holds its tie, not '[set bank${k}_$key]'"
         }
     }
-    set fingers [set bank${branch}_switch_fingers]
-    if {![string is integer -strict $fingers] || $fingers < 2 || $fingers % 2} {
-        puts stderr "bank.tcl: bank${branch}_switch_fingers must be an even number of at least 2, not '$fingers'"
-        exit 1
+    if {[set bank${k}_switch_finger_w] < 0.42} {
+        refuse "bank${k}_switch_finger_w must be at least 0.42 um, the least width of nfet_01v8, not '[set bank${k}_switch_finger_w]'"
     }
 }
 
@@ -48,391 +77,432 @@ load lo4band_bank -force
 select top cell
 erase *
 
-set ring_width 0.6
-set dummy_tab 2.0
-set plate_gap 1.2
-set rows_x 7.0
-
 # Floorplan
 #
-# Each branch has its outp and outn halves mirrored about the branch's own
-# horizontal axis, with the well-coupling rows next to the axis and the
-# gate-coupling rows outside them. Branch 1 sits above branch 0 with its
-# halves swapped, so that the two outp halves face each other. The varactor
-# array of each half lies under its gate-coupling row. The switch, its
-# resistors and the driver stand right of the rows on the branch's axis.
-# vbias and vtune come in on met2 trunks along the left edge, and vbias
-# reaches each driver on a met4 line along the branch's axis.
+# Each branch is one row of MIM units, branch 1 at the bottom and branch 3 at
+# the top. The switch stands at the row's axis, the outp units on its left
+# and the outn units mirrored on its right, with a dummy unit at each end.
+# The switch's drain straps leave it upwards to the akp collector and its
+# source straps downwards to the akn collector, so that the two switch nodes
+# meet only along the fingers. The two switch-node resistors stand beside
+# the switch. outp and outn join their rows on met4 bars over the units and
+# leave at the top on met5. The decoder, line inverters and drivers sit
+# below branch 1, and their outputs climb the axis on met4 lines to the
+# rows.
+set ring_width 0.6
+set ring_gap 1.0
+set collector_height 2.25
+set collector_gap 0.35
+set unit_space 1.0
+set plate_gap 1.2
+set plate_tab 2.5
+set row_gap 2.5
+set tank_bar_max 8.0
+set spine_pitch 1.2
+set spine_width 0.6
+set track_pitch 0.9
+set track_width 0.5
+set logic_pitch 1.1
 
-# Draw one half of one branch
+# Axis lines, from left to right
+set spine_nets {t3 t2 t1 vss nb1 nb2 nb3}
+set spine_half [expr {(([llength $spine_nets] - 1) * $spine_pitch + $spine_width) / 2.0}]
+
+# Centre of one axis line
+proc spine_x {net} {
+    global axis spine_nets spine_pitch
+    return [expr {$axis + ([lsearch $spine_nets $net] - ([llength $spine_nets] - 1) / 2.0) * $spine_pitch}]
+}
+
+# Round up to the 10 nm grid
+proc grid {value} {
+    return [expr {ceil($value * 100.0 - 1e-6) / 100.0}]
+}
+
+# Switch rings and the channel between the plates
 #
-# Draws upwards from the branch axis at y0, or downwards when draw::flip_y
-# holds y0, and returns the boxes that the axis column and the ports need,
-# in the upward frame.
-proc draw_half {branch y0} {
-    global ring_width dummy_tab plate_gap rows_x bias_resistor_w bias_resistor_l
-    foreach key {mim_units mim_w mim_l gate_cap_units gate_cap_w gate_cap_l well_cap_units
-                 well_cap_w well_cap_l var_units var_vm var_w var_l} {
-        set $key [set ::bank${branch}_$key]
-    }
+# Each ring is at least as wide as the axis lines, so that the gate bar
+# reaches its line inside the ring. The resistors and the plates stand at
+# the same place in every row.
+set ring_half 0.0
+foreach k $branches {
+    set pitch [expr {[set bank${k}_switch_l] + 0.29}]
+    set inner [expr {max([set bank${k}_switch_fingers] * $pitch / 2.0 + 0.145, $spine_half + 0.3) + $ring_gap}]
+    set inner_half($k) [grid $inner]
+    set ring_half [expr {max($ring_half, $inner_half($k) + $ring_width)}]
+}
+set resistor_x [grid [expr {$ring_half + 1.0}]]
+set channel_half [grid [expr {$resistor_x + $bias_resistor_w + 0.5 + $plate_tab + 0.3}]]
 
-    # rows and rails
-    set rail_y1 [expr {$y0 + 0.5}]
-    set rail_y2 [expr {$rail_y1 + 1.0}]
-    set well_y [expr {$rail_y2 + 2.0}]
-    set well_top [expr {$well_y + $well_cap_l}]
-    set gate_y [expr {$well_top + 5.0}]
-    set gate_top [expr {$gate_y + $gate_cap_l}]
+# Draw each resistor body 0.16 um short, because Magic reports L + 0.16
+set resistor_length [expr {$bias_resistor_l - 0.16}]
 
-    # well-coupling row with the direct MIM on the same plate
-    set well_dummy_x [expr {$rows_x + $dummy_tab + 0.3}]
-    draw::mim_dummy $well_dummy_x $well_y $well_cap_w $well_cap_l left
-    set well_x [expr {$well_dummy_x + $well_cap_w + 0.3 + $plate_gap + 0.3}]
-    set well_group [draw::mim_group $well_x $well_y $well_cap_w $well_cap_l $well_cap_units]
-    lassign [dict get $well_group plate] apx1 apy1 apx2 apy2
-    set mim_x [expr {$apx2 - 0.3 + 1.0}]
-    set mim_group [draw::mim_group $mim_x $well_y $mim_w $mim_l $mim_units]
-    lassign [dict get $mim_group plate] - - mpx2 -
-    set plate_right [expr {$mpx2 + 1.8}]
-    draw::rect metal3 $apx1 $apy1 $plate_right $apy2
-    draw::mim_dummy [expr {$plate_right + $plate_gap + 0.3}] $well_y $well_cap_w $well_cap_l right
-    set well_right [expr {$plate_right + $plate_gap + 0.6 + $well_cap_w + $dummy_tab}]
+# Half widths of the rows
+set half_width 0.0
+foreach k $branches {
+    set w [set bank${k}_mim_w]
+    set n [set bank${k}_mim_units]
+    set length($k) [expr {$n * $w + ($n - 1) * $unit_space}]
+    set row_half [expr {$channel_half + $length($k) + 0.3 + $plate_gap + 0.3 + $w + 0.3 + 2.0}]
+    set half_width [expr {max($half_width, $row_half)}]
+}
+set axis [grid $half_width]
 
-    # gate-coupling row
-    set gate_dummy_x [expr {$rows_x + $dummy_tab + 0.3}]
-    draw::mim_dummy $gate_dummy_x $gate_y $gate_cap_w $gate_cap_l left
-    set gate_x [expr {$gate_dummy_x + $gate_cap_w + 0.3 + $plate_gap + 0.3}]
-    set gate_group [draw::mim_group $gate_x $gate_y $gate_cap_w $gate_cap_l $gate_cap_units]
-    lassign [dict get $gate_group plate] gpx1 gpy1 gpx2 gpy2
-    draw::mim_dummy [expr {$gpx2 + $plate_gap + 0.3}] $gate_y $gate_cap_w $gate_cap_l right
-    set gate_right [expr {$gpx2 + $plate_gap + 0.6 + $gate_cap_w + $dummy_tab}]
+# Length of each switch strap's end left without met1
+#
+# Each source strap stops 1 um short of the finger's top and each drain
+# strap 1 um above its bottom, so that neighbouring straps share only the
+# middle of the finger. On a 24-finger switch of 5 um fingers this takes
+# about 4.5 fF off akp to akn for about 0.2 ohm more on-resistance. A short
+# finger keeps at least 0.42 um of each strap.
+proc strap_cut {finger_w} {
+    return [expr {min(1.0, max(0.0, ($finger_w - 0.42) / 2.0))}]
+}
 
-    # varactor array under the gate-coupling row
+# Draw one side of one row
+#
+# Draws in the frame of the outn side, right of the axis. With draw::flip
+# set to the axis the same code draws the outp side. bus is the y extent of
+# the switch node's collector that this side's plate takes, and resistor_y
+# the foot of the switch-node resistor. Returns the boxes that the tank bar
+# and the labels need.
+proc draw_side {k node yb bus resistor_y} {
+    global axis channel_half plate_tab plate_gap unit_space resistor_x resistor_length \
+        bias_resistor_w length
+    set w [set ::bank${k}_mim_w]
+    set l [set ::bank${k}_mim_l]
+    set n [set ::bank${k}_mim_units]
+    set fingers [set ::bank${k}_switch_fingers]
+    set switch_half [expr {$fingers * ([set ::bank${k}_switch_l] + 0.29) / 2.0}]
+    lassign $bus by1 by2
+    set yc [expr {$yb + 0.3}]
+
+    # units on the switch-node plate, widened towards the axis
+    set x [expr {$axis + $channel_half}]
+    set group [draw::mim_group $x $yc $w $l $n]
+    lassign [dict get $group plate] px1 py1 px2 py2
+    set tab_x [expr {$px1 - $plate_tab}]
+    draw::rect metal3 $tab_x $py1 $px1 $py2
+
+    # collector out to the plate
     #
-    # Its spines are met2, so that they pass under the MIM plates. Vias to
-    # met3 stay clear of every MIM unit.
-    set row_pitch [expr {$var_w + 2.2}]
-    set per_column [expr {int(floor(($gate_cap_l - 1.0 - $var_w) / $row_pitch)) + 1}]
-    set columns [expr {($var_units + $per_column - 1) / $per_column}]
-    set array_x [expr {$rows_x + 2.0}]
-    set array [draw::varactor_array $array_x [expr {$gate_y + 0.5}] $var_w $var_l $var_vm $var_units $columns metal2]
-    lassign [dict get $array well] wx1 wy1 wx2 wy2
-    set ring [draw::ring psd psc [expr {$wx1 - 0.6}] [expr {$wy1 - 0.6}] [expr {$wx2 + 0.6}] [expr {$wy2 + 0.6}] $ring_width]
+    # Where the collector passes beside the plate's height, the tab grows up
+    # or down to it, but only as far from the unit as capm.11 asks of the
+    # tab's new edges.
+    set reach_x [expr {$px1 - 1.1}]
+    draw::rect metal3 $tab_x [expr {min($py1, $by1 - 0.1)}] $reach_x [expr {max($py2, $by2 + 0.1)}]
+    draw::via2 [expr {$tab_x + 0.3}] [expr {$by1 + 0.1}] [expr {$reach_x - 0.3}] [expr {$by2 - 0.1}]
+    draw::rect metal2 [expr {$axis + $switch_half}] $by1 [expr {$reach_x - 0.25}] $by2
+    draw::rect metal3 [expr {$axis + $switch_half}] $by1 $tab_x $by2
+    draw::label $node metal3 [expr {$tab_x + 0.3}] [expr {$py2 - 1.0}] [expr {$tab_x + 0.7}] [expr {$py2 - 0.6}]
 
-    # gate skirt under the row, and the gate spines down to it
-    #
-    # The skirt keeps 1.5 um from the dummies' units and 2 um from the
-    # well-coupling units, past the 1.34 um that capm.11 asks of foreign met3.
-    set skirt_y1 [expr {$gate_y - 3.0}]
-    set skirt_y2 [expr {$gate_y - 1.5}]
-    draw::rect metal3 [expr {$array_x - 0.2}] $skirt_y1 $gpx2 $skirt_y2
-    draw::rect metal3 $gpx1 $skirt_y1 $gpx2 $gpy1
-    foreach spine [dict get $array gate_spines] {
-        lassign $spine sx1 sy1 sx2 sy2
-        draw::rect metal2 $sx1 [expr {$skirt_y1 + 0.1}] $sx2 $sy1
-        draw::via2 [expr {$sx1 + 0.2}] [expr {$skirt_y1 + 0.2}] [expr {$sx2 - 0.2}] [expr {$skirt_y2 - 0.2}]
-    }
+    # switch-node resistor, its lower head on the collector
+    set pads [draw::xres [expr {$axis + $resistor_x}] $resistor_y $bias_resistor_w $resistor_length]
+    lassign [lindex $pads 0] rx1 ry1 rx2 ry2
+    set cx [expr {($rx1 + $rx2) / 2.0}]
+    draw::via1 [expr {$cx - 0.16}] [expr {$ry1 + 0.03}] [expr {$cx + 0.16}] [expr {$ry1 + 0.45}]
+    draw::rect metal2 [expr {$cx - 0.2}] [expr {min($ry1, $by1)}] [expr {$cx + 0.2}] [expr {max($ry1 + 0.48, $by1 + 0.4)}]
 
-    # well spines down under the well-coupling row to the well rail
-    foreach spine [dict get $array well_spines] {
-        lassign $spine sx1 sy1 sx2 sy2
-        draw::rect metal2 $sx1 $rail_y1 $sx2 $sy1
-        draw::via2 [expr {$sx1 + 0.2}] [expr {$rail_y1 + 0.15}] [expr {$sx2 - 0.2}] [expr {$rail_y2 - 0.15}]
-        draw::via3 [expr {$sx1 + 0.2}] [expr {$rail_y1 + 0.15}] [expr {$sx2 - 0.2}] [expr {$rail_y2 - 0.15}]
-    }
+    # upper head onto the driver line, across to the axis
+    lassign [lindex $pads 1] rx1 ry1 rx2 ry2
+    draw::via1 [expr {$cx - 0.16}] [expr {$ry2 - 0.45}] [expr {$cx + 0.16}] [expr {$ry2 - 0.03}]
+    set cross [list $axis [expr {$ry2 - 0.48}] [expr {$cx + 0.2}] $ry2]
+    draw::rect metal2 {*}$cross
 
-    # well rail, tied up to the well-coupling tops
-    lassign [dict get $well_group strap] tx1 ty1 tx2 ty2
-    draw::rect metal4 4.8 $rail_y1 [expr {$tx1 + 4.0}] $rail_y2
-    draw::rect metal4 [expr {$tx1 + 1.0}] $rail_y1 [expr {$tx1 + 4.0}] [expr {$ty1 + 1.0}]
+    # dummy unit at the row's end
+    set dummy_x [expr {$x + $length($k) + 0.3 + $plate_gap + 0.3}]
+    draw::mim_dummy $dummy_x $yc $w $l right
 
-    # direct MIM top up to the gate-coupling tops
-    #
-    # A via4 over a MIM contact would cut it, so both via4 arrays sit on met4
-    # tabs that reach past the top plates.
-    lassign [dict get $mim_group strap] mx1 my1 mx2 my2
-    set via_x [expr {($mx1 + $mx2) / 2.0}]
-    set mim_top [expr {$well_y + $mim_l}]
-    draw::rect metal4 [expr {$via_x - 1.0}] $my1 [expr {$via_x + 1.0}] [expr {$mim_top + 2.5}]
-    draw::via4 [expr {$via_x - 0.6}] [expr {$mim_top + 1.0}] [expr {$via_x + 0.6}] [expr {$mim_top + 2.2}]
-    lassign [dict get $gate_group strap] sx1 sy1 sx2 sy2
-    draw::rect metal4 [expr {$sx2 - 2.0}] $sy1 $sx2 [expr {$gate_top + 2.5}]
-    draw::via4 [expr {$sx2 - 1.6}] [expr {$gate_top + 1.0}] [expr {$sx2 - 0.4}] [expr {$gate_top + 2.2}]
-    draw::rect metal5 [expr {$via_x - 1.0}] [expr {$mim_top + 0.8}] [expr {$via_x + 1.0}] [expr {$gate_top + 2.4}]
-    draw::rect metal5 [expr {$sx2 - 2.0}] [expr {$gate_top + 0.8}] [expr {$via_x + 1.0}] [expr {$gate_top + 2.4}]
-
-    # switch node run under the right dummy
-    set node_y [expr {$well_y + $well_cap_l / 2.0}]
-    draw::via2 [expr {$mpx2 + 0.2}] [expr {$node_y - 0.7}] [expr {$plate_right - 0.4}] [expr {$node_y + 0.7}]
-    draw::rect metal2 [expr {$mpx2 + 0.15}] [expr {$node_y - 0.5}] $well_right [expr {$node_y + 0.5}]
-
-    # well resistor: bottom down to the well rail, top to the vtune trunk
-    set length [expr {$bias_resistor_l - 0.16}]
-    set well_pads [draw::xres 5.0 [expr {$rail_y2 + 0.5}] $bias_resistor_w $length]
-    lassign [lindex $well_pads 0] px1 py1 px2 py2
-    set cx [expr {($px1 + $px2) / 2.0}]
-    draw::via1 [expr {$cx - 0.16}] [expr {$py1 + 0.03}] [expr {$cx + 0.16}] [expr {$py1 + 0.45}]
-    draw::via2 [expr {$cx - 0.16}] [expr {$py1 + 0.05}] [expr {$cx + 0.16}] [expr {$py1 + 0.43}]
-    draw::via3 [expr {$cx - 0.16}] [expr {$py1 + 0.07}] [expr {$cx + 0.16}] [expr {$py1 + 0.41}]
-    draw::rect metal3 [expr {$cx - 0.35}] [expr {$py1 - 0.05}] [expr {$cx + 0.35}] [expr {$py1 + 0.55}]
-    draw::rect metal4 [expr {$cx - 0.3}] $rail_y1 [expr {$cx + 0.3}] [expr {$py1 + 0.5}]
-    lassign [lindex $well_pads 1] px1 py1 px2 py2
-    draw::rect metal1 1.5 [expr {$py2 - 0.5}] $px2 $py2
-    draw::via1 1.6 [expr {$py2 - 0.47}] 2.0 [expr {$py2 - 0.03}]
-
-    # gate resistor: top to the first gate spine, bottom to the vbias trunk
-    set gate_pads [draw::xres 3.5 [expr {$gate_y - 14.0}] $bias_resistor_w $length]
-    lassign [lindex $gate_pads 1] px1 py1 px2 py2
-    set cx [expr {($px1 + $px2) / 2.0}]
-    draw::via1 [expr {$cx - 0.16}] [expr {$py2 - 0.45}] [expr {$cx + 0.16}] [expr {$py2 - 0.03}]
-    draw::rect metal2 [expr {$cx - 0.2}] [expr {$py2 - 0.48}] [expr {$array_x + 0.5}] $py2
-    lassign [lindex $gate_pads 0] px1 py1 px2 py2
-    draw::rect metal1 0.1 $py1 $px2 [expr {$py1 + 0.5}]
-    draw::via1 0.2 [expr {$py1 + 0.03}] 0.6 [expr {$py1 + 0.47}]
-
-    return [dict create node_y $node_y right [expr {max($gate_right, $well_right)}] \
-        gate_strap [dict get $gate_group strap] top [expr {$gate_top + 2.5}] \
-        out_run [list [expr {$sx2 - 2.0}] [expr {$gate_top + 0.8}] [expr {$via_x + 1.0}] [expr {$gate_top + 2.4}]] \
-        out_column [list [expr {$via_x - 1.0}] [expr {$mim_top + 0.8}] [expr {$via_x + 1.0}] [expr {$gate_top + 2.4}]]]
+    return [dict create strap [dict get $group strap] cross $cross \
+        resistor_top [expr {$resistor_y + $resistor_length + 2 * 2.16}]]
 }
 
-# Mirror a box about a horizontal axis
-proc mirror_box {box axis} {
-    lassign $box x1 y1 x2 y2
-    return [list $x1 [expr {2 * $axis - $y2}] $x2 [expr {2 * $axis - $y1}]]
-}
-
-# Draw the axis column of one branch
+# Draw one row
 #
-# Draws the switch between the two switch-node runs, the resistors that hold
-# the switch nodes, and the driver inverter, all right of the rows. The upper
-# half's node goes to the switch's source bus and the lower half's to its
-# drain bus. Returns the boxes that the trunks and ports need.
-proc draw_axis {branch axis node_up node_down half_right column_x} {
-    global ring_width bias_resistor_w bias_resistor_l driver_nmos_w driver_pmos_w driver_l
-    set fingers [set ::bank${branch}_switch_fingers]
-    set finger_w [set ::bank${branch}_switch_finger_w]
-    set switch_l [set ::bank${branch}_switch_l]
-
-    # switch row
-    set length [expr {$fingers * ($switch_l + 0.29)}]
-    set row_x [expr {$column_x + 5.0}]
-    set row_y [expr {$axis - $finger_w / 2.0}]
-    set buses [list [list D 0.3 [expr {$finger_w / 2.0 - 0.8}]] [list S [expr {$finger_w / 2.0 + 0.8}] [expr {$finger_w - 0.3}]]]
-    set switch [draw::mos_row gate nfet diff ndiff contact ndc x $row_x y $row_y w $finger_w l $switch_l \
-        units [lrepeat [expr {$fingers / 2}] D] top D bottom D buses $buses]
-    lassign [dict get $switch diff] sx1 sy1 sx2 sy2
-
-    # driver nfet beside the switch, in the same p-tap ring
-    set driver_y [expr {$axis + 1.0}]
-    set nfet_x [expr {$sx2 + 3.5}]
-    set nfet [draw::mos_row gate nfet diff ndiff contact ndc x $nfet_x y $driver_y \
-        w [expr {$driver_nmos_w / 2.0}] l $driver_l units N top N buses {{S 0.07 0.43}}]
-    lassign [dict get $nfet diff] nx1 ny1 nx2 ny2
-    set ring [draw::ring psd psc [expr {$sx1 - 1.0}] [expr {$sy1 - 1.31}] [expr {$nx2 + 1.0}] [expr {$sy2 + 1.31}] $ring_width]
-    lassign $ring rx1 ry1 rx2 ry2
-
-    # driver pfet in its n-tap ring and n-well
-    set pfet_x [expr {$rx2 + 2.5}]
-    set pfet [draw::mos_row gate pfet diff pdiff contact pdc x $pfet_x y $driver_y \
-        w [expr {$driver_pmos_w / 2.0}] l $driver_l units P top P buses {{S 0.2 0.8}}]
-    lassign [dict get $pfet diff] px1 py1 px2 py2
-    set pring [draw::ring nsd nsc [expr {$px1 - 1.0}] [expr {$py1 - 1.5}] [expr {$px2 + 1.0}] [expr {$py2 + 1.31}] $ring_width]
-    lassign $pring wx1 wy1 wx2 wy2
-    draw::rect nwell [expr {$wx1 - 0.4}] [expr {$wy1 - 0.4}] [expr {$wx2 + 0.4}] [expr {$wy2 + 0.4}]
-
-    # switch nodes into the source and drain buses
-    lassign [dict get $switch buses D] dy1 dy2
-    lassign [dict get $switch buses S] qy1 qy2
-    set jog_up [expr {$column_x + 1.0}]
-    set jog_down [expr {$column_x + 2.6}]
-    draw::rect metal2 $half_right [expr {$node_up - 0.5}] [expr {$jog_up + 0.6}] [expr {$node_up + 0.5}]
-    draw::rect metal2 $jog_up $qy1 [expr {$jog_up + 0.6}] [expr {$node_up + 0.5}]
-    draw::rect metal2 $jog_up $qy1 [expr {$sx1 + 0.2}] $qy2
-    draw::rect metal2 $half_right [expr {$node_down - 0.5}] [expr {$jog_down + 0.6}] [expr {$node_down + 0.5}]
-    draw::rect metal2 $jog_down [expr {$node_down - 0.5}] [expr {$jog_down + 0.6}] $dy2
-    draw::rect metal2 $jog_down $dy1 [expr {$sx1 + 0.2}] $dy2
-
-    # gate tie on met2 past the buses' right end
-    set top_bar [dict get $switch bars top]
-    set bottom_bar [dict get $switch bars bottom]
-    set tie_x [expr {[lindex $top_bar 2] + 0.7}]
-    foreach bar [list $top_bar $bottom_bar] {
-        lassign $bar bx1 by1 bx2 by2
-        draw::rect metal1 $bx2 $by1 [expr {$tie_x + 0.45}] $by2
-        draw::via1 $tie_x [expr {$by1 + 0.05}] [expr {$tie_x + 0.4}] [expr {$by2 - 0.05}]
-    }
-    set b_y [expr {$ry2 + 1.0}]
-    draw::rect metal2 $tie_x [lindex $bottom_bar 1] [expr {$tie_x + 0.4}] [expr {$b_y + 0.5}]
-    draw::via2 $tie_x [expr {$b_y + 0.05}] [expr {$tie_x + 0.4}] [expr {$b_y + 0.45}]
-
-    # driver gates on a met3 run above the rings
-    set b_right $tie_x
-    foreach row [list $nfet $pfet] {
-        lassign [dict get $row bars top] bx1 by1 bx2 by2
-        draw::via1 [expr {$bx1 + 0.05}] [expr {$by1 + 0.05}] [expr {$bx1 + 0.45}] [expr {$by2 - 0.05}]
-        draw::via2 [expr {$bx1 + 0.05}] [expr {$by1 + 0.05}] [expr {$bx1 + 0.45}] [expr {$by2 - 0.05}]
-        draw::rect metal3 $bx1 $by1 [expr {$bx1 + 0.5}] [expr {$b_y + 0.5}]
-        set b_right [expr {max($b_right, $bx1 + 0.5)}]
-    }
-    set gate_run [list $tie_x $b_y $b_right [expr {$b_y + 0.5}]]
-    draw::rect metal3 {*}$gate_run
-
-    # driver output line between the switch and the nfet
-    set nb_x [expr {$sx2 + 2.0}]
-    set drain_y [expr {$driver_y - 0.9}]
-    foreach row [list $nfet $pfet] {
-        lassign [dict get $row diff] x1 y1 x2 y2
-        set drain [expr {($x1 + $x2) / 2.0}]
-        draw::rect metal1 [expr {$drain - 0.13}] [expr {$drain_y - 0.03}] [expr {$drain + 0.13}] $y1
-        draw::via1 [expr {$drain - 0.13}] $drain_y [expr {$drain + 0.13}] [expr {$drain_y + 0.3}]
-        draw::rect metal2 $nb_x [expr {$drain_y - 0.03}] [expr {$drain + 0.16}] [expr {$drain_y + 0.33}]
-    }
-
-    # nfet sources to the ring
-    lassign [dict get $nfet buses S] by1 by2
-    draw::rect metal2 [expr {$nx1 - 0.2}] $by1 [expr {$rx2 - 0.05}] $by2
-    draw::via1 [expr {$rx2 - 0.5}] [expr {$by1 + 0.05}] [expr {$rx2 - 0.1}] [expr {$by2 - 0.05}]
-
-    # resistors from each switch node to the driver output
-    set length [expr {$bias_resistor_l - 0.16}]
-    set head_length [expr {$length + 2 * 2.16}]
-    set up_pads [draw::xres [expr {$jog_up + 0.125}] [expr {$node_up + 1.0}] $bias_resistor_w $length]
-    set down_pads [draw::xres [expr {$jog_down + 0.125}] [expr {$node_down - 1.0 - $head_length}] $bias_resistor_w $length]
-    lassign [lindex $up_pads 0] px1 py1 px2 py2
-    set cx [expr {($px1 + $px2) / 2.0}]
-    draw::via1 [expr {$cx - 0.16}] [expr {$py1 + 0.03}] [expr {$cx + 0.16}] [expr {$py1 + 0.45}]
-    draw::rect metal2 [expr {$cx - 0.3}] $node_up [expr {$cx + 0.3}] [expr {$py1 + 0.48}]
-    lassign [lindex $down_pads 1] px1 py1 px2 py2
-    set cx [expr {($px1 + $px2) / 2.0}]
-    draw::via1 [expr {$cx - 0.16}] [expr {$py2 - 0.45}] [expr {$cx + 0.16}] [expr {$py2 - 0.03}]
-    draw::rect metal2 [expr {$cx - 0.3}] [expr {$py2 - 0.48}] [expr {$cx + 0.3}] $node_down
-    set far_up [lindex $up_pads 1]
-    set far_down [lindex $down_pads 0]
-    set nb_top [expr {[lindex $far_up 3] - 0.03}]
-    set nb_bottom [expr {[lindex $far_down 1] + 0.03}]
-    foreach pad [list $far_up $far_down] y [list [expr {$nb_top - 0.42}] $nb_bottom] {
-        lassign $pad px1 - px2 -
-        set cx [expr {($px1 + $px2) / 2.0}]
-        draw::via1 [expr {$cx - 0.16}] $y [expr {$cx + 0.16}] [expr {$y + 0.42}]
-        draw::rect metal2 [expr {$cx - 0.2}] [expr {$y - 0.03}] [expr {$nb_x + 0.4}] [expr {$y + 0.45}]
-    }
-    draw::rect metal2 $nb_x [expr {$nb_bottom - 0.03}] [expr {$nb_x + 0.4}] [expr {$nb_top + 0.03}]
-
-    return [dict create ring $ring pring $pring gate_run $gate_run \
-        pfet_bus [list [lindex [dict get $pfet diff] 0] [lindex [dict get $pfet buses S] 0] [lindex [dict get $pfet diff] 2] [lindex [dict get $pfet buses S] 1]] \
-        right [expr {$wx2 + 0.4}]]
-}
-
-# Half heights
-proc half_height {branch} {
-    return [expr {0.5 + 1.0 + 2.0 + [set ::bank${branch}_well_cap_l] + 5.0 + [set ::bank${branch}_gate_cap_l] + 2.5}]
-}
-
-# Draw both branches
+# Draws the switch on the axis in its p-tap ring and both sides, and ties
+# the gate bar, the resistors' far ends and the ring to their axis lines.
+# Returns the row's top and the places where the axis lines end.
 #
-# Branch 0's upper half is the outp side and its lower half the outn side;
-# branch 1 is the other way round.
-set axis0 [expr {[half_height 0] + 1.0}]
-set axis1 [expr {$axis0 + [half_height 0] + 4.0 + [half_height 1]}]
-set top [expr {$axis1 + [half_height 1] + 1.0}]
-set halves [dict create]
-foreach branch {0 1} axis [list $axis0 $axis1] {
-    dict set halves $branch up [draw_half $branch $axis]
-    set draw::flip_y $axis
-    set down [draw_half $branch $axis]
-    set draw::flip_y ""
-    dict set halves $branch down $down
-}
-set rows_right 0.0
-foreach branch {0 1} {
-    foreach half {up down} {
-        set rows_right [expr {max($rows_right, [dict get $halves $branch $half right])}]
+# The switch's drains are a${k}p and its sources a${k}n. Each drain strap
+# climbs on met2 over the gate bar to the akp collector above the switch,
+# and each source strap runs down on met1 to the akn collector below it, so
+# the two nodes run side by side only on li and met1 over the fingers.
+proc draw_row {k yb} {
+    global axis ring_width inner_half collector_height collector_gap resistor_length
+    set fingers [set ::bank${k}_switch_fingers]
+    set finger_w [set ::bank${k}_switch_finger_w]
+    set switch_l [set ::bank${k}_switch_l]
+    set l [set ::bank${k}_mim_l]
+    set pitch [expr {$switch_l + 0.29}]
+    set x0 [expr {$axis - $fingers * $pitch / 2.0}]
+    set xn [expr {$axis + $fingers * $pitch / 2.0}]
+
+    # Give each drain three via1 cuts where the finger is long enough
+    set via_pad [expr {min(1.03, $finger_w)}]
+
+    # switch between its two collectors
+    set source_bus [list [expr {$yb + $ring_width + 0.3}] [expr {$yb + $ring_width + 0.3 + $collector_height}]]
+    set y0 [expr {[lindex $source_bus 1] + $collector_gap}]
+    set y1 [expr {$y0 + $finger_w}]
+    set switch [draw::switch_row gate nfet diff ndiff contact ndc \
+        x $x0 y $y0 w $finger_w l $switch_l fingers $fingers cut [strap_cut $finger_w] pad $via_pad]
+    set drain_y1 [expr {[lindex [dict get $switch bar] 3] + $collector_gap}]
+    set drain_bus [list $drain_y1 [expr {$drain_y1 + $collector_height}]]
+    set ring [draw::ring psd psc [expr {$axis - $inner_half($k)}] [expr {[lindex $source_bus 0] - 0.3}] \
+        [expr {$axis + $inner_half($k)}] [expr {[lindex $drain_bus 1] + 0.3}] $ring_width]
+
+    # source straps down to the akn collector
+    for {set column 0} {$column <= $fingers} {incr column 2} {
+        set xc [expr {$x0 + $column * $pitch}]
+        draw::rect metal1 [expr {$xc - 0.115}] [lindex $source_bus 0] [expr {$xc + 0.115}] $y0
     }
+    draw::via1 [expr {$x0 - 0.1}] [expr {[lindex $source_bus 0] + 0.03}] [expr {$xn + 0.1}] [expr {[lindex $source_bus 1] - 0.03}]
+    draw::via2 [expr {$x0 - 0.08}] [expr {[lindex $source_bus 0] + 0.05}] [expr {$xn + 0.08}] [expr {[lindex $source_bus 1] - 0.05}]
+
+    # drain straps up to the akp collector
+    for {set column 1} {$column < $fingers} {incr column 2} {
+        set xc [expr {$x0 + $column * $pitch}]
+        draw::rect via1 [expr {$xc - 0.13}] [expr {$y1 - $via_pad + 0.06}] [expr {$xc + 0.13}] [expr {$y1 - 0.05}]
+        draw::rect metal2 [expr {$xc - 0.13}] [expr {$y1 - $via_pad}] [expr {$xc + 0.13}] $drain_y1
+    }
+    draw::via2 [expr {$x0 - 0.08}] [expr {[lindex $drain_bus 0] + 0.05}] [expr {$xn - $pitch + 0.08}] [expr {[lindex $drain_bus 1] - 0.05}]
+
+    # Stand the resistors as low as the row allows, with their crossing
+    # to the axis above the akp collector
+    set resistor_y [expr {max($yb, [lindex $drain_bus 1] + 0.5 + 0.72 - $resistor_length - 2 * 2.16)}]
+
+    # both sides
+    set right [draw_side $k a${k}n $yb $source_bus $resistor_y]
+    set draw::flip $axis
+    draw_side $k a${k}p $yb $drain_bus $resistor_y
+    set draw::flip ""
+
+    # gate bar out past the first finger, up to met3 and across to line t$k
+    lassign [dict get $switch bar] bx1 by1 bx2 by2
+    set gate_y [expr {($by1 + $by2) / 2.0}]
+    set stack_x [expr {$x0 - 0.745}]
+    draw::rect metal1 [expr {$stack_x - 0.2}] $by1 $bx2 $by2
+    draw::stack $stack_x $gate_y 1 3
+    set gate_x [spine_x t$k]
+    set jog_x1 [expr {min($stack_x - 0.19, $gate_x - 0.22)}]
+    set jog_x2 [expr {max($stack_x + 0.19, $gate_x + 0.22, $jog_x1 + 0.7)}]
+    draw::rect metal3 $jog_x1 [expr {$gate_y - 0.2}] $jog_x2 [expr {$gate_y + 0.2}]
+    draw::via3 [expr {$gate_x - 0.16}] [expr {$gate_y - 0.16}] [expr {$gate_x + 0.16}] [expr {$gate_y + 0.16}]
+
+    # resistor ends to line nb$k
+    lassign [dict get $right cross] - cy1 - cy2
+    set driver_x [spine_x nb$k]
+    set driver_y [expr {($cy1 + $cy2) / 2.0}]
+    draw::stack $driver_x $driver_y 2 4
+
+    # ring to the vss line
+    set ground_y [expr {[lindex $ring 1] + $ring_width / 2.0}]
+    draw::stack $axis $ground_y 1 4
+
+    set top [expr {max($yb + $l + 0.6, [dict get $right resistor_top] + 0.2, [lindex $ring 3])}]
+    return [dict create top $top right $right ends [dict create t$k $gate_y nb$k $driver_y vss $ground_y]]
 }
 
-# Joins of the outputs on met5
+# Draw one region of the logic
 #
-# outp joins branch 0's upper half to branch 1's lower half across the gap
-# between the branches. outn joins branch 0's lower half at the bottom to
-# branch 1's upper half at the top on a trunk right of the rows.
-set out_trunk_x [expr {$rows_right + 1.0}]
-lassign [dict get $halves 0 up out_column] cx1 - cx2 -
-lassign [dict get $halves 0 up out_run] - ry1 - -
-lassign [mirror_box [dict get $halves 1 down out_run] $axis1] rx1 - rx2 ry2
-draw::rect metal5 [expr {min($rx1, $cx1)}] [lindex [mirror_box [dict get $halves 1 down out_run] $axis1] 1] [expr {max($rx2, $cx2)}] $ry2
-draw::rect metal5 $cx1 $ry1 $cx2 $ry2
-foreach {branch half axis} [list 0 down $axis0 1 up $axis1] {
-    set run [dict get $halves $branch $half out_run]
-    if {$half eq "down"} {set run [mirror_box $run $axis]}
-    lassign $run rx1 ry1 rx2 ry2
-    draw::rect metal5 $rx1 $ry1 [expr {$out_trunk_x + 2.0}] $ry2
-}
-set bottom_run [mirror_box [dict get $halves 0 down out_run] $axis0]
-set top_run [dict get $halves 1 up out_run]
-draw::rect metal5 $out_trunk_x [lindex $bottom_run 1] [expr {$out_trunk_x + 2.0}] [lindex $top_run 3]
-
-# Axis columns
-set column_x [expr {$out_trunk_x + 4.0}]
-set columns {}
-foreach branch {0 1} axis [list $axis0 $axis1] {
-    set up [dict get $halves $branch up]
-    set down [dict get $halves $branch down]
-    set node_down [expr {2 * $axis - [dict get $down node_y]}]
-    lappend columns [draw_axis $branch $axis [dict get $up node_y] $node_down \
-        [expr {min([dict get $up right], [dict get $down right])}] $column_x]
-}
-set right 0.0
-foreach column $columns {
-    set right [expr {max($right, [dict get $column right])}]
+# Draws islands of gates from left to right, each a list of its column
+# nets, its gate nets and its width, starting at x with their diffusion
+# bottoms at y. Columns on the supply run down on met1 into the ring below;
+# the others, and every gate, are terminals that climb to the tracks.
+# Returns the region's diffusion extent and its terminals as {net x y}.
+proc draw_logic {gate diff contact x y islands supply open} {
+    global logic_l logic_pitch ring_gap
+    set terminals {}
+    set top $y
+    set column_x $x
+    foreach island $islands {
+        lassign $island columns gates w
+        set chain [draw::mos_chain gate $gate diff $diff contact $contact x $column_x y $y w $w l $logic_l \
+            pitch $logic_pitch columns $columns open $open]
+        foreach net $columns xc [dict get $chain column_x] {
+            if {$net eq $supply} {
+                draw::rect metal1 [expr {$xc - 0.13}] [expr {$y - $ring_gap - 0.3}] [expr {$xc + 0.13}] $y
+            } elseif {$net ni $open} {
+                lappend terminals [list $net $xc [expr {$y + $w / 2.0}]]
+            }
+        }
+        foreach net $gates gx [dict get $chain gate_x] pad [dict get $chain pads] {
+            lassign $pad - py1 - py2
+            lappend terminals [list $net $gx [expr {($py1 + $py2) / 2.0}]]
+            set top [expr {max($top, $py2)}]
+        }
+        set column_x [expr {[lindex [dict get $chain column_x] end] + 2 * $logic_pitch}]
+    }
+    set right [expr {$column_x - 2 * $logic_pitch + 0.145}]
+    return [dict create box [list [expr {$x - 0.145}] $y $right $top] terminals $terminals]
 }
 
-# Left trunks
-draw::rect metal2 0.0 0.0 0.8 $top
-draw::rect metal2 1.4 0.0 2.2 $top
-
-# vbias lines along each branch's axis on met4, down to each driver's pfet sources
-foreach axis [list $axis0 $axis1] column $columns {
-    draw::via2 0.1 [expr {$axis - 0.3}] 0.7 [expr {$axis + 0.3}]
-    draw::via3 0.1 [expr {$axis - 0.3}] 0.7 [expr {$axis + 0.3}]
-    draw::rect metal3 0.0 [expr {$axis - 0.4}] 0.8 [expr {$axis + 0.4}]
-    lassign [dict get $column pfet_bus] bx1 by1 bx2 by2
-    set drop_x [expr {$bx1 + 0.2}]
-    draw::rect metal4 0.0 [expr {$axis - 0.15}] [expr {$drop_x + 0.6}] [expr {$axis + 0.15}]
-    draw::via3 $drop_x [expr {$axis - 0.2}] [expr {$drop_x + 0.4}] [expr {$axis + 0.2}]
-    draw::rect metal3 [expr {$drop_x - 0.06}] [expr {$axis - 0.26}] [expr {$drop_x + 0.46}] $by2
-    draw::via2 $drop_x [expr {$by1 + 0.05}] [expr {$drop_x + 0.4}] [expr {$by2 - 0.05}]
+# Width of a region's diffusion
+proc logic_span {islands} {
+    global logic_pitch
+    set span 0.29
+    foreach island $islands {
+        set span [expr {$span + ([llength [lindex $island 0]] - 1) * $logic_pitch}]
+    }
+    return [expr {$span + 2 * $logic_pitch * ([llength $islands] - 1)}]
 }
 
-# Supply trunks right of the columns, on met3
-set vss_x [expr {$right + 1.5}]
-set vdd_x [expr {$vss_x + 2.0}]
-set right [expr {$vdd_x + 1.5}]
-draw::rect metal3 $vss_x 0.0 [expr {$vss_x + 1.0}] $top
-draw::rect metal3 $vdd_x 0.0 [expr {$vdd_x + 1.0}] $top
-foreach column $columns {
-    foreach {name trunk} [list ring $vss_x pring $vdd_x] {
-        lassign [dict get $column $name] rx1 ry1 rx2 ry2
-        draw::rect metal1 $rx1 $ry1 [expr {$trunk + 1.0}] [expr {$ry1 + $ring_width}]
-        draw::via1 [expr {$trunk + 0.1}] [expr {$ry1 + 0.1}] [expr {$trunk + 0.9}] [expr {$ry1 + $ring_width - 0.1}]
-        draw::via2 [expr {$trunk + 0.1}] [expr {$ry1 + 0.1}] [expr {$trunk + 0.9}] [expr {$ry1 + $ring_width - 0.1}]
+# Logic islands
+#
+# The NMOS region holds the decoder's NAND, NOR and buffer on one island,
+# then the line inverters and the drivers. The decoder's PMOS region repeats
+# the order up to the line inverters, with the NOR's series pair, the NAND's
+# parallel pair and the buffer on one island. The drivers' PMOS stand in a
+# region of their own, whose n-well sits on vbias. nand3 and nor1 are the
+# nodes inside the series pairs.
+set nmos_islands [list \
+    [list {t3b nand3 vss t1b vss t2b} {b0 b1 b0 b1 b1} $logic_nmos_w] \
+    [list {t1 vss t2} {t1b t2b} $line_nmos_w] \
+    [list {vss t3} {t3b} $line_nmos_w] \
+    [list {nb1 vss nb2} {t1 t2} $driver_nmos_w] \
+    [list {vss nb3} {t3} $driver_nmos_w]]
+set pmos_islands [list \
+    [list {t1b nor1 vdd t3b vdd t2b} {b1 b0 b0 b1 b1} $logic_pmos_w] \
+    [list {t1 vdd t2} {t1b t2b} $line_pmos_w] \
+    [list {vdd t3} {t3b} $line_pmos_w]]
+set driver_islands [list \
+    [list {nb1 vbias nb2} {t1 t2} $driver_pmos_w] \
+    [list {vbias nb3} {t3} $driver_pmos_w]]
+
+# Place the regions side by side, centred on the axis
+#
+# The two n-wells sit on different nets, so nwell.2a asks 1.27 um between
+# them.
+set well_margin 0.4
+set well_space 1.4
+set region_gap 2.5
+set ring_span [expr {2 * ($ring_gap + $ring_width)}]
+set nmos_span [logic_span $nmos_islands]
+set pmos_span [logic_span $pmos_islands]
+set driver_span [logic_span $driver_islands]
+set block_width [expr {$nmos_span + $pmos_span + $driver_span + 3 * $ring_span + $region_gap \
+    + 3 * $well_margin + $well_space}]
+set block_left [grid [expr {$axis - $block_width / 2.0}]]
+set logic_y [expr {$well_margin + $ring_width + $ring_gap + 1.0}]
+set nmos_x [expr {$block_left + $ring_width + $ring_gap + 0.145}]
+set pmos_x [expr {$nmos_x + $nmos_span + $ring_span + $region_gap}]
+set driver_x [expr {$pmos_x + $pmos_span + $ring_span + 2 * $well_margin + $well_space}]
+
+# Draw one PMOS region in its n-tap ring and n-well
+proc draw_pmos {x islands supply open} {
+    global logic_y ring_gap ring_width well_margin
+    set region [draw_logic pfet pdiff pdc $x $logic_y $islands $supply $open]
+    lassign [dict get $region box] x1 y1 x2 y2
+    set ring [draw::ring nsd nsc [expr {$x1 - $ring_gap}] [expr {$y1 - $ring_gap}] \
+        [expr {$x2 + $ring_gap}] [expr {$y2 + $ring_gap}] $ring_width]
+    lassign $ring wx1 wy1 wx2 wy2
+    set well [list [expr {$wx1 - $well_margin}] [expr {$wy1 - $well_margin}] \
+        [expr {$wx2 + $well_margin}] [expr {$wy2 + $well_margin}]]
+    draw::rect nwell {*}$well
+    return [dict merge $region [dict create ring $ring well $well]]
+}
+
+# NMOS region in its p-tap ring
+set nmos [draw_logic nfet ndiff ndc $nmos_x $logic_y $nmos_islands vss {nand3}]
+lassign [dict get $nmos box] x1 y1 x2 y2
+set nmos_ring [draw::ring psd psc [expr {$x1 - $ring_gap}] [expr {$y1 - $ring_gap}] \
+    [expr {$x2 + $ring_gap}] [expr {$y2 + $ring_gap}] $ring_width]
+
+# Decoder PMOS on vdd, driver PMOS on vbias
+set pmos [draw_pmos $pmos_x $pmos_islands vdd {nor1}]
+set drivers [draw_pmos $driver_x $driver_islands vbias {}]
+set block_right [lindex [dict get $drivers well] 2]
+
+# Tracks above the regions, one a net
+set track_nets {vss vdd vbias b0 b1 t1b t2b t3b t1 t2 t3 nb1 nb2 nb3}
+set track_base [expr {max([lindex $nmos_ring 3], [lindex [dict get $pmos well] 3], [lindex [dict get $drivers well] 3]) + 1.0}]
+set index 0
+foreach net $track_nets {
+    set track_y($net) [expr {$track_base + $track_width / 2.0 + $index * $track_pitch}]
+    draw::rect metal3 $block_left [expr {$track_y($net) - $track_width / 2.0}] \
+        $block_right [expr {$track_y($net) + $track_width / 2.0}]
+    incr index
+}
+set logic_top [expr {$track_base + ($index - 1) * $track_pitch + $track_width}]
+
+# Climb from each terminal to its track on met2
+proc climb {net x y} {
+    global track_y
+    draw::via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    draw::rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$track_y($net) + 0.19}]
+    draw::via2 [expr {$x - 0.14}] [expr {$track_y($net) - 0.14}] [expr {$x + 0.14}] [expr {$track_y($net) + 0.14}]
+}
+foreach terminal [concat [dict get $nmos terminals] [dict get $pmos terminals] [dict get $drivers terminals]] {
+    climb {*}$terminal
+}
+
+# Tie the rings to vss, vdd and vbias at upper corners
+climb vss [expr {[lindex $nmos_ring 0] + $ring_width / 2.0}] [expr {[lindex $nmos_ring 3] - $ring_width / 2.0}]
+foreach region [list $pmos $drivers] net {vdd vbias} {
+    lassign [dict get $region ring] - - wx2 wy2
+    climb $net [expr {$wx2 - $ring_width / 2.0}] [expr {$wy2 - $ring_width / 2.0}]
+}
+
+# Draw the rows
+set yb [grid [expr {$logic_top + 2.0}]]
+foreach k $branches {
+    set row($k) [draw_row $k $yb]
+    set yb [grid [expr {[dict get $row($k) top] + $row_gap}]]
+}
+
+# Axis lines from the tracks up to their rows
+#
+# vss ends at branch 3's ring, the last of the rows merged here.
+set ends [dict create]
+foreach k $branches {
+    set ends [dict merge $ends [dict get $row($k) ends]]
+}
+foreach net $spine_nets {
+    set x [spine_x $net]
+    set y $track_y($net)
+    draw::via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    draw::rect metal4 [expr {$x - $spine_width / 2.0}] [expr {$y - 0.22}] \
+        [expr {$x + $spine_width / 2.0}] [expr {[dict get $ends $net] + 0.3}]
+    if {$net ne "vss"} {
+        draw::label $net metal4 [expr {$x - 0.2}] [expr {$logic_top + 0.5}] [expr {$x + 0.2}] [expr {$logic_top + 0.9}]
     }
 }
 
-# Ports
-set strap [dict get $halves 0 up gate_strap]
-draw::pin outp metal4 [expr {[lindex $strap 0] + 1.0}] [expr {[lindex $strap 1] + 1.0}] [expr {[lindex $strap 0] + 1.4}] [expr {[lindex $strap 1] + 1.4}] 1
-set draw::flip_y $axis0
-draw::pin outn metal4 [expr {[lindex $strap 0] + 1.0}] [expr {[lindex $strap 1] + 1.0}] [expr {[lindex $strap 0] + 1.4}] [expr {[lindex $strap 1] + 1.4}] 2
-set draw::flip_y ""
-draw::pin vtune metal2 1.5 0.1 2.1 0.7 3
-draw::pin vbias metal2 0.1 0.1 0.7 0.7 4
-foreach name {b0 b1} column $columns index {5 6} {
-    lassign [dict get $column gate_run] gx1 gy1 gx2 gy2
-    draw::pin $name metal3 [expr {$gx2 - 0.45}] [expr {$gy1 + 0.05}] [expr {$gx2 - 0.05}] [expr {$gy2 - 0.05}] $index
+# Tank bars
+#
+# Each bar runs over the units of its side on met4, from branch 1 to above
+# branch 3, where a head beyond the units takes it to met5 through a via4
+# array. A via4 over a MIM contact would cut it, so none sits over a unit.
+set bar_width $tank_bar_max
+foreach k $branches {
+    set bar_width [expr {min($bar_width, $length($k) - 0.6)}]
 }
-draw::pin vdd metal3 [expr {$vdd_x + 0.3}] [expr {$top - 0.7}] [expr {$vdd_x + 0.7}] [expr {$top - 0.3}] 7
-draw::pin vss metal3 [expr {$vss_x + 0.3}] [expr {$top - 0.7}] [expr {$vss_x + 0.7}] [expr {$top - 0.3}] 8
+set head_width [expr {max($bar_width, 2.4)}]
+set strap_bottom [lindex [dict get $row(1) right strap] 1]
+set row_top [dict get $row(3) top]
+set bar_x1 [expr {$axis + $channel_half + 0.3}]
+set cell_top [expr {$row_top + 2.7}]
+foreach name {outn outp} index {2 1} mirror [list "" $axis] {
+    set draw::flip $mirror
+    draw::rect metal4 $bar_x1 $strap_bottom [expr {$bar_x1 + $bar_width}] $cell_top
+    set head [list $bar_x1 [expr {$row_top + 0.5}] [expr {$bar_x1 + $head_width}] $cell_top]
+    draw::rect metal4 {*}$head
+    draw::rect metal5 {*}$head
+    draw::via4 [expr {$bar_x1 + 0.3}] [expr {$row_top + 0.9}] [expr {$bar_x1 + $head_width - 0.3}] [expr {$row_top + 2.2}]
+    set middle [expr {$bar_x1 + $head_width / 2.0}]
+    draw::pin $name metal5 [expr {$middle - 0.5}] [expr {$row_top + 1.1}] [expr {$middle + 0.5}] [expr {$row_top + 2.0}] $index
+}
+set draw::flip ""
+
+# Ports of the logic on the left ends of their tracks, and the decoder's outputs
+foreach net {vbias b0 b1 vdd vss} index {3 4 5 6 7} {
+    draw::pin $net metal3 [expr {$block_left + 0.05}] [expr {$track_y($net) - 0.2}] \
+        [expr {$block_left + 0.45}] [expr {$track_y($net) + 0.2}] $index
+}
+foreach net {t1b t2b t3b} {
+    draw::label $net metal3 [expr {$block_left + 0.05}] [expr {$track_y($net) - 0.2}] \
+        [expr {$block_left + 0.45}] [expr {$track_y($net) + 0.2}]
+}
 
 # Write the views and report DRC
 draw::finish bank.tcl lo4band_bank $out_dir

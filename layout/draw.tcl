@@ -529,3 +529,178 @@ proc draw::finish {script cell out_dir} {
     }
     uplevel #0 {quit -noprompt}
 }
+
+# Label an internal node on metal
+#
+# Like pin, but the label makes no port. Mirrored by draw::flip and
+# draw::flip_y as rect is.
+proc draw::label {name layer x1 y1 x2 y2} {
+    variable flip
+    variable flip_y
+    if {$flip ne ""} {
+        lassign [list [expr {2 * $flip - $x2}] [expr {2 * $flip - $x1}]] x1 x2
+    }
+    if {$flip_y ne ""} {
+        lassign [list [expr {2 * $flip_y - $y2}] [expr {2 * $flip_y - $y1}]] y1 y2
+    }
+    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    uplevel #0 [list label $name c $layer]
+}
+
+# Via stack centred on a point
+#
+# Stacks via1 to via3 from metal bottom up to metal top (1 to 4) at x y,
+# with pads of each metal between them large enough for its minimum area.
+proc draw::stack {x y bottom top} {
+    set pads {2 0.2 3 0.3}
+    for {set level $bottom} {$level < $top} {incr level} {
+        switch $level {
+            1 {via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]}
+            2 {via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]}
+            3 {via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]}
+        }
+    }
+    foreach {level half} $pads {
+        if {$level > $bottom && $level < $top} {
+            rect metal$level [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+        }
+    }
+}
+
+# Chain of single MOS gates
+#
+# Draws one diffusion with a gate between each pair of neighbouring
+# columns, so that devices in series or sharing a terminal sit on one
+# island. The options are
+#   gate diff contact   Magic types of the gate, diffusion and diffusion contact
+#   x y w l pitch       centre of the first column, bottom of the diffusion, gate width
+#                       and length, and the distance between columns
+#   columns             one net tag per column
+#   open                tags of columns left without a contact, nodes inside a series stack
+# Every gate is contacted above the diffusion. Returns a dict with the
+# diffusion box, the x of each column and gate, the met1 strap of each
+# contacted column and the met1 pad of each gate.
+proc draw::mos_chain {args} {
+    array set o {open {} pitch 1.1}
+    array set o $args
+    set l $o(l)
+    set y0 $o(y)
+    set y1 [expr {$o(y) + $o(w)}]
+    set count [llength $o(columns)]
+    set xn [expr {$o(x) + ($count - 1) * $o(pitch)}]
+    set offset [expr {$o(diff) eq "pdiff" ? 0.235 : 0.19}]
+
+    # diffusion
+    set diff [list [expr {$o(x) - 0.145}] $y0 [expr {$xn + 0.145}] $y1]
+    rect $o(diff) {*}$diff
+
+    # columns
+    set column_x {}
+    set straps {}
+    for {set index 0} {$index < $count} {incr index} {
+        set xc [expr {$o(x) + $index * $o(pitch)}]
+        lappend column_x $xc
+        if {[lindex $o(columns) $index] in $o(open)} {
+            lappend straps {}
+            continue
+        }
+        rect $o(contact) [expr {$xc - 0.085}] [expr {$y0 + 0.06}] [expr {$xc + 0.085}] [expr {$y1 - 0.06}]
+        rect locali [expr {$xc - 0.085}] [expr {$y0 - 0.02}] [expr {$xc + 0.085}] [expr {$y1 + 0.02}]
+        rect mcon [expr {$xc - 0.085}] [expr {$y0 + 0.06}] [expr {$xc + 0.085}] [expr {$y1 - 0.06}]
+        set strap [list [expr {$xc - 0.13}] $y0 [expr {$xc + 0.13}] $y1]
+        rect metal1 {*}$strap
+        lappend straps $strap
+    }
+
+    # gates with their contacts above
+    set gate_x {}
+    set pads {}
+    set cy1 [expr {$y1 + $offset}]
+    set cy2 [expr {$cy1 + 0.17}]
+    for {set index 0} {$index < $count - 1} {incr index} {
+        set gx [expr {$o(x) + ($index + 0.5) * $o(pitch)}]
+        lappend gate_x $gx
+        set half [expr {$l / 2.0}]
+        rect $o(gate) [expr {$gx - $half}] $y0 [expr {$gx + $half}] $y1
+        rect poly [expr {$gx - $half}] [expr {$y0 - 0.13}] [expr {$gx + $half}] $y0
+        rect poly [expr {$gx - $half}] $y1 [expr {$gx + $half}] [expr {$y1 + 0.075}]
+        rect poly [expr {$gx - max($half, 0.135)}] [expr {$y1 + 0.075}] [expr {$gx + max($half, 0.135)}] [expr {$cy2 + 0.08}]
+        rect polycont [expr {$gx - 0.085}] $cy1 [expr {$gx + 0.085}] $cy2
+        rect locali [expr {$gx - 0.085}] [expr {$cy1 - 0.1}] [expr {$gx + 0.085}] [expr {$cy2 + 0.1}]
+        rect mcon [expr {$gx - 0.085}] $cy1 [expr {$gx + 0.085}] $cy2
+        set pad [list [expr {$gx - 0.145}] [expr {$cy1 - 0.1}] [expr {$gx + 0.145}] [expr {$cy2 + 0.1}]]
+        rect metal1 {*}$pad
+        lappend pads $pad
+    }
+    return [dict create diff $diff column_x $column_x gate_x $gate_x straps $straps pads $pads]
+}
+
+# Switch row with split straps
+#
+# Draws fingers gates of w by l in one row from the first source column at
+# x y, the gates of each drain tied by poly above the row and all of them
+# by li and met1 gate bars there. Every column carries its contacts and li
+# over the whole finger. The drain columns carry met1 from cut above the
+# diffusion's bottom to its top and the source columns from its bottom to
+# cut below its top, so that a drain strap and its neighbouring source
+# strap run side by side on met1 over w - 2 cut only. The met1 straps are
+# 0.23 um wide, the least that holds the mcon column, and the drain straps
+# widen to 0.26 um over their top pad um, where the caller puts its via1.
+# Returns a dict of the diffusion, the met1 gate bar and the pitch.
+proc draw::switch_row {args} {
+    array set o $args
+    set l $o(l)
+    set w $o(w)
+    set cut $o(cut)
+    set pitch [expr {$l + 0.29}]
+    set y0 $o(y)
+    set y1 [expr {$o(y) + $w}]
+    set xc0 $o(x)
+    set xcn [expr {$xc0 + $o(fingers) * $pitch}]
+    set offset [expr {$o(diff) eq "pdiff" ? 0.235 : 0.19}]
+    set reach_poly [expr {$offset + 0.22}]
+    set reach [expr {$offset + 0.47}]
+
+    # diffusion and gates
+    rect $o(diff) [expr {$xc0 - 0.145}] $y0 [expr {$xcn + 0.145}] $y1
+    for {set pair 0} {$pair < $o(fingers) / 2} {incr pair} {
+        set drain [expr {$xc0 + (2 * $pair + 1) * $pitch}]
+        set left [expr {$drain - 0.145 - $l}]
+        set right [expr {$drain + 0.145 + $l}]
+        foreach gx [list $left [expr {$drain + 0.145}]] {
+            rect $o(gate) $gx $y0 [expr {$gx + $l}] $y1
+            rect poly $gx $y1 [expr {$gx + $l}] [expr {$y1 + 0.13}]
+            rect poly $gx [expr {$y0 - 0.13}] [expr {$gx + $l}] $y0
+        }
+
+        # poly contact over the drain
+        rect poly $left [expr {$y1 + 0.075}] $right [expr {$y1 + $reach_poly}]
+        rect poly $left $y1 [expr {$left + $l}] [expr {$y1 + 0.075}]
+        rect poly [expr {$right - $l}] $y1 $right [expr {$y1 + 0.075}]
+        rect polycont [expr {$drain - 0.085}] [expr {$y1 + $offset}] [expr {$drain + 0.085}] [expr {$y1 + $offset + 0.17}]
+    }
+
+    # gate bars of li and met1
+    rect locali [expr {$xc0 - 0.085}] [expr {$y1 + $offset}] [expr {$xcn + 0.085}] [expr {$y1 + $offset + 0.17}]
+    rect mcon [expr {$xc0 + $pitch - 0.085}] [expr {$y1 + $offset}] [expr {$xcn - $pitch + 0.085}] [expr {$y1 + $offset + 0.17}]
+    set bar [list [expr {$xc0 - 0.13}] [expr {$y1 + $offset - 0.03}] [expr {$xcn + 0.13}] [expr {$y1 + $reach}]]
+    rect metal1 {*}$bar
+
+    # source and drain columns
+    for {set column 0} {$column <= $o(fingers)} {incr column} {
+        set xc [expr {$xc0 + $column * $pitch}]
+        rect $o(contact) [expr {$xc - 0.085}] [expr {$y0 + 0.06}] [expr {$xc + 0.085}] [expr {$y1 - 0.06}]
+        rect locali [expr {$xc - 0.085}] [expr {$y0 - 0.02}] [expr {$xc + 0.085}] [expr {$y1 + 0.02}]
+        if {$column % 2} {
+            set strap [list [expr {$y0 + $cut}] $y1]
+            rect metal1 [expr {$xc - 0.13}] [expr {$y1 - $o(pad)}] [expr {$xc + 0.13}] $y1
+        } else {
+            set strap [list $y0 [expr {$y1 - $cut}]]
+        }
+        lassign $strap sy1 sy2
+        rect mcon [expr {$xc - 0.085}] [expr {$sy1 + 0.06}] [expr {$xc + 0.085}] [expr {$sy2 - 0.06}]
+        rect metal1 [expr {$xc - 0.115}] $sy1 [expr {$xc + 0.115}] $sy2
+    }
+
+    return [dict create diff [list [expr {$xc0 - 0.145}] $y0 [expr {$xcn + 0.145}] $y1] bar $bar pitch $pitch]
+}

@@ -141,6 +141,35 @@ test spec-row-names {only rows of the locked limits map onto open rows} -body {
     list [::decor::vco::spec_row swing] [::decor::vco::spec_row headroom] [::decor::vco::spec_row b3_high_edge]
 } -result {lo4band:spec:swing decor:headroom lo4band:spec:b3_high_edge}
 
+# The plan's bound on band 4's X
+#
+# The architecture's table gives 0.450 pF at 4.07 nH, r 2.5 and a 2 % guard
+# for three thermometer branches held at the slowest Cmax (0.824 of tt's)
+# and the fastest Cmin (1.095 of tt's). The bound takes the least slow
+# share and the largest fast share over the corners, in any corner order.
+proc bound_case {order} {
+    set plan [dict create spread 0.02 edge_margin 15e6 \
+        bands {{1.6e9 1.7e9} {1.88e9 1.98e9} {2.1e9 2.2e9} {2.4e9 2.5e9}}]
+    set context [dict create corners $order spiral [dict create l 4.07e-9]]
+    set shares {tt {1.0 1.0} ss {0.824 0.97} ff {1.03 1.095} ss_hot {0.9 1.0}}
+    set figures [dict create]
+    foreach corner $order {
+        lassign [dict get $shares $corner] slow fast
+        dict set figures $corner 11 lo state c_varactor [expr {2.5e-12 * $slow}]
+        dict set figures $corner 00 hi state c_varactor [expr {1.0e-12 * $fast}]
+    }
+    lassign [::decor::vco::table_bound $plan $context [dict create figures $figures]] bound r slow fast
+    format "%.3f %.2f %.3f %.3f" [expr {$bound * 1e12}] $r $slow $fast
+}
+
+test table-bound {band 4's bound on X matches the architecture's table} -body {
+    bound_case {tt ss ff ss_hot}
+} -result {0.450 2.50 0.824 1.095}
+
+test table-bound-order {the bound picks the slowest and fastest corner in either order} -body {
+    list [bound_case {ff ss_hot ss tt}] [bound_case {ss tt ss_hot ff}]
+} -result {{0.450 2.50 0.824 1.095} {0.450 2.50 0.824 1.095}}
+
 # Device tables for the solve tests, characterised once
 puts "size_vco.test: characterising the devices at seven corners"
 set devices_dir [file join $scratch devices]
@@ -189,19 +218,30 @@ puts "size_vco.test: sizing lo4band"
 set lo4band_out [file join $scratch lo4band]
 set lo4band_outcome [size plans/lo4band.tcl $lo4band_out -pending signoff/pending]
 
-test solve-lo4band {lo4band's plan places all four codes at every corner} -body {
+test solve-lo4band {lo4band's plan writes its outputs with every edge row holding or open, and names the binding edge} -body {
     set handle [open [file join $lo4band_out budget.md]]
     set budget [read $handle]
     close $handle
-    set held {}
+    set states {}
     foreach band {1 2 3 4} {
         foreach edge {low high} {
-            lappend held [regexp "\\| b${band}_${edge}_edge \\|\[^\\n\]*\\| holds \\|" $budget]
+            lappend states [regexp "\\| b${band}_${edge}_edge \\|\[^\\n\]*\\| (holds|fails, open in signoff/pending) \\|" $budget]
         }
     }
-    list $lo4band_outcome $held [file exists [file join $lo4band_out sizes.tcl]] \
-        [llength [glob -directory [file join $lo4band_out xschem] *.sch *.sym]]
-} -result {ok {1 1 1 1 1 1 1 1} 1 12}
+    list $lo4band_outcome $states [file exists [file join $lo4band_out sizes.tcl]] \
+        [llength [glob -directory [file join $lo4band_out xschem] *.sch *.sym]] \
+        [regexp {The binding row is b[1-4]_(low|high)_edge at (tt|ss|ff)(_cold|_hot)?, } $budget]
+} -result {ok {1 1 1 1 1 1 1 1} 1 12 1}
+
+test solve-budget-tables {the budget gives X, its bound and margin for every band edge, band 4's parts, the plan's bound and the MIM corners} -body {
+    set handle [open [file join $lo4band_out budget.md]]
+    set budget [read $handle]
+    close $handle
+    list [llength [regexp -all -line -inline {^\| [1-4] \| (?:upper|lower) \| \S+ \| [0-9.]+ \| [0-9.]+ \| at (?:most|least) [0-9.]+ \| [-+][0-9.]+ \|$} $budget]] \
+        [regexp {\| branches off, with the bank.s tank bars \| [0-9.]+ \|} $budget] \
+        [regexp {three thermometer branches allow X of at most -?[0-9.]+ pF in band 4} $budget] \
+        [llength [regexp -all -line -inline {^\| [1-4] \| (?:lower|upper) \| at (?:most|least) [0-9.]+ \| [0-9.]+ \| [0-9.]+ \| [-+][0-9.]+ \|$} $budget]]
+} -result {8 1 1 8}
 
 test solve-first-lines {every file the sizing writes says in its first line that DECOR wrote it} -body {
     set missing {}
@@ -222,11 +262,63 @@ test solve-reversed {bands given in another order give the same sizes} -body {
     list $outcome [expr {[sizes_body [file join $out sizes.tcl]] eq [sizes_body [file join $lo4band_out sizes.tcl]]}]
 } -result {ok 1}
 
-test solve-unplaceable {a band that no design can place fails naming it and writes nothing} -body {
+test solve-unplaceable {a band whose step no varactor covers fails naming it and writes nothing} -body {
     set out [file join $scratch unplaceable]
     set outcome [size $cases/plan_unplaceable.tcl $out -pending signoff/pending]
-    list [string match "*band 4 (2400 to 3600 MHz) cannot be placed*" $outcome] [file exists [file join $out sizes.tcl]]
+    list [string match "*band 4 (2400 to 3600 MHz) cannot be placed: no varactor of any size covers its step*" $outcome] \
+        [file exists [file join $out sizes.tcl]]
 } -result {1 0}
+
+test solve-small-area {a band whose step no varactor inside the plan's area covers fails naming it and writes nothing} -body {
+    set out [file join $scratch small_area]
+    set outcome [size $cases/plan_small_area.tcl $out -pending signoff/pending]
+    list [string match "*band 1 (1600 to 1700 MHz) cannot be placed: no varactor inside the plan's area covers its step*" $outcome] \
+        [file exists [file join $out sizes.tcl]]
+} -result {1 0}
+
+# Branch sizing
+#
+# Each thermometer branch is sized from its own band's window. On a plan
+# whose windows are additive (band 1's centre capacitance is band 2's plus
+# band 3's less band 4's) and on lo4band's own, whose are not, every edge
+# must hold at tt, where the kit's varactor does not spread.
+proc edge_states {out} {
+    set handle [open [file join $out budget.md]]
+    set budget [read $handle]
+    close $handle
+    set states {}
+    foreach band {1 2 3 4} {
+        foreach edge {low high} {
+            lappend states [regexp "\\| b${band}_${edge}_edge \\|\[^\\n\]*\\| holds \\|" $budget]
+        }
+    }
+    return $states
+}
+
+proc branch_mims {out} {
+    set reader [interp create -safe]
+    set handle [open [file join $out sizes.tcl]]
+    $reader eval [read $handle]
+    close $handle
+    set result {}
+    foreach k {1 2 3} {
+        lappend result [$reader eval [list set bank${k}_mim_units]] [$reader eval [list set bank${k}_mim_w]]
+    }
+    interp delete $reader
+    return $result
+}
+
+test solve-additive {a plan with additive band windows places every edge with three branches} -body {
+    set out [file join $scratch additive]
+    set outcome [size $cases/plan_additive.tcl $out -pending signoff/pending]
+    list $outcome [edge_states $out] [llength [branch_mims $out]]
+} -result {ok {1 1 1 1 1 1 1 1} 6}
+
+test solve-not-additive {lo4band's bands, whose windows are not additive, place every edge at tt} -body {
+    set out [file join $scratch tt]
+    set outcome [size $cases/plan_tt.tcl $out -pending signoff/pending]
+    list $outcome [edge_states $out]
+} -result {ok {1 1 1 1 1 1 1 1}}
 
 test solve-unmet-rows {rows that fail and are not open fail the sizing, naming them with their best figures} -body {
     set out [file join $scratch unmet]

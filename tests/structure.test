@@ -53,7 +53,7 @@ test structure-cases {the case script writes every case} -body {
         nmos_ptap_gap_zero nmos_ptap_gap_one_dbu nmos_no_ring nmos_ntap_ring nmos_nsdm_ring_no_well
         pmos_ntap_ring pmos_ptap_ring nmos_ringed_pmos_bare nmos_bare_pmos_ringed
         no_transistor two_tops truncated garbled
-        bank_pass_hier bank_pass_top bank_left_missing bank_right_missing bank_middle_dummy bank_end_untied
+        bank_pass_hier bank_pass_top bank_left_missing bank_right_missing bank_both_missing bank_middle_dummy bank_end_untied
         bank_rows_touch bank_rows_overlap bank_no_cell bank_no_unit
         marker_pass_top marker_pass_hier marker_none marker_two marker_outside marker_out_one_dbu
         marker_trace_end marker_gap_one_dbu marker_narrow marker_no_spiral block_all
@@ -172,13 +172,13 @@ test structure-unknown-check {an unknown check name cannot run} -body {
 } -match glob -result {exit 2*cannot run: unknown check nocheck, choose from rings, dummies, marker*structure: FAIL (cannot run)}
 
 # Bank dummies that pass
-test structure-bank-hier {each of two placed banks with dummies at both row ends passes} -body {
+test structure-bank-hier {each of two placed banks of three rows with dummies at both row ends passes} -body {
     check_case bank_pass_hier --check dummies
-} -match glob -result {exit 0*2 bank placements*lo4band_bank at (10.000, 20.000) um, 10 MIM units in 2 rows*row at y 20.000 to 22.000 um, 4 units, 2 dummies*row at y 24.000 to 26.000 um, 6 units, 2 dummies*lo4band_bank at (10.000, 40.000) um, 10 MIM units in 2 rows*structure: PASS}
+} -match glob -result {exit 0*2 bank placements*lo4band_bank at (10.000, 20.000) um, 14 MIM units in 3 rows*row at y 20.000 to 22.000 um, 4 units, 2 dummies*row at y 24.000 to 26.000 um, 4 units, 2 dummies*row at y 28.000 to 30.500 um, 6 units, 2 dummies*lo4band_bank at (10.000, 40.000) um, 14 MIM units in 3 rows*structure: PASS}
 
-test structure-bank-top {a top cell lo4band_bank with dummies at both row ends passes} -body {
+test structure-bank-top {a top cell lo4band_bank of three rows, the tallest at the bottom, passes} -body {
     check_case bank_pass_top --check dummies
-} -match glob -result {exit 0*top cell lo4band_bank, 10 MIM units in 2 rows*row at y 0.000 to 2.000 um, 4 units, 2 dummies*row at y 4.000 to 6.000 um, 6 units, 2 dummies*structure: PASS}
+} -match glob -result {exit 0*top cell lo4band_bank, 12 MIM units in 3 rows*row at y 0.000 to 2.500 um, 4 units, 2 dummies*row at y 4.000 to 6.000 um, 4 units, 2 dummies*row at y 8.000 to 10.000 um, 4 units, 2 dummies*structure: PASS}
 
 # Missing dummies
 test structure-bank-left {a row without a dummy at its left end fails} -body {
@@ -187,7 +187,11 @@ test structure-bank-left {a row without a dummy at its left end fails} -body {
 
 test structure-bank-right {a row without a dummy at its right end fails} -body {
     check_case bank_right_missing --check dummies
-} -match glob -result {exit 1*problem: row at y 24.000 to 26.000 um of lo4band_bank at (10.000, 20.000) um has no dummy at its right end, the unit at (21.500, 25.000) um has its plates on two nets*structure: FAIL (1 problems)}
+} -match glob -result {exit 1*problem: row at y 28.000 to 30.500 um of lo4band_bank at (10.000, 20.000) um has no dummy at its right end, the unit at (25.250, 29.250) um has its plates on two nets*structure: FAIL (1 problems)}
+
+test structure-bank-both {a row without either dummy fails at both ends} -body {
+    check_case bank_both_missing --check dummies
+} -match glob -result {exit 1*row at y 24.000 to 26.000 um, 4 units, 0 dummies*problem: row at y 24.000 to 26.000 um of lo4band_bank at (10.000, 20.000) um has no dummy at its left end, the unit at (11.000, 25.000) um*problem: row at y 24.000 to 26.000 um of lo4band_bank at (10.000, 20.000) um has no dummy at its right end, the unit at (25.000, 25.000) um*structure: FAIL (2 problems)}
 
 test structure-bank-middle {a dummy next to the end does not stand for the end} -body {
     check_case bank_middle_dummy --check dummies
@@ -195,7 +199,7 @@ test structure-bank-middle {a dummy next to the end does not stand for the end} 
 
 test structure-bank-untied {an end unit without the via3 that ties its plates is no dummy} -body {
     check_case bank_end_untied --check dummies
-} -match glob -result {exit 1*problem: row at y 20.000 to 22.000 um of lo4band_bank at (10.000, 20.000) um has no dummy at its right end, the unit at (21.500, 21.000) um has its plates on two nets*structure: FAIL (1 problems)}
+} -match glob -result {exit 1*problem: row at y 28.000 to 30.500 um of lo4band_bank at (10.000, 20.000) um has no dummy at its right end, the unit at (25.250, 29.250) um has its plates on two nets*structure: FAIL (1 problems)}
 
 # Rows at the overlap limit
 test structure-bank-rows-touch {rows that only meet in y are judged apart} -body {

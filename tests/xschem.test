@@ -242,61 +242,55 @@ test varactor-cell {the varactor pair couples each gate through MIM and biases i
     set netlist [read_netlist [netlist_path $net lvs lo4band_varactor]]
     set cv [find $netlist lo4band_varactor XCV3N]
     set cg [find $netlist lo4band_varactor XCG2P]
-    set rg [find $netlist lo4band_varactor XRGP]
+    set chain {}
+    foreach name {XRG1P XRG2P XRG3P} {
+        set rg [find $netlist lo4band_varactor $name]
+        lappend chain [lsort [lrange [dict get $rg nodes] 0 1]] [lindex [dict get $rg nodes] 2] [parameter $rg W] [parameter $rg L]
+    }
     list [dict get $netlist cells lo4band_varactor pins] [counts $netlist lo4band_varactor] \
-        [dict get $cv nodes] [parameter $cv W] [parameter $cv L] \
-        [dict get $cg nodes] [lsort [lrange [dict get $rg nodes] 0 1]] [lindex [dict get $rg nodes] 2] \
-        [parameter $rg W] [parameter $rg L]
-} {{outp outn vtune vbias vss} {cap_mim_m3_1 4 cap_var_lvt 6 res_xhigh_po 2} {gn vtune vss} 5 0.18 {outp gp} {gp vbias} vss 0.35 50}
+        [dict get $cv nodes] [parameter $cv W] [parameter $cv L] [dict get $cg nodes] $chain
+} {{outp outn vtune vbias vss} {cap_mim_m3_1 4 cap_var_lvt 6 res_xhigh_po 6} {gn vtune vss} 5 0.18 {outp gp} {{gp gp1} vss 0.35 40 {gp1 gp2} vss 0.35 40 {gp2 vbias} vss 0.35 40}}
 
-test bank-cell {the bank holds both branches, their switches and drivers on eight pins} {
+test bank-cell {the bank holds three branches, their switches, drivers and the decoder on seven pins} {
     set netlist [read_netlist [netlist_path $net lvs lo4band_bank]]
     list [dict get $netlist cells lo4band_bank pins] [counts $netlist lo4band_bank]
-} {{outp outn vtune vbias b0 b1 vdd vss} {cap_mim_m3_1 16 cap_var_lvt 4 nfet_01v8 4 pfet_01v8 2 res_xhigh_po 8}}
+} {{outp outn vbias b0 b1 vdd vss} {cap_mim_m3_1 12 nfet_01v8 14 pfet_01v8 11 res_xhigh_po 6}}
 
 test bank-switches {each switch sits between its branch's halves with an inverter on its node bias} {
     set netlist [read_netlist [netlist_path $net lvs lo4band_bank]]
     set result {}
-    foreach name {XMS0 XMS1 XMDP0 XMDN1} {
+    foreach name {XMS1 XMS3 XMDP1 XMDN3} {
         set device [find $netlist lo4band_bank $name]
         lappend result [dict get $device nodes] [dict get $device model] [parameter $device W] [parameter $device nf] [parameter $device L]
     }
-    foreach name {XRS0P XRS1N} {
+    foreach name {XRS1P XRS3N} {
         lappend result [lsort [lrange [dict get [find $netlist lo4band_bank $name] nodes] 0 1]]
     }
     set result
-} {{a0p b0 a0n vss} nfet_01v8 40 8 0.15 {a1p b1 a1n vss} nfet_01v8 20 4 0.15 {nb0 b0 vbias vdd} pfet_01v8 1 1 0.15 {nb1 b1 vss vss} nfet_01v8 0.5 1 0.15 {a0p nb0} {a1n nb1}}
+} {{a1p t1 a1n vss} nfet_01v8 40 8 0.15 {a3p t3 a3n vss} nfet_01v8 30 6 0.15 {nb1 t1 vbias vbias} pfet_01v8 1 1 0.15 {nb3 t3 vss vss} nfet_01v8 0.5 1 0.15 {a1p nb1} {a3n nb3}}
 
-test bank-varactor-path {branch 1's varactors sit between the gate and well nodes, each biased apart} {
+test bank-mims {each branch's MIM units run from the tank to its own switch node, bottom plate on the node} {
     set netlist [read_netlist [netlist_path $net lvs lo4band_bank]]
-    list [dict get [find $netlist lo4band_bank XCG1_1P] nodes] [dict get [find $netlist lo4band_bank XCV1_2P] nodes] \
-        [dict get [find $netlist lo4band_bank XCW1_2N] nodes] [dict get [find $netlist lo4band_bank XCM1_3N] nodes] \
-        [lsort [lrange [dict get [find $netlist lo4band_bank XRG1N] nodes] 0 1]] \
-        [lsort [lrange [dict get [find $netlist lo4band_bank XRW1P] nodes] 0 1]]
-} {{outp g1p} {g1p w1p vss} {w1n a1n} {outn a1n} {g1n vbias} {vtune w1p}}
-
-test zero-varactor-branch {a branch without varactors writes no varactor path} {
-    set netlist [read_netlist [netlist_path $net lvs lo4band_bank]]
-    set names [lmap device [devices $netlist lo4band_bank] {dict get $device name}]
-    set nets [nets $netlist lo4band_bank]
-    list [lsearch -all -inline -regexp $names {^X(CG0|CV0|CW0|RG0|RW0)}] \
-        [lsearch -all -inline -regexp $nets {^[gw]0[pn]$}] \
-        [lsearch -all -inline -regexp $nets {^[gw]1[pn]$}] \
-        [llength [lsearch -all -regexp $names {^XCM0_}]]
-} {{} {} {g1n g1p w1n w1p} 4}
-
-test one-varactor-branch {one varactor unit, just past zero, draws branch 0's whole path} {
-    set sizes $small
-    dict set sizes bank0_var_units 1
-    foreach name {gate_cap_units gate_cap_w gate_cap_l var_vm var_w var_l well_cap_units well_cap_w well_cap_l} {
-        dict set sizes bank0_$name [dict get $small bank1_$name]
+    set result {}
+    foreach k {1 2 3} {
+        set units [lsearch -all -regexp [lmap device [devices $netlist lo4band_bank] {dict get $device name}] "^XCM${k}_"]
+        lappend result [llength $units]
     }
-    set one [file join $rundir one_varactor]
-    ::decor::xschem::write_cells $sizes $one
-    lassign [run_netlist [file join $one lo4band_bank.sch] [file join $one netlist] lvs] status output
-    set netlist [read_netlist [netlist_path [file join $one netlist] lvs lo4band_bank]]
-    list $status [counts $netlist lo4band_bank] [dict get [find $netlist lo4band_bank XCV0_1N] nodes]
-} {0 {cap_mim_m3_1 22 cap_var_lvt 6 nfet_01v8 4 pfet_01v8 2 res_xhigh_po 12} {g0n w0n vss}}
+    foreach name {XCM1_1P XCM2_2N XCM3_3P} {
+        set device [find $netlist lo4band_bank $name]
+        lappend result [dict get $device nodes] [parameter $device W]
+    }
+    set result
+} {2 4 6 {outp a1p} 25 {outn a2n} 20 {outp a3p} 15}
+
+test bank-decoder {the decoder's gates make t1 = b0 or b1, t2 = b1 and t3 = b0 and b1} {
+    set netlist [read_netlist [netlist_path $net lvs lo4band_bank]]
+    set result {}
+    foreach name {XMNORP1 XMNORP2 XMNORN1 XMNORN2 XMBUFP XMBUFN XMNANDP1 XMNANDP2 XMNANDN1 XMNANDN2 XMLP1 XMLN2 XMLP3} {
+        lappend result [lrange [dict get [find $netlist lo4band_bank $name] nodes] 0 2]
+    }
+    set result
+} {{nor1 b0 vdd} {t1b b1 nor1} {t1b b0 vss} {t1b b1 vss} {t2b b1 vdd} {t2b b1 vss} {t3b b0 vdd} {t3b b1 vdd} {t3b b0 nand3} {nand3 b1 vss} {t1 t1b vdd} {t2 t2b vss} {t3 t3b vdd}}
 
 test top-cell {lo4band places each cell once, the divider chains and the decoupling} {
     set netlist [read_netlist [netlist_path $net lvs lo4band]]
@@ -306,7 +300,7 @@ test top-cell {lo4band places each cell once, the divider chains and the decoupl
         list [dict get $device name] [dict get $device nodes] [dict get $device model] [dict get $device parameters]
     }]
     list [dict get $top pins] [counts $netlist lo4band] $calls
-} {{vdd vss ibias vtune b0 b1 outp outn} {cap_mim_m3_1 2 lo4band_bank 1 lo4band_core 1 lo4band_spiral 1 lo4band_varactor 1 res_xhigh_po 9} {{XCORE {vdd vss ibias outp outn} lo4band_core {}} {XSPIRAL {outp outn} lo4band_spiral {}} {XVARACTOR {outp outn vtune vbias vss} lo4band_varactor {}} {XBANK {outp outn vtune vbias b0 b1 vdd vss} lo4band_bank {}}}}
+} {{vdd vss ibias vtune b0 b1 outp outn} {cap_mim_m3_1 2 lo4band_bank 1 lo4band_core 1 lo4band_spiral 1 lo4band_varactor 1 res_xhigh_po 9} {{XCORE {vdd vss ibias outp outn} lo4band_core {}} {XSPIRAL {outp outn} lo4band_spiral {}} {XVARACTOR {outp outn vtune vbias vss} lo4band_varactor {}} {XBANK {outp outn vbias b0 b1 vdd vss} lo4band_bank {}}}}
 
 test divider-chains {the divider runs from vdd through four units to vbias and five to vss} {
     set netlist [read_netlist [netlist_path $net lvs lo4band]]
@@ -395,7 +389,7 @@ test sim-junctions {every MOSFET of the simulation form carries the kit symbol's
         }
     }
     list $count $missing
-} {15 {}}
+} {34 {}}
 
 puts "xschem.test: testbench symbol"
 
@@ -457,7 +451,7 @@ test missing-keys {each missing key fails with one line naming it and writes not
         }
     }
     list [expr {[dict size $small] - [llength $ignored_keys]}] $result
-} {55 {}}
+} {57 {}}
 
 test ignored-keys {the spiral's geometry keys are not needed by the writer} {
     set folder [file join $rundir no_geometry]
@@ -465,19 +459,11 @@ test ignored-keys {the spiral's geometry keys are not needed by the writer} {
     llength $paths
 } 12
 
-test path-keys-unread {a branch without varactors needs none of its path keys} {
-    set sizes $small
-    foreach name {gate_cap_units gate_cap_w gate_cap_l var_vm var_w var_l well_cap_units well_cap_w well_cap_l} {
-        set sizes [dict remove $sizes bank0_$name]
-    }
-    llength [::decor::xschem::write_cells $sizes [file join $rundir no_path_keys]]
-} 12
-
 test malformed-sizes {malformed sizes fail with one line naming the key and write nothing} {
     set result {}
     foreach {key value} {
         core_nmos_fingers 0  core_nmos_fingers 2.5  core_nmos_fingers -4  core_nmos_fingers abc
-        bank1_var_units -1  decap_units 0  varactor_units {}
+        bank1_mim_units -1  decap_units 0  varactor_units {}  gate_resistor_units 0
         core_nmos_l 0  core_nmos_l -0.15  core_nmos_l 0.15u  core_nmos_l abc  core_nmos_l Inf  core_nmos_l 1e400
         bias_resistor_w {}  core_tail_fingers 150  core_tail_fingers 2
         spiral_model {}  spiral_model {build/my ladder/lo4band_spiral_ladder.spice}
@@ -493,7 +479,7 @@ test malformed-sizes {malformed sizes fail with one line naming the key and writ
 
 test least-sizes {the least accepted values just inside each limit write the cells} {
     set sizes $small
-    foreach {key value} {core_nmos_fingers 1 bank1_var_units 1 decap_units 1 core_tail_fingers 4 core_nmos_l 0.001 varactor_w 1e-3} {
+    foreach {key value} {core_nmos_fingers 1 bank1_mim_units 1 gate_resistor_units 1 decap_units 1 core_tail_fingers 4 core_nmos_l 0.001 varactor_w 1e-3} {
         dict set sizes $key $value
     }
     llength [::decor::xschem::write_cells $sizes [file join $rundir least]]

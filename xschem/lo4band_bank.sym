@@ -8,34 +8,31 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -120 -100 120 -100 {}
-L 4 120 -100 120 100 {}
-L 4 120 100 -120 100 {}
-L 4 -120 100 -120 -100 {}
+L 4 -120 -80 120 -80 {}
+L 4 120 -80 120 80 {}
+L 4 120 80 -120 80 {}
+L 4 -120 80 -120 -80 {}
 L 7 120 -20 140 -20 {}
 L 7 120 20 140 20 {}
-L 7 -140 -60 -120 -60 {}
-L 7 -140 -20 -120 -20 {}
-L 7 -140 20 -120 20 {}
-L 7 -140 60 -120 60 {}
-L 7 0 -120 0 -100 {}
-L 7 0 100 0 120 {}
+L 7 -140 -40 -120 -40 {}
+L 7 -140 0 -120 0 {}
+L 7 -140 40 -120 40 {}
+L 7 0 -100 0 -80 {}
+L 7 0 80 0 100 {}
 B 5 137.5 -22.5 142.5 -17.5 {name=outp dir=inout}
 B 5 137.5 17.5 142.5 22.5 {name=outn dir=inout}
-B 5 -142.5 -62.5 -137.5 -57.5 {name=vtune dir=in}
-B 5 -142.5 -22.5 -137.5 -17.5 {name=vbias dir=in}
-B 5 -142.5 17.5 -137.5 22.5 {name=b0 dir=in}
-B 5 -142.5 57.5 -137.5 62.5 {name=b1 dir=in}
-B 5 -2.5 -122.5 2.5 -117.5 {name=vdd dir=inout}
-B 5 -2.5 117.5 2.5 122.5 {name=vss dir=inout}
+B 5 -142.5 -42.5 -137.5 -37.5 {name=vbias dir=in}
+B 5 -142.5 -2.5 -137.5 2.5 {name=b0 dir=in}
+B 5 -142.5 37.5 -137.5 42.5 {name=b1 dir=in}
+B 5 -2.5 -102.5 2.5 -97.5 {name=vdd dir=inout}
+B 5 -2.5 97.5 2.5 102.5 {name=vss dir=inout}
 T {outp} 115 -27 0 1 0.2 0.2 {}
 T {outn} 115 13 0 1 0.2 0.2 {}
-T {vtune} -115 -67 0 0 0.2 0.2 {}
-T {vbias} -115 -27 0 0 0.2 0.2 {}
-T {b0} -115 13 0 0 0.2 0.2 {}
-T {b1} -115 53 0 0 0.2 0.2 {}
-T {vdd} 5 -97 0 0 0.2 0.2 {}
-T {vss} 5 83 0 0 0.2 0.2 {}
+T {vbias} -115 -47 0 0 0.2 0.2 {}
+T {b0} -115 -7 0 0 0.2 0.2 {}
+T {b1} -115 33 0 0 0.2 0.2 {}
+T {vdd} 5 -77 0 0 0.2 0.2 {}
+T {vss} 5 63 0 0 0.2 0.2 {}
 T {switched bank} 0 -30 0 0 0.25 0.25 {hcenter=true}
 T {@symname} 0 -5 0 0 0.25 0.25 {hcenter=true}
 T {@name} 0 15 0 0 0.25 0.25 {hcenter=true}

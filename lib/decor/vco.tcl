@@ -22,7 +22,7 @@ namespace eval ::decor::vco {
         load_max        {number 1.0}
         tank_wiring     {number 1.0}
         bias            {number 1.0}
-        coupling_ratio  {number 1.0}
+        gate_resistance {number 1.0}
         varactor_l      {number 1.0}
         switch_l        {number 1.0}
         spiral_l_min    {number 1.0}
@@ -32,8 +32,10 @@ namespace eval ::decor::vco {
     }
 
     # Codes from the lowest band up, and the branches each one switches on
+    # The decoder makes t1 = b0 or b1, t2 = b1 and t3 = b0 and b1.
     variable codes {11 10 01 00}
-    variable branches_on {11 {0 1} 10 {1} 01 {0} 00 {}}
+    variable branches {1 2 3}
+    variable branches_on {11 {1 2 3} 10 {1 2} 01 {1} 00 {}}
 
     # Search grids of the solve
     variable nmos_fingers {24 28 32 36}
@@ -52,6 +54,39 @@ namespace eval ::decor::vco {
     variable varactor_fingers_max 20
     variable mim_unit_side_max 30.0
     variable switch_finger_w 5.0
+    variable gate_resistor_unit_l 40.0
+
+    # Coupling MIM per um of varactor, in multiples of the finger's Cmin
+    variable coupling_ratios {4 6 8 10 12 15 18 22 27 33 40}
+
+    # Parasitics of the drawn tank
+    # The MIM's met3 bottom plate to substrate is Magic's sky130A extraction
+    # (12.37 aF/um2, 40.99 aF/um). Each cap_var_lvt instance carries 0.15 fF
+    # from each terminal to the substrate outside its VM, and Magic extracts
+    # one instance per finger. Each finger's gate bars over the n-well add
+    # about 0.64 fF to vtune, from the extracted varactor cell (guide
+    # lo4band varactor cell). A switch node also holds its resistor and stubs.
+    variable mim_bottom_area 12.37e-6
+    variable mim_bottom_perimeter 40.99e-12
+    variable varactor_terminal 0.15e-15
+    variable varactor_gate_wiring 0.64e-15
+
+    # Switch node of an off branch, fitted to the extracted bank
+    # The drawn switch shares each drain between two fingers, so its drain
+    # junction is about 0.6 of the single finger's that the device tables
+    # hold. Its drain and source straps couple 0.70 fF a finger straight
+    # across the switch, and its gate line 0.18 fF a finger. The resistor,
+    # its stubs and the collector add about 8.3 fF a node, and the bank's
+    # tank bars about 7.9 fF a tank node to the substrate (guide lo4band bank
+    # cell, section The off-state bench).
+    variable switch_junction_share 0.6
+    variable switch_across 0.70e-15
+    variable switch_gate_line 0.18e-15
+    variable node_wiring 8.3e-15
+    variable bank_tank_wiring 7.9e-15
+
+    # Switch-node resistors
+    variable node_resistance 100e3
 }
 
 # Read a plan file
@@ -191,7 +226,7 @@ proc ::decor::vco::check_plan {raw path lines} {
         edge_margin 0 100e6  spread 0 0.2  vtune_lo 0 1.8  vtune_hi 0 1.8  vdd 1.0 1.98
         core_current_max 1e-4 0.1  swing_min 0 2  loop_gain_min 1 20  area_max 1e-9 1e-5
         ibias 1e-6 1e-3  headroom_guard 0 0.5  core_wiring 0 1e-12  load_max 0 1e-12
-        tank_wiring 0 1e-12  bias 0.5 1.5  coupling_ratio 2 50  varactor_l 0.18e-6 1e-6
+        tank_wiring 0 1e-12  bias 0.5 1.5  gate_resistance 10e3 10e6  varactor_l 0.18e-6 1e-6
         switch_l 0.15e-6 1e-6  spiral_l_min 0.5e-9 20e-9  spiral_l_max 0.5e-9 20e-9
         spiral_outer_max 100e-6 600e-6  spiral_space 1.6e-6 20e-6
     } {
@@ -653,12 +688,9 @@ proc ::decor::vco::varactor_tables {plan devices corner} {
         }
         dict set table $end $list
     }
-    # Hold the largest small-signal capacitance at 27 C for the coupling MIMs
-    set cmax 0.0
-    foreach row $rows {
-        set cmax [expr {max($cmax, [lindex $row 1])}]
-    }
-    dict set table cmax $cmax
+    # Keep the small-signal capacitance at the tuning ends for the coupling MIMs
+    dict set table cmax [lindex [interpolate $rows 0 [expr {[dict get $plan bias] - [dict get $plan vtune_lo]}]] 1]
+    dict set table cmin [lindex [interpolate $rows 0 [expr {[dict get $plan bias] - [dict get $plan vtune_hi]}]] 1]
     return $table
 }
 
@@ -686,30 +718,38 @@ proc ::decor::vco::mim_scale {mim corner} {
     }
 }
 
-# Always-on varactor per um: side capacitance, side loss and gate amplitude
-proc ::decor::vco::always_on_unit {context corner end scale amplitude freq} {
+# Always-on varactor per um: side capacitance, side loss, gate amplitude and
+# the share of the side's swing that reaches the gate
+#
+# The gate node holds the varactor, the coupling MIM's bottom plate and the
+# kit's fixed terminal capacitance of every finger, so the swing divides
+# between the coupling and all of them.
+proc ::decor::vco::pair_unit {context corner end scale amplitude freq} {
     set table [dict get $context $corner varactor]
     set coupling [expr {[dict get $context coupling] * $scale}]
+    set parasitic [dict get $context gate_parasitic]
     lassign [varactor_at $table $end [expr {$amplitude / 2.0 * 0.85}] $freq] cv
-    set ratio [expr {$coupling / ($coupling + $cv)}]
-    set gate [expr {$amplitude / 2.0 * $ratio}]
-    lassign [varactor_at $table $end $gate $freq] cv gv
-    set ratio [expr {$coupling / ($coupling + $cv)}]
-    return [list [series $coupling $cv] [expr {$gv * $ratio * $ratio}] [expr {$amplitude / 2.0 * $ratio}]]
+    for {set step 0} {$step < 2} {incr step} {
+        set ratio [expr {$coupling / ($coupling + $cv + $parasitic)}]
+        lassign [varactor_at $table $end [expr {$amplitude / 2.0 * $ratio}] $freq] cv gv
+    }
+    set ratio [expr {$coupling / ($coupling + $cv + $parasitic)}]
+    set c_side [series $coupling [expr {$cv + $parasitic}]]
+    return [list $c_side [expr {$gv * $ratio * $ratio}] [expr {$amplitude / 2.0 * $ratio}] $ratio]
 }
 
-# Branch varactor per um, between its gate and well coupling MIMs
-proc ::decor::vco::branch_unit {context corner end scale amplitude freq} {
-    set table [dict get $context $corner varactor]
-    set coupling [expr {[dict get $context coupling] * $scale}]
-    lassign [varactor_at $table $end [expr {$amplitude / 2.0 * 0.7}] $freq] cv
-    for {set step 0} {$step < 2} {incr step} {
-        set ratio [expr {(1.0 / $cv) / (2.0 / $coupling + 1.0 / $cv)}]
-        set gate [expr {$amplitude / 2.0 * $ratio}]
-        lassign [varactor_at $table $end $gate $freq] cv gv
-    }
-    set ratio [expr {(1.0 / $cv) / (2.0 / $coupling + 1.0 / $cv)}]
-    return [list [series $coupling $cv $coupling] [expr {$gv * $ratio * $ratio}] [expr {$amplitude / 2.0 * $ratio}]]
+# Switch node of an off branch: its own capacitance to AC ground per side
+#
+# The MIM's bottom plate sits on the switch node. What couples straight
+# across the switch counts twice, since the two nodes move in antiphase.
+proc ::decor::vco::off_node {context corner mim_c fingers} {
+    variable switch_junction_share
+    variable switch_across
+    variable switch_gate_line
+    set switch [dict get $context $corner switch]
+    set finger [expr {$switch_junction_share * [dict get $switch cdb_off] + [dict get $switch cgd_off]
+        + 2.0 * ([dict get $switch cds_off] + $switch_across) + $switch_gate_line}]
+    return [expr {$fingers * $finger + $mim_c * [dict get $context bottom_fraction] + [dict get $context node_wiring]}]
 }
 
 # Tank state for one code, tuning end, capacitance corner and amplitude
@@ -717,6 +757,7 @@ proc ::decor::vco::branch_unit {context corner end scale amplitude freq} {
 # Capacitances and conductances are differential. The load and the core's
 # own conductance are left out, so a caller adds them where the row needs them.
 proc ::decor::vco::tank {context design corner code end mim_corner amplitude freq} {
+    variable branches
     variable branches_on
     variable pi
     set omega [expr {2.0 * $pi * $freq}]
@@ -734,52 +775,55 @@ proc ::decor::vco::tank {context design corner code end mim_corner amplitude fre
     set l [dict get $spiral l]
     set g_spiral [expr {$r_spiral / pow($omega * $l, 2)}]
 
-    # Always-on varactor
-    lassign [always_on_unit $context $corner $end $scale $amplitude $freq] c_unit g_unit gate
+    # Always-on varactor pair
+    lassign [pair_unit $context $corner $end $scale $amplitude $freq] c_unit g_unit gate ratio
     set w0 [dict get $design w0]
     set c_varactor [expr {$w0 * $c_unit / 2.0}]
-    set g_varactor [expr {$w0 * $g_unit / 2.0}]
-    set c_coupling0 [expr {[dict get $context coupling] * $scale * $w0}]
-    set g_varactor [expr {$g_varactor + $omega * $c_coupling0 / $q_mim / 2.0}]
+    set c_coupling [expr {[dict get $context coupling] * $scale * $w0}]
+    set g_resistor [expr {$ratio * $ratio / [dict get $context gate_resistance]}]
+    set g_varactor [expr {($w0 * $g_unit + $g_resistor) / 2.0 + $omega * $c_coupling / $q_mim / 2.0}]
 
     # Branches
     set on [dict get $branches_on $code]
     set c_branches 0.0
+    set c_off 0.0
     set g_branches 0.0
     set g_switches 0.0
     set parts [dict create]
-    foreach k {0 1} {
+    foreach k $branches {
         set mim_c [expr {[dict get $design m$k] * $scale}]
-        set width [dict get $design v$k]
         set fingers [dict get $design s$k]
-        set c_couple [expr {[dict get $context coupling] * $scale * $width}]
         if {$k in $on} {
-            lassign [branch_unit $context $corner $end $scale $amplitude $freq] c_unit g_unit
-            set c_side [expr {$mim_c + $width * $c_unit}]
-            set g_side [expr {$width * $g_unit + $omega * ($mim_c + 2.0 * $c_couple) / $q_mim}]
             set ron [expr {[dict get $switch ron] / $fingers}]
-            set g_switch [expr {pow($omega * $c_side, 2) * $ron / 4.0}]
-            set c_diff [expr {$c_side / 2.0}]
-            set g_diff [expr {$g_side / 2.0 + $g_switch}]
-            dict set parts b$k [dict create state on c $c_diff g $g_diff g_switch $g_switch c_side $c_side]
+            set g_switch [expr {pow($omega * $mim_c, 2) * $ron / 4.0}]
+            set c_diff [expr {$mim_c / 2.0}]
+            set g_diff [expr {$omega * $mim_c / $q_mim / 2.0 + $g_switch}]
+            dict set parts t$k [dict create state on c $c_diff g $g_diff g_switch $g_switch c_side $mim_c]
         } else {
-            lassign [branch_unit $context $corner off $scale 0.0 $freq] c_unit
-            set c_chain [expr {$mim_c + $width * $c_unit}]
-            set c_node [expr {$fingers * ([dict get $switch cdb_off] + [dict get $switch cgd_off] + 2.0 * [dict get $switch cds_off])}]
-            set c_side [series $c_chain $c_node]
+            set c_node [off_node $context $corner [dict get $design m$k] $fingers]
+            set c_side [series $mim_c $c_node]
             set c_diff [expr {$c_side / 2.0}]
-            set g_diff 0.0
+            set ratio [expr {$mim_c / ($mim_c + $c_node)}]
+            set g_diff [expr {$ratio * $ratio / [dict get $context node_resistance] / 2.0}]
             set g_switch 0.0
-            dict set parts b$k [dict create state off c $c_diff g 0.0 g_switch 0.0 c_side $c_side c_node $c_node c_chain $c_chain]
+            set c_off [expr {$c_off + $c_diff}]
+            dict set parts t$k [dict create state off c $c_diff g $g_diff g_switch 0.0 c_side $c_side \
+                c_node $c_node c_chain $mim_c]
         }
         set c_branches [expr {$c_branches + $c_diff}]
         set g_branches [expr {$g_branches + $g_diff}]
         set g_switches [expr {$g_switches + $g_switch}]
     }
+    # Add the bank's tank bars, which stay whatever the code
+    set c_bars [expr {[dict get $context bank_tank_wiring] / 2.0}]
+    set c_off [expr {$c_off + $c_bars}]
+    set c_branches [expr {$c_branches + $c_bars}]
+
     set c_total [expr {$c_fixed + $c_varactor + $c_branches}]
     set g_total [expr {$g_spiral + $g_varactor + $g_branches}]
     return [dict create c $c_total g $g_total c_core $c_core c_spiral [dict get $spiral c_diff] \
-        c_varactor $c_varactor c_branches $c_branches g_spiral $g_spiral g_varactor $g_varactor \
+        c_varactor $c_varactor c_branches $c_branches c_off $c_off c_on [expr {$c_branches - $c_off}] \
+        c_fixed [expr {$c_total - $c_varactor}] g_spiral $g_spiral g_varactor $g_varactor \
         g_branches $g_branches g_switches $g_switches gate $gate parts $parts]
 }
 
@@ -800,25 +844,13 @@ proc ::decor::vco::spiral_resistance {spiral temp freq} {
     return [lindex [interpolate $rows 0 $freq] 1]
 }
 
-# Spread and MIM corners that the band edges are held at
+# Spread that the band edges are held at
 #
-# full holds the plan's spread and the MIM capacitance corners, spread the
-# spread at typical MIM, and nominal neither. A solve uses the strictest
-# level that it can place and says which.
-variable ::decor::vco::robustness_levels {full spread nominal}
-
+# The edges hold the plan's spread at typical MIM. The kit's MIM corners move
+# every branch together and cannot be held with fixed band bits, so they are
+# reported and not held (design review, finding 28).
 proc ::decor::vco::edge_terms {context} {
-    set level full
-    if {[dict exists $context robustness]} {
-        set level [dict get $context robustness]
-    }
-    set spread [dict get $context plan spread]
-    switch -- $level {
-        full {return [list $spread low high]}
-        spread {return [list $spread typ typ]}
-        nominal {return [list 0.0 typ typ]}
-    }
-    error "edge_terms: unknown robustness '$level'"
+    return [list [dict get $context plan spread] typ typ]
 }
 
 # Band number of a code, 1 for the lowest band
@@ -866,11 +898,20 @@ proc ::decor::vco::evaluate {context design} {
                 set swing [expr {4.0 / $pi * $current * $rp}]
                 set loop [expr {($gm - $gds) / [dict get $state g]}]
                 if {$end eq "lo"} {
-                    set worst [tank $context $design $corner $code lo $low_corner $amplitude $freq]
-                    set edge [frequency $l [expr {[dict get $worst c] * (1.0 - $spread)}]]
+                    set edge [frequency $l [expr {[dict get $state c] * (1.0 - $spread)}]]
                 } else {
-                    set worst [tank $context $design $corner $code hi $high_corner $amplitude $freq]
-                    set edge [frequency $l [expr {([dict get $worst c] + $load) * (1.0 + $spread)}]]
+                    set edge [frequency $l [expr {([dict get $state c] + $load) * (1.0 + $spread)}]]
+                }
+
+                # Report the edge at both MIM corners, which nothing gates
+                set cap_edges {}
+                foreach mim_corner {low high} {
+                    set shifted [tank $context $design $corner $code $end $mim_corner $amplitude $freq]
+                    if {$end eq "lo"} {
+                        lappend cap_edges $mim_corner [frequency $l [expr {[dict get $shifted c] * (1.0 - $spread)}]]
+                    } else {
+                        lappend cap_edges $mim_corner [frequency $l [expr {([dict get $shifted c] + $load) * (1.0 + $spread)}]]
+                    }
                 }
                 set gate [dict get $state gate]
                 set off_node 0.0
@@ -881,7 +922,7 @@ proc ::decor::vco::evaluate {context design} {
                     }
                 }
                 dict set figures $corner $code $end [dict create freq $freq edge $edge swing $swing \
-                    loop $loop rp $rp state $state off_node $off_node]
+                    loop $loop rp $rp state $state off_node $off_node cap_edges $cap_edges]
             }
         }
     }
@@ -995,11 +1036,13 @@ proc ::decor::vco::worst {rows_name name sense limit value where {scale {}}} {
 variable ::decor::vco::varactor_area_per_um 2.5e-6
 
 proc ::decor::vco::area_estimate {context design} {
-    lassign [area_terms $context] fixed per_w0 per_m per_v
-    set w0 [dict get $design w0]
-    set m [expr {([dict get $design m0] + [dict get $design m1]) * 1e12}]
-    set v [expr {[dict get $design v0] + [dict get $design v1]}]
-    return [expr {$fixed + $per_w0 * $w0 + $per_m * $m + $per_v * $v}]
+    variable branches
+    lassign [area_terms $context] fixed per_w0 per_m
+    set m 0.0
+    foreach k $branches {
+        set m [expr {$m + [dict get $design m$k] * 1e12}]
+    }
+    return [expr {$fixed + $per_w0 * [dict get $design w0] + $per_m * $m}]
 }
 
 # Area as a fixed part and parts per um of varactor and per pF of MIM
@@ -1010,80 +1053,89 @@ proc ::decor::vco::area_terms {context} {
     set per_area [dict get $mim area]
     set coupling [dict get $context coupling]
     set fixed [expr {$outer * ($outer + 40e-6) + [dict get $context core_area]}]
-    set varactor [expr {2.0 * 1.5 * $varactor_area_per_um * 1e-6}]
-    set per_w0 [expr {2.0 * 1.5 * $coupling / $per_area + $varactor}]
+    set per_w0 [expr {2.0 * 1.5 * ($coupling / $per_area + $varactor_area_per_um * 1e-6)}]
     set per_m [expr {2.0 * 1.5 * 1e-12 / $per_area}]
-    set per_v [expr {2.0 * 1.5 * 2.0 * $coupling / $per_area + $varactor}]
-    return [list $fixed $per_w0 $per_m $per_v]
+    return [list $fixed $per_w0 $per_m]
 }
 
 # Rows of the capacitance solve for the current amplitudes
 #
-# The unknowns are the always-on varactor width w0 (um per side), the branch
-# MIMs m0 and m1 (pF per side) and the branch varactor widths v0 and v1 (um
-# per side). At fixed amplitudes and switch sizes every code's capacitance is
-# linear in them. An off branch is held at its last value.
-proc ::decor::vco::solve_rows {context design guard} {
+# The unknowns are the varactor pair's width w0 (um per side), the branch
+# MIMs m1, m2 and m3 (pF per side) and the shortfall u, the fraction of each
+# edge's capacitance by which the rows may miss. At fixed amplitudes and
+# switch sizes every code's capacitance is linear in them, and an off
+# branch is held at its last value. With codes given, only those codes'
+# rows are written and u is left out.
+proc ::decor::vco::solve_rows {context design guard {only {}}} {
     variable codes
+    variable branches
     variable branches_on
     set plan [dict get $context plan]
-    lassign [edge_terms $context] spread low_corner high_corner
+    lassign [edge_terms $context] spread
     set margin [dict get $plan edge_margin]
     set load [expr {[dict get $plan load_max] / 2.0}]
     set l [dict get $context spiral l]
+    set with_shortfall [expr {$only eq ""}]
     set rows {}
     foreach corner [dict get $context corners] {
         foreach code $codes {
+            if {!$with_shortfall && $code ni $only} {
+                continue
+            }
             set band [band_of $code]
             lassign [lindex [dict get $plan bands] [expr {$band - 1}]] f_low f_high
             set on [dict get $branches_on $code]
-            foreach end {lo hi} mim_corner [list $low_corner $high_corner] {
+            foreach end {lo hi} {
                 set amplitude [amplitude_of $design $corner $code $end [dict get $plan swing_min]]
-                if {$end eq "lo"} {
-                    set freq [expr {$f_low - $margin}]
-                } else {
-                    set freq [expr {$f_high + $margin}]
-                }
-                set mim [dict get $context $corner mim]
-                set scale [mim_scale $mim $mim_corner]
-                set state [tank $context $design $corner $code $end $mim_corner $amplitude $freq]
-                set constant [expr {[dict get $state c] - [dict get $state c_varactor]}]
-                lassign [always_on_unit $context $corner $end $scale $amplitude $freq] c_w0
-                lassign [branch_unit $context $corner $end $scale $amplitude $freq] c_v
+                set freq [expr {$end eq "lo" ? $f_low - $margin : $f_high + $margin}]
+                set state [tank $context $design $corner $code $end typ $amplitude $freq]
+                set constant [expr {[dict get $state c] - [dict get $state c_varactor] - [dict get $state c_on]}]
+                lassign [pair_unit $context $corner $end 1.0 $amplitude $freq] c_w0
                 set coefficients [list [expr {$c_w0 / 2.0 * 1e12}]]
-                foreach k {0 1} {
-                    if {$k in $on} {
-                        set part [dict get $state parts b$k]
-                        set constant [expr {$constant - [dict get $part c]}]
-                        lappend coefficients [expr {$scale / 2.0}] [expr {$c_v / 2.0 * 1e12}]
-                    } else {
-                        lappend coefficients 0.0 0.0
-                    }
+                foreach k $branches {
+                    lappend coefficients [expr {$k in $on ? 0.5 : 0.0}]
                 }
-                set needed [capacitance $l $freq]
+                set needed [expr {[capacitance $l $freq] * 1e12}]
                 if {$end eq "lo"} {
-                    set bound [expr {($needed * (1.0 + $guard) / (1.0 - $spread) - $constant) * 1e12}]
-                    lappend rows [list $coefficients $bound $code]
+                    set bound [expr {$needed * (1.0 + $guard) / (1.0 - $spread) - $constant * 1e12}]
+                    set slack [expr {$needed / (1.0 - $spread)}]
                 } else {
-                    set bound [expr {($needed * (1.0 - $guard) / (1.0 + $spread) - $constant - $load) * 1e12}]
-                    lappend rows [list [lmap value $coefficients {expr {-$value}}] [expr {-$bound}] $code]
+                    set bound [expr {-($needed * (1.0 - $guard) / (1.0 + $spread) - ($constant + $load) * 1e12)}]
+                    set coefficients [lmap value $coefficients {expr {-$value}}]
+                    set slack [expr {$needed / (1.0 + $spread)}]
                 }
+                if {$with_shortfall} {
+                    lappend coefficients $slack
+                }
+                lappend rows [list $coefficients $bound $code]
             }
         }
     }
 
     # Keep the block inside its area row, in units of 1e4 um2
-    lassign [area_terms $context] fixed per_w0 per_m per_v
+    lassign [area_terms $context] fixed per_w0 per_m
     set budget [expr {([dict get $plan area_max] * (1.0 - $guard) - $fixed) / 1e-8}]
-    set scale 1e-8
-    lappend rows [list [list [expr {-$per_w0 / $scale}] [expr {-$per_m / $scale}] [expr {-$per_v / $scale}] \
-        [expr {-$per_m / $scale}] [expr {-$per_v / $scale}]] [expr {-$budget}] area]
+    set area [list [expr {-$per_w0 / 1e-8}]]
+    foreach k $branches {
+        lappend area [expr {-$per_m / 1e-8}]
+    }
+    if {$with_shortfall} {
+        lappend area 0.0
+    }
+    lappend rows [list $area [expr {-$budget}] area]
     return $rows
 }
 
 # Loss of each unknown in band 1 at vtune_lo, where the swing is least
-proc ::decor::vco::solve_cost {context design} {
+#
+# The shortfall costs far more than any loss, so the solve first makes the
+# rows hold as well as they can and only then spends the least loss.
+variable ::decor::vco::shortfall_cost 1e5
+
+proc ::decor::vco::solve_cost {context design {with_shortfall 1}} {
+    variable branches
     variable pi
+    variable shortfall_cost
     set plan [dict get $context plan]
     set worst_corner ""
     set worst_swing 1e9
@@ -1098,77 +1150,55 @@ proc ::decor::vco::solve_cost {context design} {
     set freq [lindex [dict get $plan bands] 0 0]
     set omega [expr {2.0 * $pi * $freq}]
     set amplitude [amplitude_of $design $corner 11 lo [dict get $plan swing_min]]
-    set state [tank $context $design $corner 11 lo typ $amplitude $freq]
     set q_mim [dict get $context $corner mim q]
     set coupling [dict get $context coupling]
-    lassign [always_on_unit $context $corner lo 1.0 $amplitude $freq] - g_w0
-    lassign [branch_unit $context $corner lo 1.0 $amplitude $freq] c_v g_v
+    lassign [pair_unit $context $corner lo 1.0 $amplitude $freq] - g_w0
     set cost [list [expr {($g_w0 / 2.0 + $omega * $coupling / $q_mim / 2.0) * 1e3}]]
-    foreach k {0 1} {
-        set part [dict get $state parts b$k]
+    foreach k $branches {
         set ron [expr {[dict get $context $corner switch ron] / [dict get $design s$k]}]
-        # Linearise the switch loss about the last side capacitance
-        set slope [expr {$omega * $omega * [dict get $part c_side] * $ron / 2.0}]
+        # Linearise the switch loss about the last capacitance
+        set slope [expr {$omega * $omega * [dict get $design m$k] * $ron / 2.0}]
         lappend cost [expr {($omega / $q_mim / 2.0 + $slope) * 1e-12 * 1e3 + 1e-6}]
-        lappend cost [expr {($g_v / 2.0 + $omega * 2.0 * $coupling / $q_mim / 2.0 + $slope * $c_v) * 1e3 + 1e-6}]
+    }
+    if {$with_shortfall} {
+        lappend cost $shortfall_cost
     }
     return $cost
 }
 
-# Band whose rows first make the solve impossible
+# Whether one band alone can be placed
 #
-# Band 4 is tried alone, then with band 3, then with band 2, then all four,
-# so the band named is the one the others cannot make room for.
-proc ::decor::vco::failing_band {cost rows} {
-    foreach codes {{00 area} {00 01 area} {00 10 area} {00 01 10 11 area}} band {4 3 2 1} {
-        set subset {}
-        foreach row $rows {
-            if {[lindex $row 2] in $codes} {
-                lappend subset [lrange $row 0 1]
-            }
-        }
-        if {![llength [least_cost $cost $subset]]} {
-            return $band
-        }
+# Returns ok, area when only the area row stands in the way, or never when
+# no varactor of any size covers the band's step at every corner.
+proc ::decor::vco::band_alone {context design band} {
+    variable codes
+    set code [lindex $codes [expr {$band - 1}]]
+    set rows [solve_rows $context $design 0.006 [list $code]]
+    set cost [solve_cost $context $design 0]
+    if {[llength [least_cost $cost [lmap row $rows {lrange $row 0 1}]]]} {
+        return ok
     }
-    return {}
+    set rows [lrange $rows 0 end-1]
+    if {[llength [least_cost $cost [lmap row $rows {lrange $row 0 1}]]]} {
+        return area
+    }
+    return never
 }
 
-# Size the tank at the strictest robustness level that places the bands
+# Size the tank for one spiral, core and set of switches
 #
-# The outcome's score falls by one for each level given up, so any design
-# at a stricter level ranks above every design at a looser one.
-proc ::decor::vco::solve_robust {context s0 s1 {steps 4} {start {}} {levels {}}} {
-    variable robustness_levels
-    if {$levels eq ""} {
-        set levels $robustness_levels
-    }
-    set penalty 0.0
-    foreach level $levels {
-        dict set context robustness $level
-        set outcome [solve_design $context $s0 $s1 $steps $start]
-        if {[dict get $outcome feasible]} {
-            dict set outcome robustness $level
-            dict set outcome penalty $penalty
-            dict set outcome context $context
-            return $outcome
-        }
-        if {![info exists first]} {
-            set first $outcome
-        }
-        set penalty [expr {$penalty + 1.0}]
-    }
-    dict set first context $context
-    return $first
-}
-
-# Size the tank for one spiral, core and pair of switches
-proc ::decor::vco::solve_design {context s0 s1 {steps 4} {start {}}} {
+# The outcome holds the shortfall u, zero when every edge row holds at the
+# plan's spread. It is infeasible only when the area row cannot hold.
+proc ::decor::vco::solve_design {context switches {steps 4} {start {}}} {
+    variable branches
     set plan [dict get $context plan]
     if {$start ne ""} {
         set design $start
     } else {
-        set design [dict create w0 40.0 m0 0.3e-12 v0 40.0 m1 0.6e-12 v1 40.0 s0 $s0 s1 $s1]
+        set design [dict create w0 400.0 m1 0.6e-12 m2 0.6e-12 m3 0.6e-12]
+    }
+    foreach k $branches fingers $switches {
+        dict set design s$k $fingers
     }
     set result {}
     for {set step 0} {$step < $steps} {incr step} {
@@ -1176,14 +1206,15 @@ proc ::decor::vco::solve_design {context s0 s1 {steps 4} {start {}}} {
         set cost [solve_cost $context $design]
         set solution [least_cost $cost [lmap row $rows {lrange $row 0 1}]]
         if {![llength $solution]} {
-            return [dict create feasible 0 band [failing_band $cost $rows] design $design]
+            return [dict create feasible 0 design $design context $context \
+                reason "the area row cannot hold with the spiral and core alone"]
         }
-        lassign [lindex $solution 0] w0 m0 v0 m1 v1
-        dict set design w0 $w0
-        dict set design m0 [expr {$m0 * 1e-12}]
-        dict set design v0 $v0
-        dict set design m1 [expr {$m1 * 1e-12}]
-        dict set design v1 $v1
+        set values [lindex $solution 0]
+        dict set design w0 [lindex $values 0]
+        foreach k $branches value [lrange $values 1 3] {
+            dict set design m$k [expr {max($value, 0.005) * 1e-12}]
+        }
+        dict set design shortfall [lindex $values 4]
         set design [drawn $context $design]
         set result [evaluate $context $design]
 
@@ -1196,7 +1227,7 @@ proc ::decor::vco::solve_design {context s0 s1 {steps 4} {start {}}} {
             }
         }
     }
-    return [dict create feasible 1 design $design result $result]
+    return [dict create feasible 1 design $design result $result context $context]
 }
 
 # Square MIM units that make a capacitance
@@ -1239,6 +1270,7 @@ proc ::decor::vco::varactor_units {width} {
 
 # Round the solve's values to drawn devices
 proc ::decor::vco::drawn {context design} {
+    variable branches
     set mim [dict get $context [lindex [dict get $context corners] 0] mim]
     set coupling [dict get $context coupling]
     set shapes [dict create]
@@ -1248,20 +1280,10 @@ proc ::decor::vco::drawn {context design} {
     dict set design w0 [expr {$units * $fingers * $each}]
     dict set shapes varactor_cap [mim_units $mim [expr {max($coupling * [dict get $design w0], 1e-15)}]]
 
-    foreach k {0 1} {
+    foreach k $branches {
         lassign [mim_units $mim [expr {max([dict get $design m$k], 5e-15)}]] units side
         dict set shapes bank${k}_mim [list $units $side]
         dict set design m$k [mim_value $mim $units $side]
-        lassign [varactor_units [dict get $design v$k]] units fingers each
-        dict set shapes bank${k}_var [list $units $fingers $each]
-        dict set design v$k [expr {$units * $fingers * $each}]
-        if {$units > 0} {
-            set couple [mim_units $mim [expr {$coupling * [dict get $design v$k]}]]
-        } else {
-            set couple {0 0}
-        }
-        dict set shapes bank${k}_gate_cap $couple
-        dict set shapes bank${k}_well_cap $couple
     }
     dict set design shapes $shapes
     return $design
@@ -1348,11 +1370,18 @@ proc ::decor::vco::spiral_candidates {plan} {
 proc ::decor::vco::context {plan devices tables spiral candidate} {
     variable pair_finger_w
     variable mirror_finger_w
+    variable varactor_finger_w
+    variable varactor_terminal
+    variable varactor_gate_wiring
+    variable node_wiring
+    variable node_resistance
+    variable bank_tank_wiring
     set corners [lmap corner [dict get $plan corners] {lindex $corner 0}]
     set first [lindex $corners 0]
     set context [dict create plan $plan corners $corners spiral $spiral \
         core_wiring [dict get $plan core_wiring] tank_wiring [dict get $plan tank_wiring] \
-        coupling [expr {[dict get $plan coupling_ratio] * [dict get $tables $first cmax]}]]
+        gate_resistance [dict get $plan gate_resistance] node_wiring $node_wiring \
+        node_resistance $node_resistance bank_tank_wiring $bank_tank_wiring]
     foreach corner [dict get $plan corners] {
         lassign $corner name process temp
         dict set context $name temp $temp
@@ -1361,6 +1390,12 @@ proc ::decor::vco::context {plan devices tables spiral candidate} {
         dict set context $name mim [mim_figures $devices $name]
         dict set context $name switch [switch_figures $devices $name]
     }
+    dict set context bottom_fraction [bottom_fraction [dict get $context $first mim]]
+
+    dict set context coupling_ratio [dict get $tables coupling_ratio]
+    dict set context coupling [expr {[dict get $tables coupling_ratio] * [dict get $tables $first cmin]}]
+    dict set context gate_parasitic [expr {[dict get $context coupling] * [dict get $context bottom_fraction]
+        + ($varactor_terminal + $varactor_gate_wiring) / $varactor_finger_w}]
 
     # Estimate the core's drawn area from its gate rows
     set core [dict get $candidate core]
@@ -1373,17 +1408,74 @@ proc ::decor::vco::context {plan devices tables spiral candidate} {
     return $context
 }
 
+# Bottom plate's capacitance to the substrate as a share of a MIM's
+# capacitance, for the largest unit the solve draws
+proc ::decor::vco::bottom_fraction {mim} {
+    variable mim_bottom_area
+    variable mim_bottom_perimeter
+    variable mim_unit_side_max
+    set side [expr {$mim_unit_side_max * 1e-6}]
+    set plate [expr {$mim_bottom_area * $side * $side + $mim_bottom_perimeter * 4.0 * $side}]
+    return [expr {$plate / [mim_value $mim 1 $mim_unit_side_max]}]
+}
+
+# Coupling ratio that gives the varactor pair the widest range
+#
+# The ratio is the coupling MIM per um of varactor in multiples of the
+# finger's Cmin at tt. Band 1 must reach its lower edge on the slowest
+# corner's Cmax and band 4 its upper edge on the fastest corner's Cmin, so
+# the ratio of those two, with the gate node's own capacitance, is the
+# figure to raise. A larger coupling raises it until its bottom plate on
+# the gate node takes over (design review, finding 34).
+proc ::decor::vco::choose_coupling {plan devices tables} {
+    variable coupling_ratios
+    variable varactor_terminal
+    variable varactor_gate_wiring
+    variable varactor_finger_w
+    set corners [lmap corner [dict get $plan corners] {lindex $corner 0}]
+    set first [lindex $corners 0]
+    set fraction [bottom_fraction [mim_figures $devices $first]]
+    set amplitude [dict get $plan swing_min]
+    set low_freq [lindex [dict get $plan bands] 0 0]
+    set high_freq [lindex [dict get $plan bands] end 1]
+    set best {}
+    set rows {}
+    foreach ratio $coupling_ratios {
+        set coupling [expr {$ratio * [dict get $tables $first cmin]}]
+        set context [dict create coupling $coupling \
+            gate_parasitic [expr {$coupling * $fraction + ($varactor_terminal + $varactor_gate_wiring) / $varactor_finger_w}]]
+        set most_low 1e9
+        set most_high 0.0
+        foreach corner $corners {
+            dict set context $corner varactor [dict get $tables $corner]
+            lassign [pair_unit $context $corner lo 1.0 $amplitude $low_freq] c_lo
+            lassign [pair_unit $context $corner hi 1.0 $amplitude $high_freq] c_hi
+            set most_low [expr {min($most_low, $c_lo)}]
+            set most_high [expr {max($most_high, $c_hi)}]
+        }
+        set range [expr {$most_low / $most_high}]
+        lappend rows [list $ratio $range]
+        if {$best eq "" || $range > [lindex $best 1]} {
+            set best [list $ratio $range]
+        }
+    }
+    return [list {*}$best $rows]
+}
+
 # Search spirals, cores and switches for the design with the most margin
 #
 # The spirals are first ranked with one reference core, then the best few
 # are tried with every core, and the best few of those with other switches.
 proc ::decor::vco::search {plan devices progress} {
-    variable robustness_levels
+    variable branches
     set temps [lmap corner [dict get $plan corners] {lindex $corner 2}]
     set tables [dict create]
     foreach corner [dict get $plan corners] {
         dict set tables [lindex $corner 0] [varactor_tables $plan $devices [lindex $corner 0]]
     }
+    lassign [choose_coupling $plan $devices $tables] ratio range coupling_rows
+    dict set tables coupling_ratio $ratio
+    {*}$progress [format "coupling %g times the finger's Cmin, varactor range %.3f from the slowest Cmax to the fastest Cmin" $ratio $range]
     set divider [divider_current $plan $devices]
     set cores [core_candidates $plan $devices $divider]
     if {![llength $cores]} {
@@ -1397,14 +1489,16 @@ proc ::decor::vco::search {plan devices progress} {
 
     # Rank the spirals with the reference core
     set reference [reference_core $cores]
+    set placed {}
     set ranked {}
     set spirals [dict create]
     foreach geometry $geometries {
         set spiral [spiral_figures $geometry $temps]
         set key [list [dict get $geometry turns] [dict get $geometry outer] [dict get $geometry width] [dict get $geometry strap]]
         dict set spirals $key $spiral
-        set outcome [solve_robust [context $plan $devices $tables $spiral $reference] 16 24 2]
+        set outcome [solve_design [context $plan $devices $tables $spiral $reference] {24 24 24} 2]
         lappend ranked [list [score $outcome] $key $outcome]
+        set placed [least_shortfall $placed $outcome]
     }
     set ranked [lsort -real -decreasing -index 0 $ranked]
     {*}$progress "spirals ranked, best [spiral_name [dict get $spirals [lindex $ranked 0 1]]]"
@@ -1414,8 +1508,9 @@ proc ::decor::vco::search {plan devices progress} {
     foreach entry [lrange $ranked 0 1] {
         set spiral [dict get $spirals [lindex $entry 1]]
         foreach candidate $cores {
-            set outcome [solve_robust [context $plan $devices $tables $spiral $candidate] 16 24 2]
+            set outcome [solve_design [context $plan $devices $tables $spiral $candidate] {24 24 24} 2]
             lappend tried [list [score $outcome] $spiral $candidate $outcome]
+            set placed [least_shortfall $placed $outcome]
         }
     }
     set tried [lsort -real -decreasing -index 0 $tried]
@@ -1426,14 +1521,14 @@ proc ::decor::vco::search {plan devices progress} {
     foreach entry [lrange $tried 0 2] {
         lassign $entry value spiral candidate outcome
         set context [context $plan $devices $tables $spiral $candidate]
-        set outcome [solve_robust $context 16 24]
+        set switches {24 24 24}
+        set outcome [solve_design $context $switches]
         set value [score $outcome]
-        set switches [list 16 24]
-        foreach k {0 1} {
+        foreach index {0 1 2} {
             foreach fingers {8 12 16 24 32 48} {
                 set trial $switches
-                lset trial $k $fingers
-                set next [solve_robust $context {*}$trial]
+                lset trial $index $fingers
+                set next [solve_design $context $trial]
                 if {[score $next] > $value} {
                     set value [score $next]
                     set outcome $next
@@ -1446,13 +1541,35 @@ proc ::decor::vco::search {plan devices progress} {
         }
     }
     lassign $best value context outcome
+    dict set outcome coupling_rows $coupling_rows
     if {![dict get $outcome feasible]} {
         return $outcome
     }
-    set context [dict get $outcome context]
 
+    # Name a band that no varactor can cover, alone or inside the area
+    # The design that comes closest to placing every band is the one asked,
+    # since the best design by margin may have traded the edges for another row.
+    if {$placed ne "" && [dict get $placed design shortfall] > 0} {
+        foreach band {1 2 3 4} {
+            set alone [band_alone [dict get $placed context] [dict get $placed design] $band]
+            if {$alone ne "ok"} {
+                return [dict create feasible 0 band $band alone $alone]
+            }
+        }
+    }
     dict set outcome tried [llength $tried]
     return $outcome
+}
+
+# Outcome with the least shortfall of the two, the first on a tie
+proc ::decor::vco::least_shortfall {kept outcome} {
+    if {![dict get $outcome feasible]} {
+        return $kept
+    }
+    if {$kept eq "" || [dict get $outcome design shortfall] < [dict get $kept design shortfall]} {
+        return $outcome
+    }
+    return $kept
 }
 
 # Least margin of an outcome, far below any real one when the solve failed
@@ -1460,11 +1577,7 @@ proc ::decor::vco::score {outcome} {
     if {![dict get $outcome feasible]} {
         return -1e9
     }
-    set penalty 0.0
-    if {[dict exists $outcome penalty]} {
-        set penalty [dict get $outcome penalty]
-    }
-    return [expr {[dict get $outcome result margin] - 10.0 * $penalty}]
+    return [dict get $outcome result margin]
 }
 
 proc ::decor::vco::reference_core {cores} {
@@ -1513,8 +1626,13 @@ proc ::decor::vco::command {args} {
         }
         set band [dict get $outcome band]
         lassign [lindex [dict get $plan bands] [expr {$band - 1}]] low high
-        ::decor::fail [format "size vco: band %d (%g to %g MHz) cannot be placed with the other bands by any spiral, core and branch sizes tried" \
-            $band [expr {$low / 1e6}] [expr {$high / 1e6}]]
+        if {[dict get $outcome alone] eq "area"} {
+            set why "no varactor inside the plan's area covers its step at every corner"
+        } else {
+            set why "no varactor of any size covers its step at every corner"
+        }
+        ::decor::fail [format "size vco: band %d (%g to %g MHz) cannot be placed: %s" \
+            $band [expr {$low / 1e6}] [expr {$high / 1e6}] $why]
     }
     set context [dict get $outcome context]
     set design [dict get $outcome design]
@@ -1623,6 +1741,7 @@ proc ::decor::vco::show {name value} {
 
 # Drawn sizes as sizes.tcl holds them, lengths in um
 proc ::decor::vco::sizes {context design devices} {
+    variable branches
     variable pair_finger_w
     variable mirror_finger_w
     variable switch_finger_w
@@ -1653,31 +1772,25 @@ proc ::decor::vco::sizes {context design devices} {
     dict set sizes spiral_marker_l [dict get $spiral width]
     dict set sizes spiral_model lo4band_spiral_ladder.spice
 
-    # Always-on varactor
+    # Always-on varactor pair
     set length [format %.2f [expr {[dict get $plan varactor_l] * $um}]]
     lassign [dict get $shapes varactor] units fingers width
     dict set sizes varactor_units $units
     dict set sizes varactor_vm $fingers
     dict set sizes varactor_w $width
     dict set sizes varactor_l $length
+    dict set sizes varactor_coupling_ratio [dict get $context coupling_ratio]
     lassign [dict get $shapes varactor_cap] units side
     dict set sizes varactor_cap_units $units
     dict set sizes varactor_cap_w $side
     dict set sizes varactor_cap_l $side
 
     # Branches
-    foreach k {0 1} {
-        foreach part {mim gate_cap well_cap} {
-            lassign [dict get $shapes bank${k}_$part] units side
-            dict set sizes bank${k}_${part}_units $units
-            dict set sizes bank${k}_${part}_w $side
-            dict set sizes bank${k}_${part}_l $side
-        }
-        lassign [dict get $shapes bank${k}_var] units fingers width
-        dict set sizes bank${k}_var_units $units
-        dict set sizes bank${k}_var_vm $fingers
-        dict set sizes bank${k}_var_w $width
-        dict set sizes bank${k}_var_l $length
+    foreach k $branches {
+        lassign [dict get $shapes bank${k}_mim] units side
+        dict set sizes bank${k}_mim_units $units
+        dict set sizes bank${k}_mim_w $side
+        dict set sizes bank${k}_mim_l $side
         dict set sizes bank${k}_switch_fingers [dict get $design s$k]
         dict set sizes bank${k}_switch_finger_w $switch_finger_w
         dict set sizes bank${k}_switch_l [format %.2f [expr {[dict get $plan switch_l] * $um}]]
@@ -1690,12 +1803,26 @@ proc ::decor::vco::sizes {context design devices} {
     return $sizes
 }
 
-# Bias resistors, switch-node drivers, divider and its decoupling
+# Resistor units of res_xhigh_po that make a resistance in series
 #
-# Each switch and varactor node sees about 100 kohm to its bias, which
-# loads the tank by under 10 uS and settles in well under a microsecond.
-# The divider draws about 5 uA.
+# Returns {units length_um} for units of at most max_l um each.
+proc ::decor::vco::resistor_units {resistor resistance max_l} {
+    set per_um [expr {[dict get $resistor per_length] * 1e-6}]
+    set end [dict get $resistor ends]
+    set units [expr {max(1, int(ceil(($resistance - $end) / $per_um / $max_l)))}]
+    set length [expr {($resistance / $units - $end) / $per_um}]
+    return [list $units [format %.2f $length]]
+}
+
+# Gate and switch-node resistors, decoder, drivers, divider and decoupling
+#
+# Each switch node sees about 100 kohm to its driver, which loads the tank by
+# well under 10 uS and settles in nanoseconds. Each varactor gate sees about
+# 1 Mohm, whose noise through KVCO stays far under the phase-noise row
+# (design review, finding 32). The divider draws about 5 uA.
 proc ::decor::vco::bias_network {plan devices mim} {
+    variable node_resistance
+    variable gate_resistor_unit_l
     set first [lindex [dict get $plan corners] 0 0]
     set resistor [dict get $devices $first resistor]
     set per_um [expr {[dict get $resistor per_length] * 1e-6}]
@@ -1703,10 +1830,20 @@ proc ::decor::vco::bias_network {plan devices mim} {
     set width [format %.2f [expr {[dict get $resistor w] * 1e6}]]
     set network [dict create]
     dict set network bias_resistor_w $width
-    dict set network bias_resistor_l [format %.2f [expr {(100e3 - $end) / $per_um}]]
+    dict set network bias_resistor_l [format %.2f [expr {($node_resistance - $end) / $per_um}]]
+    lassign [resistor_units $resistor [dict get $plan gate_resistance] $gate_resistor_unit_l] units length
+    dict set network gate_resistor_units $units
+    dict set network gate_resistor_w $width
+    dict set network gate_resistor_l $length
+
+    # Decoder and drivers, static CMOS at the shortest length
+    dict set network logic_nmos_w 1.0
+    dict set network logic_pmos_w 2.0
+    dict set network line_nmos_w 2.0
+    dict set network line_pmos_w 4.0
     dict set network driver_nmos_w 1.0
     dict set network driver_pmos_w 2.0
-    dict set network driver_l 0.15
+    dict set network logic_l 0.15
 
     # Find the smallest whole-unit divider within 10 mV of the bias
     set vdd [dict get $plan vdd]
@@ -1744,19 +1881,21 @@ proc ::decor::vco::divider_current {plan devices} {
 # Budget report, the same text printed and written to budget.md
 proc ::decor::vco::budget_text {plan context design result sizes excused failing} {
     variable codes
+    variable branches
     set lines {}
     lappend lines "<!-- DECOR wrote this file (decor size vco -plan [dict get $plan path]); do not edit -->"
     lappend lines "# lo4band budget" ""
     lappend lines "This is the budget that \`decor size vco\` found for the plan [dict get $plan path]. Capacitances are differential. Band edges are taken in the direction that hurts each edge. Swing is 4/pi x Itail x Rp, and loop gain is (gm - gds) / Gtank, both at the schematic's capacitances and with the core's wiring taken from the plan." ""
 
-    # Robustness
-    lassign [edge_terms $context] spread low_corner high_corner
-    switch -- [dict get $context robustness] {
-        full {set held "the plan's [format %g [expr {$spread * 100}]] % spread and the MIM capacitance corners"}
-        spread {set held "the plan's [format %g [expr {$spread * 100}]] % spread at typical MIM, because no design tried places the bands at the MIM capacitance corners as well"}
-        nominal {set held "no spread and typical MIM, because no design tried places the bands with the plan's spread"}
+    lassign [edge_terms $context] spread
+    set shortfall [dict get $design shortfall]
+    if {$shortfall > 1e-6} {
+        lappend lines [format "No design tried places every band edge with the plan's %g %% spread. The design below has the most margin on its worst row. Its solve let each edge's capacitance miss by up to %.2f %%, shared evenly over the edges that bind, and the rows that fail are named below." \
+            [expr {$spread * 100}] [expr {$shortfall * 100}]] ""
+    } else {
+        lappend lines [format "The band edges below hold the plan's %g %% spread at typical MIM. The MIM capacitance corners are reported in their own table and gate nothing, because fixed band bits cannot hold them (design review, finding 28)." \
+            [expr {$spread * 100}]] ""
     }
-    lappend lines "The band edges below hold $held." ""
 
     # Design
     set spiral [dict get $context spiral]
@@ -1766,13 +1905,14 @@ proc ::decor::vco::budget_text {plan context design result sizes excused failing
     lappend lines "| spiral | [spiral_name $spiral], plate [format %.1f [expr {[dict get $spiral c_plate] * 1e15}]] fF, across the tank [format %.1f [expr {[dict get $spiral c_diff] * 1e15}]] fF |"
     lappend lines [format "| core | NMOS %d x 5 um, PMOS %d x 5 um, tail %d x 20 um over %d x 20 um at L %.2f um |" \
         [dict get $core nmos_fingers] [dict get $core pmos_fingers] [dict get $core tail_fingers] [dict get $core ref_fingers] [dict get $core mirror_l]]
-    lappend lines [format "| always-on varactor | %d x %d fingers of %.2f um per side, coupled by %d x %.2f um MIM |" \
+    lappend lines [format "| varactor pair | %d x %d fingers of %.2f um per side, coupled by %d x %.2f um MIM (%g times the finger's Cmin), gate resistor %d x %.2f um |" \
         [dict get $sizes varactor_units] [dict get $sizes varactor_vm] [dict get $sizes varactor_w] \
-        [dict get $sizes varactor_cap_units] [dict get $sizes varactor_cap_w]]
-    foreach k {0 1} {
-        lappend lines [format "| branch %d (b%d) | MIM %d x %.2f um, varactor %d x %d fingers of %.2f um, switch %d x 5 um per side |" $k $k \
-            [dict get $sizes bank${k}_mim_units] [dict get $sizes bank${k}_mim_w] [dict get $sizes bank${k}_var_units] \
-            [dict get $sizes bank${k}_var_vm] [dict get $sizes bank${k}_var_w] [dict get $sizes bank${k}_switch_fingers]]
+        [dict get $sizes varactor_cap_units] [dict get $sizes varactor_cap_w] [dict get $context coupling_ratio] \
+        [dict get $sizes gate_resistor_units] [dict get $sizes gate_resistor_l]]
+    foreach k $branches {
+        lappend lines [format "| branch t%d | MIM %d x %.2f um (%.1f fF), switch %d x 5 um, per side |" $k \
+            [dict get $sizes bank${k}_mim_units] [dict get $sizes bank${k}_mim_w] [expr {[dict get $design m$k] * 1e15}] \
+            [dict get $sizes bank${k}_switch_fingers]]
     }
     lappend lines ""
 
@@ -1793,7 +1933,8 @@ proc ::decor::vco::budget_text {plan context design result sizes excused failing
         }
         lappend lines [format "| %s | %s %s | %s | %s | %+.1f %% | %s |" $name $sign [show $name $limit] [show $name $value] $where [expr {$margin * 100}] $state]
     }
-    lappend lines "" "The binding row is [dict get $result binding], with [format %+.1f [expr {[dict get $result margin] * 100}]] % of margin." ""
+    set binding [dict get $result binding]
+    lappend lines "" "The binding row is $binding at [dict get $result rows $binding where], with [format %+.1f [expr {[dict get $result margin] * 100}]] % of margin." ""
 
     # Per band and corner
     lappend lines "## Per band and corner" ""
@@ -1829,6 +1970,9 @@ proc ::decor::vco::budget_text {plan context design result sizes excused failing
     }
     lappend lines ""
 
+    lappend lines {*}[fixed_text $plan $context $design $result]
+    lappend lines {*}[mim_corner_text $plan $context $result]
+
     # Capacitance and loss budgets
     lappend lines "## Band 4 capacitance at $tt, vtune_hi" ""
     set state [dict get $figures $tt 00 hi state]
@@ -1836,8 +1980,8 @@ proc ::decor::vco::budget_text {plan context design result sizes excused failing
     lappend lines [format "| core with %.0f fF of wiring | %.1f |" [expr {[dict get $plan core_wiring] * 1e15}] [expr {[dict get $state c_core] * 1e15}]]
     lappend lines [format "| spiral | %.1f |" [expr {[dict get $state c_spiral] * 1e15}]]
     lappend lines [format "| tank wiring | %.1f |" [expr {[dict get $plan tank_wiring] * 1e15}]]
-    lappend lines [format "| always-on varactor | %.1f |" [expr {[dict get $state c_varactor] * 1e15}]]
-    lappend lines [format "| branches off | %.1f |" [expr {[dict get $state c_branches] * 1e15}]]
+    lappend lines [format "| varactor pair | %.1f |" [expr {[dict get $state c_varactor] * 1e15}]]
+    lappend lines [format "| branches off, with the bank's tank bars | %.1f |" [expr {[dict get $state c_branches] * 1e15}]]
     lappend lines [format "| load, 40 fF per output | %.1f |" [expr {[dict get $plan load_max] / 2.0 * 1e15}]]
     lappend lines [format "| total | %.1f |" [expr {([dict get $state c] + [dict get $plan load_max] / 2.0) * 1e15}]]
     lappend lines ""
@@ -1864,6 +2008,146 @@ proc ::decor::vco::budget_text {plan context design result sizes excused failing
         lappend lines "Rows that fail: [join $failing {, }]." ""
     }
     return [join $lines \n]
+}
+
+# Fixed capacitance of each band against what the varactor pair leaves
+#
+# For a band's upper edge, X is everything but the varactor pair with the
+# load, and the bound is the capacitance of the edge less the pair at that
+# corner. For the lower edge the bound is a least value. The worst corner
+# is the one with the least margin.
+proc ::decor::vco::fixed_text {plan context design result} {
+    variable codes
+    lassign [edge_terms $context] spread
+    set margin [dict get $plan edge_margin]
+    set load [expr {[dict get $plan load_max] / 2.0}]
+    set l [dict get $context spiral l]
+    set figures [dict get $result figures]
+    set lines [list "## Fixed capacitance per band" ""]
+    lappend lines "X is the tank's capacitance less the varactor pair at the edge's own tuning end: core, wiring, spiral, the load at vtune_hi, and the branches on and off. Each bound is what the edge's capacitance with the plan's spread leaves once the pair is taken out at the same corner. The upper edge needs X at most its bound and the lower edge at least its bound." ""
+    lappend lines "| band | edge | worst corner | X (pF) | pair (pF) | bound (pF) | margin (fF) |" "|---|---|---|---|---|---|---|"
+    foreach code $codes {
+        set band [band_of $code]
+        lassign [lindex [dict get $plan bands] [expr {$band - 1}]] f_low f_high
+        foreach end {hi lo} {
+            set least {}
+            foreach corner [dict get $context corners] {
+                set state [dict get $figures $corner $code $end state]
+                set pair [dict get $state c_varactor]
+                if {$end eq "hi"} {
+                    set x [expr {[dict get $state c_fixed] + $load}]
+                    set bound [expr {[capacitance $l [expr {$f_high + $margin}]] / (1.0 + $spread) - $pair}]
+                    set spare [expr {$bound - $x}]
+                } else {
+                    set x [dict get $state c_fixed]
+                    set bound [expr {[capacitance $l [expr {$f_low - $margin}]] / (1.0 - $spread) - $pair}]
+                    set spare [expr {$x - $bound}]
+                }
+                if {$least eq "" || $spare < [lindex $least 0]} {
+                    set least [list $spare $corner $x $pair $bound]
+                }
+            }
+            lassign $least spare corner x pair bound
+            lappend lines [format "| %d | %s | %s | %.4f | %.4f | %s %.4f | %+.1f |" $band [expr {$end eq "hi" ? "upper" : "lower"}] \
+                $corner [expr {$x * 1e12}] [expr {$pair * 1e12}] [expr {$end eq "hi" ? "at most" : "at least"}] \
+                [expr {$bound * 1e12}] [expr {$spare * 1e15}]]
+        }
+    }
+    lappend lines ""
+
+    # Band 4's X by part at its worst corner
+    set worst {}
+    foreach corner [dict get $context corners] {
+        set state [dict get $figures $corner 00 hi state]
+        set x [expr {[dict get $state c_fixed] + $load}]
+        if {$worst eq "" || $x > [lindex $worst 0]} {
+            set worst [list $x $corner $state]
+        }
+    }
+    lassign $worst x corner state
+    lappend lines "Band 4's X at vtune_hi is largest at $corner, with these parts." ""
+    lappend lines "| part | C (fF) |" "|---|---|"
+    lappend lines [format "| core with %.0f fF of wiring | %.1f |" [expr {[dict get $plan core_wiring] * 1e15}] [expr {[dict get $state c_core] * 1e15}]]
+    lappend lines [format "| spiral | %.1f |" [expr {[dict get $state c_spiral] * 1e15}]]
+    lappend lines [format "| tank wiring | %.1f |" [expr {[dict get $plan tank_wiring] * 1e15}]]
+    lappend lines [format "| branches off, with the bank's tank bars | %.1f |" [expr {[dict get $state c_off] * 1e15}]]
+    lappend lines [format "| load, 40 fF per output | %.1f |" [expr {$load * 1e15}]]
+    lappend lines [format "| X | %.1f |" [expr {$x * 1e15}]]
+    lappend lines ""
+
+    # The architecture's bound on band 4's X for this L, r and guard
+    lassign [table_bound $plan $context $result] bound r slow fast
+    lappend lines [format "With L = %.3f nH, a pair ratio r = %.3f at tt, the slowest corner's Cmax at %.3f and the fastest corner's Cmin at %.3f of tt's, and g = %g %%, three thermometer branches allow X of at most %.4f pF in band 4 (the bound of the table in the plan's Budget after the tank cells, at each band's amplitude). Band 4's largest X is %.4f pF, a margin of %+.1f fF." \
+        [expr {$l * 1e9}] $r $slow $fast [expr {$spread * 100}] [expr {$bound * 1e12}] [expr {$x * 1e12}] [expr {($bound - $x) * 1e15}]] ""
+    return $lines
+}
+
+# Bound on band 4's X with three thermometer branches
+#
+# Band 1 must span its window between the slowest Cmax and the fastest Cmin,
+# so the pair's Cmin at tt is the band's step over (r k_slow - k_fast), and
+# band 4's top leaves its capacitance less k_fast times that Cmin for X.
+proc ::decor::vco::table_bound {plan context result} {
+    set figures [dict get $result figures]
+    set tt [typical_corner $context]
+    set spread [dict get $plan spread]
+    set margin [dict get $plan edge_margin]
+    set l [dict get $context spiral l]
+    set high_tt [dict get $figures $tt 00 hi state c_varactor]
+    set low_tt [dict get $figures $tt 11 lo state c_varactor]
+    set slow 1e9
+    set fast 0.0
+    foreach corner [dict get $context corners] {
+        set slow [expr {min($slow, [dict get $figures $corner 11 lo state c_varactor] / $low_tt)}]
+        set fast [expr {max($fast, [dict get $figures $corner 00 hi state c_varactor] / $high_tt)}]
+    }
+    set r [expr {$low_tt / $high_tt}]
+    lassign [lindex [dict get $plan bands] 0] f1_low f1_high
+    set f4_high [lindex [dict get $plan bands] 3 1]
+    set step [expr {[capacitance $l [expr {$f1_low - $margin}]] * (1.0 + $spread)
+        - [capacitance $l [expr {$f1_high + $margin}]] * (1.0 - $spread)}]
+    set cmin [expr {$step / ($r * $slow - $fast)}]
+    set bound [expr {[capacitance $l [expr {$f4_high + $margin}]] * (1.0 - $spread) - $fast * $cmin}]
+    return [list $bound $r $slow $fast]
+}
+
+# Band edges at the MIM capacitance corners, a report that gates nothing
+proc ::decor::vco::mim_corner_text {plan context result} {
+    variable codes
+    set margin [dict get $plan edge_margin]
+    set figures [dict get $result figures]
+    set lines [list "## Band edges at the MIM capacitance corners" ""]
+    lappend lines "Each edge is taken with the plan's spread at cap low and at cap high, at the corner where it is worst. This table gates nothing, because the kit's MIM corners move every branch together and fixed band bits cannot hold them (design review, finding 28). The crossings study lists the edges that miss." ""
+    lappend lines "| band | edge | limit (MHz) | cap low (MHz) | cap high (MHz) | worse margin (MHz) |" "|---|---|---|---|---|---|"
+    foreach code $codes {
+        set band [band_of $code]
+        lassign [lindex [dict get $plan bands] [expr {$band - 1}]] f_low f_high
+        foreach end {lo hi} {
+            set worst(low) {}
+            set worst(high) {}
+            foreach corner [dict get $context corners] {
+                dict for {mim_corner edge} [dict get $figures $corner $code $end cap_edges] {
+                    if {$worst($mim_corner) eq ""
+                        || ($end eq "lo" && $edge > $worst($mim_corner))
+                        || ($end eq "hi" && $edge < $worst($mim_corner))} {
+                        set worst($mim_corner) $edge
+                    }
+                }
+            }
+            if {$end eq "lo"} {
+                set limit [expr {$f_low - $margin}]
+                set spare [expr {$limit - max($worst(low), $worst(high))}]
+            } else {
+                set limit [expr {$f_high + $margin}]
+                set spare [expr {min($worst(low), $worst(high)) - $limit}]
+            }
+            lappend lines [format "| %d | %s | %s %.1f | %.1f | %.1f | %+.1f |" $band [expr {$end eq "lo" ? "lower" : "upper"}] \
+                [expr {$end eq "lo" ? "at most" : "at least"}] [expr {$limit / 1e6}] \
+                [expr {$worst(low) / 1e6}] [expr {$worst(high) / 1e6}] [expr {$spare / 1e6}]]
+        }
+    }
+    lappend lines ""
+    return $lines
 }
 
 # Row with the least margin that this band and corner decide
@@ -1937,5 +2221,25 @@ proc ::decor::vco::predicted_text {plan context result} {
     lappend lines [list set vtune_hi [dict get $plan vtune_hi]]
     lappend lines [list set load [format %.6g [dict get $plan load_max]]]
     lappend lines [list set predicted $entries]
+
+    # Swing and tank capacitance at the same points, for a start near the final amplitude
+    set swings {}
+    set capacitances {}
+    foreach code $codes {
+        set lo [dict get $figures $corner $code lo]
+        set hi [dict get $figures $corner $code hi]
+        lappend swings [list [band_of $code] $code [format %.4g [dict get $lo swing]] [format %.4g [dict get $hi swing]]]
+        lappend capacitances [list [band_of $code] $code [format %.6g [dict get $lo state c]] \
+            [format %.6g [expr {[dict get $hi state c] + [dict get $plan load_max] / 2.0}]]]
+    }
+    lappend lines [list set swing $swings]
+    lappend lines [list set capacitance $capacitances]
+
+    # Off bank across the tank at band 4's top, per corner
+    set off {}
+    foreach name [dict get $context corners] {
+        lappend off $name [format %.6g [dict get $figures $name 00 hi state c_off]]
+    }
+    lappend lines [list set off_bank $off]
     return [join $lines \n]\n
 }

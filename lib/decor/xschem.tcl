@@ -15,22 +15,19 @@ namespace eval ::decor::xschem {
         spiral_model model  spiral_marker_w um  spiral_marker_l um
         varactor_cap_units count  varactor_cap_w um  varactor_cap_l um
         varactor_units count  varactor_vm count  varactor_w um  varactor_l um
+        gate_resistor_units count  gate_resistor_w um  gate_resistor_l um
         bias_resistor_w um  bias_resistor_l um
-        bank0_mim_units count  bank0_mim_w um  bank0_mim_l um  bank0_var_units count_or_zero
-        bank0_switch_fingers count  bank0_switch_finger_w um  bank0_switch_l um
-        bank1_mim_units count  bank1_mim_w um  bank1_mim_l um  bank1_var_units count_or_zero
+        bank1_mim_units count  bank1_mim_w um  bank1_mim_l um
         bank1_switch_fingers count  bank1_switch_finger_w um  bank1_switch_l um
-        driver_pmos_w um  driver_nmos_w um  driver_l um
+        bank2_mim_units count  bank2_mim_w um  bank2_mim_l um
+        bank2_switch_fingers count  bank2_switch_finger_w um  bank2_switch_l um
+        bank3_mim_units count  bank3_mim_w um  bank3_mim_l um
+        bank3_switch_fingers count  bank3_switch_finger_w um  bank3_switch_l um
+        logic_nmos_w um  logic_pmos_w um  line_nmos_w um  line_pmos_w um
+        driver_nmos_w um  driver_pmos_w um  logic_l um
         divider_top_units count  divider_bottom_units count
         divider_resistor_w um  divider_resistor_l um
         decap_units count  decap_w um  decap_l um
-    }
-
-    # Sizes of a branch's varactor path, read only when it has varactors
-    variable path_keys {
-        gate_cap_units count  gate_cap_w um  gate_cap_l um
-        var_vm count  var_w um  var_l um
-        well_cap_units count  well_cap_w um  well_cap_l um
     }
 
     # Tail instances of the core
@@ -45,7 +42,7 @@ namespace eval ::decor::xschem {
         lo4band_spiral {p iopin top n iopin bottom}
         lo4band_varactor {outp iopin right outn iopin right vtune ipin left vbias ipin left vss iopin bottom}
         lo4band_bank {
-            outp iopin right outn iopin right vtune ipin left vbias ipin left
+            outp iopin right outn iopin right vbias ipin left
             b0 ipin left b1 ipin left vdd iopin top vss iopin bottom
         }
         lo4band {
@@ -90,7 +87,6 @@ proc ::decor::xschem::number {value} {
 # malformed key, before anything is written.
 proc ::decor::xschem::read_sizes {sizes} {
     variable keys
-    variable path_keys
     variable tail_devices
     if {[catch {dict size $sizes}]} {
         ::decor::fail "xschem: the sizes are not a dict of key and value"
@@ -98,15 +94,6 @@ proc ::decor::xschem::read_sizes {sizes} {
     set checked [dict create]
     foreach {key rule} $keys {
         dict set checked $key [check_size $sizes $key $rule]
-    }
-    foreach branch {0 1} {
-        if {[dict get $checked bank${branch}_var_units] == 0} {
-            continue
-        }
-        foreach {name rule} $path_keys {
-            set key bank${branch}_$name
-            dict set checked $key [check_size $sizes $key $rule]
-        }
     }
     set tail [dict get $checked core_tail_fingers]
     if {$tail % $tail_devices} {
@@ -471,10 +458,15 @@ proc ::decor::xschem::varactor_sheet {sizes} {
             varactor $x [expr {($index - 1) * $row_pitch}] CV$index$side $varactor_w $varactor_l $varactor_vm $gate vtune
         }
 
-        # Gate bias
+        # Gate bias, resistor units in series
         incr x $column_pitch
         heading $x 0 "bias, $tank"
-        resistor $x 0 RG$side $bias_resistor_w $bias_resistor_l $gate vbias
+        set upper $gate
+        for {set index 1} {$index <= $gate_resistor_units} {incr index} {
+            set lower [expr {$index == $gate_resistor_units ? "vbias" : "$gate$index"}]
+            resistor $x [expr {($index - 1) * $row_pitch}] RG$index$side $gate_resistor_w $gate_resistor_l $upper $lower
+            set upper $lower
+        }
         incr x $column_pitch
     }
     return [finish]
@@ -497,89 +489,77 @@ proc ::decor::xschem::spiral_sheet {sizes} {
 }
 
 # Draw lo4band_bank
+#
+# Branch tk is switched by thermometer line tk of the decoder: t1 = b0 or b1,
+# t2 = b1 and t3 = b0 and b1. Each driver is an inverter on its line whose
+# PMOS source is vbias, so the switch nodes sit at vbias while the switch is
+# off and at vss while it is on. The driver PMOS has its body on vbias, in a
+# well of its own, because with its body on vdd its threshold at ss_cold
+# passes the 1.0 V of Vsg that it has.
 proc ::decor::xschem::bank_sheet {sizes} {
     variable column_pitch
     variable row_pitch
     dict with sizes {}
-    begin "lo4band bank" "Two switched branches, branch 0 on b0 and branch 1 on b1. Each switch sits between the branch's halves,\nand its inverter holds both switch nodes at vbias while the switch is off and at vss while it is on.\nWritten by DECOR from the sizes."
+    begin "lo4band bank" "Three thermometer MIM branches. Branch tk is switched by decoder line tk (t1 = b0 or b1, t2 = b1,\nt3 = b0 and b1), and its driver holds both switch nodes at vbias while the switch is off and at vss while it is on.\nWritten by DECOR from the sizes."
     ports lo4band_bank
 
+    # Decoder
+    set x 0
     set y 0
-    foreach branch {0 1} {
+    text -60 [expr {$y - 170}] "decoder" 0.5
+    heading $x $y "t1 = b0 or b1"
+    mos pfet_01v8 $x $y MNORP1 $logic_pmos_w $logic_l 1 {D nor1 G b0 S vdd B vdd}
+    mos pfet_01v8 $x [expr {$y + $row_pitch}] MNORP2 $logic_pmos_w $logic_l 1 {D t1b G b1 S nor1 B vdd}
+    mos nfet_01v8 $x [expr {$y + 2 * $row_pitch}] MNORN1 $logic_nmos_w $logic_l 1 {D t1b G b0 S vss B vss}
+    mos nfet_01v8 $x [expr {$y + 3 * $row_pitch}] MNORN2 $logic_nmos_w $logic_l 1 {D t1b G b1 S vss B vss}
+    incr x $column_pitch
+    heading $x $y "t2 = b1"
+    mos pfet_01v8 $x $y MBUFP $logic_pmos_w $logic_l 1 {D t2b G b1 S vdd B vdd}
+    mos nfet_01v8 $x [expr {$y + $row_pitch}] MBUFN $logic_nmos_w $logic_l 1 {D t2b G b1 S vss B vss}
+    incr x $column_pitch
+    heading $x $y "t3 = b0 and b1"
+    mos pfet_01v8 $x $y MNANDP1 $logic_pmos_w $logic_l 1 {D t3b G b0 S vdd B vdd}
+    mos pfet_01v8 $x [expr {$y + $row_pitch}] MNANDP2 $logic_pmos_w $logic_l 1 {D t3b G b1 S vdd B vdd}
+    mos nfet_01v8 $x [expr {$y + 2 * $row_pitch}] MNANDN1 $logic_nmos_w $logic_l 1 {D t3b G b0 S nand3 B vss}
+    mos nfet_01v8 $x [expr {$y + 3 * $row_pitch}] MNANDN2 $logic_nmos_w $logic_l 1 {D nand3 G b1 S vss B vss}
+    incr x $column_pitch
+    heading $x $y "line inverters"
+    foreach k {1 2 3} {
+        set row [expr {$y + ($k - 1) * 2 * $row_pitch}]
+        mos pfet_01v8 $x $row MLP$k $line_pmos_w $logic_l 1 [list D t$k G t${k}b S vdd B vdd]
+        mos nfet_01v8 $x [expr {$row + $row_pitch}] MLN$k $line_nmos_w $logic_l 1 [list D t$k G t${k}b S vss B vss]
+    }
+    set y [expr {6 * $row_pitch + 260}]
+
+    # Branches
+    foreach k {1 2 3} {
         set x 0
-        set rows 2
-        text -60 [expr {$y - 170}] "branch $branch, switched by b$branch" 0.5
+        set units [dict get $sizes bank${k}_mim_units]
+        set rows [expr {max($units, 3)}]
+        text -60 [expr {$y - 170}] "branch t$k" 0.5
         foreach {side tank} {p outp n outn} {
-            set node a$branch$side
-            set gate g$branch$side
-            set well w$branch$side
             set suffix [string toupper $side]
-
-            # Branch capacitors
             heading $x $y "MIM, $tank"
-            set units [dict get $sizes bank${branch}_mim_units]
             for {set index 1} {$index <= $units} {incr index} {
-                mim $x [expr {$y + ($index - 1) * $row_pitch}] CM${branch}_$index$suffix \
-                    [dict get $sizes bank${branch}_mim_w] [dict get $sizes bank${branch}_mim_l] $tank $node
+                mim $x [expr {$y + ($index - 1) * $row_pitch}] CM${k}_$index$suffix \
+                    [dict get $sizes bank${k}_mim_w] [dict get $sizes bank${k}_mim_l] $tank a$k$side
             }
-            set rows [expr {max($rows, $units)}]
-            incr x $column_pitch
-            if {[dict get $sizes bank${branch}_var_units] == 0} {
-                continue
-            }
-
-            # Gate coupling
-            heading $x $y "gate coupling, $tank"
-            set units [dict get $sizes bank${branch}_gate_cap_units]
-            for {set index 1} {$index <= $units} {incr index} {
-                mim $x [expr {$y + ($index - 1) * $row_pitch}] CG${branch}_$index$suffix \
-                    [dict get $sizes bank${branch}_gate_cap_w] [dict get $sizes bank${branch}_gate_cap_l] $tank $gate
-            }
-            set rows [expr {max($rows, $units)}]
-            incr x $column_pitch
-
-            # Varactors
-            heading $x $y "varactors, $tank"
-            set units [dict get $sizes bank${branch}_var_units]
-            for {set index 1} {$index <= $units} {incr index} {
-                varactor $x [expr {$y + ($index - 1) * $row_pitch}] CV${branch}_$index$suffix \
-                    [dict get $sizes bank${branch}_var_w] [dict get $sizes bank${branch}_var_l] \
-                    [dict get $sizes bank${branch}_var_vm] $gate $well
-            }
-            set rows [expr {max($rows, $units)}]
-            incr x $column_pitch
-
-            # Well coupling
-            heading $x $y "well coupling, $tank"
-            set units [dict get $sizes bank${branch}_well_cap_units]
-            for {set index 1} {$index <= $units} {incr index} {
-                mim $x [expr {$y + ($index - 1) * $row_pitch}] CW${branch}_$index$suffix \
-                    [dict get $sizes bank${branch}_well_cap_w] [dict get $sizes bank${branch}_well_cap_l] $well $node
-            }
-            set rows [expr {max($rows, $units)}]
-            incr x $column_pitch
-
-            # Gate and well bias
-            heading $x $y "bias, $tank"
-            resistor $x $y RG$branch$suffix $bias_resistor_w $bias_resistor_l $gate vbias
-            resistor $x [expr {$y + $row_pitch}] RW$branch$suffix $bias_resistor_w $bias_resistor_l $well vtune
             incr x $column_pitch
         }
 
-        # Switch and its node bias
+        # Switch and its node resistors
         heading $x $y "switch"
-        set fingers [dict get $sizes bank${branch}_switch_fingers]
-        mos nfet_01v8 $x $y MS$branch [expr {$fingers * [dict get $sizes bank${branch}_switch_finger_w]}] \
-            [dict get $sizes bank${branch}_switch_l] $fingers [list D a${branch}p G b$branch S a${branch}n B vss]
-        resistor $x [expr {$y + $row_pitch}] RS${branch}P $bias_resistor_w $bias_resistor_l a${branch}p nb$branch
-        resistor $x [expr {$y + 2 * $row_pitch}] RS${branch}N $bias_resistor_w $bias_resistor_l a${branch}n nb$branch
-        set rows [expr {max($rows, 3)}]
+        set fingers [dict get $sizes bank${k}_switch_fingers]
+        mos nfet_01v8 $x $y MS$k [expr {$fingers * [dict get $sizes bank${k}_switch_finger_w]}] \
+            [dict get $sizes bank${k}_switch_l] $fingers [list D a${k}p G t$k S a${k}n B vss]
+        resistor $x [expr {$y + $row_pitch}] RS${k}P $bias_resistor_w $bias_resistor_l a${k}p nb$k
+        resistor $x [expr {$y + 2 * $row_pitch}] RS${k}N $bias_resistor_w $bias_resistor_l a${k}n nb$k
         incr x $column_pitch
 
         # Switch-node driver
         heading $x $y "driver"
-        mos pfet_01v8 $x $y MDP$branch $driver_pmos_w $driver_l 1 [list D nb$branch G b$branch S vbias B vdd]
-        mos nfet_01v8 $x [expr {$y + $row_pitch}] MDN$branch $driver_nmos_w $driver_l 1 [list D nb$branch G b$branch S vss B vss]
+        mos pfet_01v8 $x $y MDP$k $driver_pmos_w $logic_l 1 [list D nb$k G t$k S vbias B vbias]
+        mos nfet_01v8 $x [expr {$y + $row_pitch}] MDN$k $driver_nmos_w $logic_l 1 [list D nb$k G t$k S vss B vss]
 
         incr y [expr {$rows * $row_pitch + 260}]
     }
@@ -591,7 +571,7 @@ proc ::decor::xschem::top_sheet {sizes} {
     variable column_pitch
     variable row_pitch
     dict with sizes {}
-    begin "lo4band" "Four-band LC VCO: the core, the met5 spiral between outp and outn, the always-on varactor pair,\nthe two switched branches, and the vbias divider with its decoupling. Written by DECOR from the sizes."
+    begin "lo4band" "Four-band LC VCO: the core, the met5 spiral between outp and outn, the always-on varactor pair,\nthe three thermometer MIM branches with their decoder, and the vbias divider with its decoupling.\nWritten by DECOR from the sizes."
     ports lo4band
 
     # Core and tank
@@ -603,7 +583,7 @@ proc ::decor::xschem::top_sheet {sizes} {
     incr x $pitch
     cell lo4band_varactor $x 0 XVARACTOR {outp outp outn outn vtune vtune vbias vbias vss vss} "varactor pair"
     incr x $pitch
-    cell lo4band_bank $x 0 XBANK {outp outp outn outn vtune vtune vbias vbias b0 b0 b1 b1 vdd vdd vss vss} "switched bank"
+    cell lo4band_bank $x 0 XBANK {outp outp outn outn vbias vbias b0 b0 b1 b1 vdd vdd vss vss} "switched bank"
 
     # Divider, vdd to vbias
     incr x $pitch

@@ -14,13 +14,14 @@ variant() {
     echo "variants: sizing $name"
     if bin/decor size vco -plan "$out/$name.tcl" -out "$out/$name" -devices build/lo4band/devices/devices.tcl \
         -pending signoff/pending > "$out/$name.log" 2>&1; then
-        grep -E '^\| (swing|loop_gain|off_node_high|area) \|' "$out/$name/budget.md" | sed "s/^/$name /"
+        grep -E '^\| (b1_low_edge|b4_high_edge|swing|loop_gain|off_node_high|area) \||^The binding row' "$out/$name/budget.md" | sed "s/^/$name /"
     else
         tail -1 "$out/$name.log" | sed "s/^/$name /"
     fi
 }
 
 variant committed -e 's/^x//'
-variant coupling4_bias1.1 -e 's/^set coupling_ratio .*/set coupling_ratio 4/' -e 's/^set bias .*/set bias 1.1/'
-variant coupling3_bias1.1 -e 's/^set bias .*/set bias 1.1/'
+variant bias0.9 -e 's/^set bias .*/set bias 0.9/'
+variant bias1.1 -e 's/^set bias .*/set bias 1.1/'
+variant spread1 -e 's/^set spread .*/set spread 0.01/'
 variant no_area_row -e 's/^set area_max .*/set area_max 1e-6/'

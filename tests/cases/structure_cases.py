@@ -41,6 +41,10 @@ PLATE_MARGIN = 0.4
 UNIT_PITCH = 3.5
 ROW_PITCH = 4.0
 
+# Three branches of the bank, one row each, the last with larger units
+BRANCH = "DR_RD"
+BRANCH_SIDES = (2.0, 2.0, 2.5)
+
 # Spiral turn in um, with the marker across the top bar
 TRACE_WIDTH = 2.0
 TURN_OUTER = 20.0
@@ -139,46 +143,53 @@ def nwell_over(case, cell, outer):
     case.box(cell, "nwell", *grown(outer, WELL_MARGIN))
 
 
-def mim_unit(case, kind):
+def mim_unit(case, kind, side=UNIT_SIDE):
     # Draw one MIM unit, its top plate on met4 and, for a dummy, tied down to its met3 plate
-    cell = case.cell("%s_mim_%s" % (case.name, kind))
-    side = UNIT_SIDE
+    cell = case.cell("%s_mim_%s_%d" % (case.name, kind, round(side * 1000)))
     margin = PLATE_MARGIN
+    middle = side / 2
     case.box(cell, "met3", -margin, -margin, side + margin, side + margin)
     case.box(cell, "capm", 0.0, 0.0, side, side)
-    case.box(cell, "via3", 0.9, 0.9, 1.1, 1.1)
+    case.box(cell, "via3", middle - 0.1, middle - 0.1, middle + 0.1, middle + 0.1)
     if kind == "real":
-        case.box(cell, "met4", 0.8, 0.8, 1.2, 1.2)
+        case.box(cell, "met4", middle - 0.2, middle - 0.2, middle + 0.2, middle + 0.2)
         return cell
 
     # Run met4 past the capm edge, with the via3 down to met3 left out of an untied unit
-    case.box(cell, "met4", 0.8, 0.8, 1.2, side + 0.35)
+    case.box(cell, "met4", middle - 0.2, middle - 0.2, middle + 0.2, side + 0.35)
     if kind == "dummy":
-        case.box(cell, "via3", 0.9, side + 0.1, 1.1, side + 0.3)
+        case.box(cell, "via3", middle - 0.1, side + 0.1, middle + 0.1, side + 0.3)
     return cell
 
 
 def bank(case, rows, name="lo4band_bank"):
-    # Draw a bank from rows given as (x, y, pattern), D a dummy, R a real unit and U an untied end unit
+    # Draw a bank from rows given as (x, y, pattern) or (x, y, pattern, side)
+    # In a pattern D is a dummy, R a real unit, U an untied end unit and _ the switch's place at the axis.
     cell = case.top if case.top.name == name else case.cell(name)
     kinds = {"D": "dummy", "R": "real", "U": "untied"}
     units = {}
-    for x, y, pattern in rows:
+    for row in rows:
+        x, y, pattern = row[:3]
+        side = row[3] if len(row) > 3 else UNIT_SIDE
         for position, letter in enumerate(pattern):
-            kind = kinds[letter]
-            if kind not in units:
-                units[kind] = mim_unit(case, kind)
-            case.place(units[kind], x + position * UNIT_PITCH, y, parent=cell)
+            if letter == "_":
+                continue
+            key = (kinds[letter], side)
+            if key not in units:
+                units[key] = mim_unit(case, kinds[letter], side)
+            case.place(units[key], x + position * UNIT_PITCH, y, parent=cell)
     return cell
 
 
-def branch_rows(*patterns):
-    return [(0.0, row * ROW_PITCH, pattern) for row, pattern in enumerate(patterns)]
+def branch_rows(*patterns, sides=None):
+    # Stack one row a branch, branch 1 at the bottom
+    sides = sides or [UNIT_SIDE] * len(patterns)
+    return [(0.0, row * ROW_PITCH, pattern, side) for row, (pattern, side) in enumerate(zip(patterns, sides))]
 
 
 def bank_case(name, *patterns, at=(10.0, 20.0)):
     case = Case(name)
-    case.place(bank(case, branch_rows(*patterns)), *at)
+    case.place(bank(case, branch_rows(*patterns, sides=BRANCH_SIDES)), *at)
     return case
 
 
@@ -213,22 +224,23 @@ def spiral(case, marker="on", name="lo4band_spiral"):
 def bank_cases():
     cases = []
 
-    # Banks that pass, placed twice under a block and as the top
+    # Banks that pass, placed twice under a block and as the top, with the larger units at either end
     case = Case("bank_pass_hier")
-    cell = bank(case, branch_rows("DRRD", "DRRRRD"))
+    cell = bank(case, branch_rows(BRANCH, BRANCH, "DRR_RRD", sides=BRANCH_SIDES))
     case.place(cell, 10.0, 20.0)
     case.place(cell, 10.0, 40.0)
     cases.append(case)
 
     case = Case("bank_pass_top", top_name="lo4band_bank")
-    bank(case, branch_rows("DRRD", "DRRRRD"))
+    bank(case, branch_rows(BRANCH, BRANCH, BRANCH, sides=BRANCH_SIDES[::-1]))
     cases.append(case)
 
-    # A missing dummy at each end
-    cases.append(bank_case("bank_left_missing", "RRRD", "DRRD"))
-    cases.append(bank_case("bank_right_missing", "DRRD", "DRRR"))
-    cases.append(bank_case("bank_middle_dummy", "RDRD", "DRRD"))
-    cases.append(bank_case("bank_end_untied", "DRRU", "DRRD"))
+    # A missing dummy at each end, at both ends, a dummy beside the end and an end that is not tied
+    cases.append(bank_case("bank_left_missing", "RR_RD", BRANCH, BRANCH))
+    cases.append(bank_case("bank_right_missing", BRANCH, BRANCH, "DR_RR"))
+    cases.append(bank_case("bank_both_missing", BRANCH, "RR_RR", BRANCH))
+    cases.append(bank_case("bank_middle_dummy", "RD_RD", BRANCH, BRANCH))
+    cases.append(bank_case("bank_end_untied", BRANCH, BRANCH, "DR_RU"))
 
     # Rows that meet in y stay apart, rows that overlap by one database unit join
     case = Case("bank_rows_touch")
@@ -241,7 +253,7 @@ def bank_cases():
 
     # Units with no bank cell around them
     case = Case("bank_no_cell")
-    bank(case, branch_rows("DRRD"), name="bank_no_cell")
+    bank(case, branch_rows(BRANCH), name="bank_no_cell")
     cases.append(case)
 
     # A bank with plates and capm but no capm over met3
@@ -309,7 +321,7 @@ def block_case():
     case = Case("block_all")
     case.place(mos(case, "NMOS"))
     case.place(ring(case, "p-tap"))
-    case.place(bank(case, branch_rows("DRRD", "DRRRD")), 0.0, 10.0)
+    case.place(bank(case, branch_rows(BRANCH, BRANCH, BRANCH, sides=BRANCH_SIDES)), 0.0, 10.0)
     case.place(spiral(case), 40.0, 0.0)
     return case
 

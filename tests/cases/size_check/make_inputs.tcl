@@ -34,9 +34,11 @@ interp delete $reader
 puts "make_inputs: cells into [file join $out xschem]"
 ::decor::xschem::write_cells $sizes [file join $out xschem]
 
-# Write the ladder of the candidate spiral, met4 strapped
+# Write the ladder of the spiral that the sizes give
 puts "make_inputs: ladder model"
-exec tclsh [file join $root bin decor] spiral -turns 4 -outer 260u -width 15u -space 2u -strap 1 \
+exec tclsh [file join $root bin decor] spiral -turns [dict get $sizes spiral_turns] \
+    -outer [dict get $sizes spiral_outer]u -width [dict get $sizes spiral_width]u \
+    -space [dict get $sizes spiral_space]u -strap [dict get $sizes spiral_strap] \
     -name lo4band_spiral_ladder -out [file join $out lo4band_spiral_ladder.spice]
 
 # Copy the predictions

@@ -4,4 +4,4 @@ set corner tt
 set vtune_lo 0.4
 set vtune_hi 1.4
 set load 40e-15
-set predicted {{1 11 1382e6 1387e6} {2 10 1905e6 1911e6}
+set predicted {{1 11 1561e6 1676e6} {2 10 1762e6 1919e6}

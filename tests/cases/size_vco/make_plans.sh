@@ -27,3 +27,5 @@ make_case plan_reversed -e 's/^set bands .*/set bands {2.40 2.50 1.60 1.70 2.10 
 make_case plan_tt -e 's/^set corners .*/set corners {tt 27}/'
 make_case plan_tt_unmet -e 's/^set corners .*/set corners {tt 27}/' -e 's/^set swing_min .*/set swing_min 1.5/'
 make_case plan_unplaceable -e 's/^set bands .*/set bands {1.60 1.70 1.88 1.98 2.10 2.20 2.40 3.60}/' -e 's/^set corners .*/set corners {tt 27}/'
+make_case plan_additive -e 's/^set bands .*/set bands {1.72 1.82 1.88 1.98 2.10 2.20 2.40 2.50}/' -e 's/^set corners .*/set corners {tt 27}/'
+make_case plan_small_area -e 's/^set area_max .*/set area_max 0.075e-6/' -e 's/^set corners .*/set corners {tt 27}/'

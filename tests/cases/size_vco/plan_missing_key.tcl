@@ -29,7 +29,7 @@ set core_wiring 40f
 # Tank
 set load_max 40f
 set bias 1.0
-set coupling_ratio 3
+set gate_resistance 1M
 set varactor_l 0.18u
 set switch_l 0.15u
 

@@ -30,7 +30,7 @@ set core_wiring 40f
 set load_max 40f
 set tank_wiring 20f
 set bias 1.0
-set coupling_ratio 3
+set gate_resistance 1M
 set varactor_l 0.18u
 set switch_l 0.15u
 

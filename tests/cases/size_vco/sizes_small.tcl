@@ -1,5 +1,5 @@
 # Small lo4band sizes for the xschem writer's tests
-# Set lines only, in um. Branch 0 has no varactor path and branch 1 has one.
+# Set lines only, in um. The three branches differ in units and switch size.
 # The divider of 4 over 5 equal units puts vbias at 1.0 V from 1.8 V.
 
 # Core
@@ -31,40 +31,40 @@ set varactor_units 3
 set varactor_vm 4
 set varactor_w 5
 set varactor_l 0.18
-set bias_resistor_w 0.35
-set bias_resistor_l 50
+set gate_resistor_units 3
+set gate_resistor_w 0.35
+set gate_resistor_l 40
 
-# Branch 0, capacitors only
-set bank0_mim_units 2
-set bank0_mim_w 25
-set bank0_mim_l 25
-set bank0_var_units 0
-set bank0_switch_fingers 8
-set bank0_switch_finger_w 5
-set bank0_switch_l 0.15
-
-# Branch 1, with a varactor path
-set bank1_mim_units 3
-set bank1_mim_w 20
-set bank1_mim_l 20
-set bank1_var_units 2
-set bank1_gate_cap_units 1
-set bank1_gate_cap_w 25
-set bank1_gate_cap_l 25
-set bank1_var_vm 4
-set bank1_var_w 5
-set bank1_var_l 0.18
-set bank1_well_cap_units 2
-set bank1_well_cap_w 15
-set bank1_well_cap_l 15
-set bank1_switch_fingers 4
+# Branches t1 to t3
+set bank1_mim_units 1
+set bank1_mim_w 25
+set bank1_mim_l 25
+set bank1_switch_fingers 8
 set bank1_switch_finger_w 5
 set bank1_switch_l 0.15
+set bank2_mim_units 2
+set bank2_mim_w 20
+set bank2_mim_l 20
+set bank2_switch_fingers 4
+set bank2_switch_finger_w 5
+set bank2_switch_l 0.15
+set bank3_mim_units 3
+set bank3_mim_w 15
+set bank3_mim_l 15
+set bank3_switch_fingers 6
+set bank3_switch_finger_w 5
+set bank3_switch_l 0.15
 
-# Switch-node drivers
-set driver_pmos_w 1
+# Switch-node resistors, decoder and drivers
+set bias_resistor_w 0.35
+set bias_resistor_l 50
+set logic_nmos_w 0.5
+set logic_pmos_w 1
+set line_nmos_w 1
+set line_pmos_w 2
 set driver_nmos_w 0.5
-set driver_l 0.15
+set driver_pmos_w 1
+set logic_l 0.15
 
 # Bias divider and its decoupling
 set divider_top_units 4

@@ -1,0 +1,34 @@
+* bank_op case: the reduced block with a second instance of the bank
+.subckt lo4band vdd vss ibias vtune b0 b1 outp outn
+*.PININFO vdd:B vss:B ibias:I vtune:I b0:I b1:I outp:O outn:O
+XSPIRAL outp outn lo4band_spiral_ladder temp={spiral_temp} freq={spiral_freq}
+XBANK outp outn vbias b0 b1 vdd vss lo4band_bank
+XBANK2 outp outn vbias b0 b1 vdd vss lo4band_bank
+XRT1 vbias vdd vss sky130_fd_pr__res_xhigh_po W=0.35 L=21.8 mult=1 m=1
+XRB1 vss vbias vss sky130_fd_pr__res_xhigh_po W=0.35 L=27.25 mult=1 m=1
+.ends
+
+.include lo4band_spiral_ladder.spice
+
+.subckt lo4band_bank outp outn vbias b0 b1 vdd vss
+*.PININFO outp:B outn:B vbias:I b0:I b1:I vdd:B vss:B
+XMLN1 t1 t1b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 mult=1 m=1
+XMLN2 t2 t2b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 mult=1 m=1
+XMLN3 t3 t3b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 mult=1 m=1
+XCM1_1P outp a1p sky130_fd_pr__cap_mim_m3_1 W=18.24 L=18.24 MF=1 m=1
+XCM1_1N outn a1n sky130_fd_pr__cap_mim_m3_1 W=18.24 L=18.24 MF=1 m=1
+XMS1 a1p t1 a1n vss sky130_fd_pr__nfet_01v8 L=0.15 W=120 nf=24 mult=1 m=1
+XRS1P nb1 a1p vss sky130_fd_pr__res_xhigh_po W=0.35 L=13.58 mult=1 m=1
+XRS1N nb1 a1n vss sky130_fd_pr__res_xhigh_po W=0.35 L=13.58 mult=1 m=1
+XCM2_1P outp a2p sky130_fd_pr__cap_mim_m3_1 W=18.44 L=18.44 MF=1 m=1
+XCM2_1N outn a2n sky130_fd_pr__cap_mim_m3_1 W=18.44 L=18.44 MF=1 m=1
+XMS2 a2p t2 a2n vss sky130_fd_pr__nfet_01v8 L=0.15 W=120 nf=24 mult=1 m=1
+XRS2P nb2 a2p vss sky130_fd_pr__res_xhigh_po W=0.35 L=13.58 mult=1 m=1
+XRS2N nb2 a2n vss sky130_fd_pr__res_xhigh_po W=0.35 L=13.58 mult=1 m=1
+XCM3_1P outp a3p sky130_fd_pr__cap_mim_m3_1 W=24.62 L=24.62 MF=1 m=1
+XCM3_1N outn a3n sky130_fd_pr__cap_mim_m3_1 W=24.62 L=24.62 MF=1 m=1
+XMS3 a3p t3 a3n vss sky130_fd_pr__nfet_01v8 L=0.15 W=120 nf=24 mult=1 m=1
+XRS3P nb3 a3p vss sky130_fd_pr__res_xhigh_po W=0.35 L=13.58 mult=1 m=1
+XRS3N nb3 a3n vss sky130_fd_pr__res_xhigh_po W=0.35 L=13.58 mult=1 m=1
+.ends
+.end

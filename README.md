@@ -2,7 +2,7 @@
 
 DECOR sizes a switched-bank LC VCO on SKY130 1.8 V devices from a band plan. It returns sizes, xschem schematics, testbenches and a CACE datasheet, and you call it from tclsh or from the xschem console. Its product is lo4band, a four-band LO core from 1.6 GHz to 2.5 GHz that is laid out whole in Magic Tcl and signed off. The 50 uA charge pump cp50 is the second proof.
 
-This release holds the four cells of lo4band that have their own layout, the core `lo4band_core`, the always-on varactor `lo4band_varactor`, the switched bank `lo4band_bank` and the met5 spiral `lo4band_spiral`, each drawn in Magic Tcl and run through DRC, LVS and extraction. It also holds the DECOR commands `decor tank`, `decor fom`, `decor spiral` and `decor size vco`. `decor size vco` sizes the whole block from its band plan and writes the schematics of its cells. The whole block's layout follows. What is still open is listed in `signoff/pending`.
+This release holds the four cells of lo4band that have their own layout, the core `lo4band_core`, the always-on varactor pair `lo4band_varactor`, the bank of three thermometer MIM branches `lo4band_bank` and the met5 spiral `lo4band_spiral`, each drawn in Magic Tcl and run through DRC, LVS and extraction. It also holds the DECOR commands `decor tank`, `decor fom`, `decor spiral` and `decor size vco`. `decor size vco` sizes the whole block from its band plan and writes the schematics of its cells. The whole block's layout follows. What is still open is listed in `signoff/pending`.
 
 ## What you need
 
@@ -25,7 +25,7 @@ This release holds the four cells of lo4band that have their own layout, the cor
 | command | what it does |
 |---|---|
 | `make` | sizes lo4band from `plans/lo4band.tcl`, checks the committed schematics against DECOR's, builds the core's netlist and layout into `build/`, then runs `signoff run signoff/lo4band.toml` and prints the open list |
-| `make test` | runs the Tcl tests (`tests/all.tcl`), the structure checks and Magic's rules on the built layouts, the bank's off-state bench on its extraction, the core's operating-point bench at seven corners on the schematic and on the extracted layout, the schematic check of the sized block, the studies, and then the same build and sign-off |
+| `make test` | builds, then runs the Tcl tests (`tests/all.tcl`), the structure checks and Magic's rules on the built layouts, the decoder's operating point at seven corners, the bank's off-state bench on its extraction, the core's operating-point bench at seven corners on the schematic and on the extracted layout, the schematic check of the sized block, the studies, and then the sign-off. It prints the time of each step, which the guide *CI time budget* collects |
 
 Each command sets up what it needs on a fresh machine. CI calls `.ci/run`, which checks that the tools are on PATH, runs with an empty HOME and calls `make test`.
 
@@ -37,12 +37,13 @@ Other targets are useful while you work.
 | `make schematics` | fails when a file under `xschem/` differs from the one DECOR just wrote |
 | `make update-schematics` | copies DECOR's schematics over the committed ones |
 | `make size-check` | runs `benches/size_check.tcl`, the sized block's oscillation at tt in every band against the solve's frequencies |
-| `make layout` | redraws the core, varactor, bank and spiral GDS under `build/lo4band/layout/` and prints Magic's DRC count of each |
+| `make layout` | redraws the core, varactor, bank and spiral GDS under `build/lo4band/layout/` and prints Magic's DRC count of each. The other targets redraw a cell only when its script or the sizes changed |
 | `make netlist` | writes the LVS netlists of the four cells from `xschem/`, and the core's simulation netlist |
 | `make structure` | runs `checks/structure.py`: the tap rings of the core and the bank, the bank's dummies and the spiral's marker |
-| `make magic-drc` | runs `checks/magic_drc.sh` on the varactor and the bank, which stands in for signoff's licon.16 item (see below) |
+| `make magic-drc` | runs `checks/magic_drc.sh` on the varactor pair, which stands in for signoff's licon.16 item (see below) |
 | `make spiral-extracted` | extracts the spiral alone with `signoff extract`, for the plate check of `tests/spiral_layout.test` |
-| `make bank-off` | extracts the bank and runs `benches/bank_off.tcl`, the off state at ff_hot with 0.6 V a side |
+| `make bank-op` | runs `benches/bank_op.tcl`, the sized block's .op at seven corners and four band codes: the decoder's lines at their rails and every off switch node at its bias |
+| `make bank-off` | extracts the bank and runs `benches/bank_off.tcl`, the off state at ff_hot with 0.6 V a side, against the solve's off-bank capacitance |
 | `make core-op` | runs `benches/core_op.tcl`, the core's .op and differential admittance at seven corners |
 | `make core-op-extracted` | extracts the core with `signoff extract` and runs the same bench on it |
 | `make study` | runs `study/review2/run.sh`, the short decks and hand arithmetic of the second review, and `study/size_vco/run.sh`, the sized block's large-signal admittance |
@@ -78,7 +79,7 @@ DECOR's options take case-sensitive SI prefixes (f p n u m k M G, and meg). So `
 
 ## The tank cells
 
-The tank is the spiral between outp and outn, the always-on varactor pair and the two switched branches of the bank. Each cell has its own guide.
+The tank is the spiral between outp and outn, the always-on varactor pair, which does all of the tuning, and the three MIM branches of the bank. An on-block decoder turns the band bits b0 and b1 into the thermometer lines t1 = b0 or b1, t2 = b1 and t3 = b0 and b1, and each line switches one branch. Each cell has its own guide.
 
 | cell | drawn by | guide |
 |---|---|---|
@@ -86,7 +87,7 @@ The tank is the spiral between outp and outn, the always-on varactor pair and th
 | `lo4band_bank` | `layout/bank.tcl` | *lo4band bank cell* |
 | `lo4band_spiral` | `layout/spiral.tcl` | *lo4band spiral cell* |
 
-Magic's full rules report "All taps must be contacted (licon.16)" on every cap_var_lvt gate, the kit's own generated varactor included, while the kit's KLayout deck passes the same cells. The item stands in `signoff/pending` with a reason that starts with "tool:", and `make magic-drc` stands in for it: it passes a cell only when every Magic error is licon.16 and lies wholly on a varactor gate.
+Magic's full rules report "All taps must be contacted (licon.16)" on every cap_var_lvt gate, the kit's own generated varactor included, while the kit's KLayout deck passes the same cells. Only the varactor pair holds varactors now. The item stands in `signoff/pending` with a reason that starts with "tool:", and `make magic-drc` stands in for it: it passes a cell only when every Magic error is licon.16 and lies wholly on a varactor gate.
 
 ## Tests
 

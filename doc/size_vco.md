@@ -1,24 +1,24 @@
 # decor size vco
 
-`decor size vco` turns lo4band's band plan into device sizes, a budget report and the xschem schematics of the block. It characterises the kit's devices at every corner of the plan, searches spirals, core sizes and switch sizes, shares the capacitance of each band out over the always-on varactor and the two switched branches, and checks every row of the locked limits at every corner. This guide describes the circuit it sizes, how you run it, how the solve works, and what it found for lo4band.
+`decor size vco` turns lo4band's band plan into device sizes, a budget report and the xschem schematics of the block. It characterises the kit's devices at every corner of the plan, searches spirals, core sizes and switch sizes, sizes the always-on varactor pair for band 1's whole window and each of the three thermometer branches from its own band's window, and checks every row of the locked limits at every corner. This guide describes the circuit it sizes, how you run it, how the solve works, and what it found for lo4band.
 
 ## The circuit
 
-lo4band is the cross-coupled core `lo4band_core`, the met5 spiral `lo4band_spiral` between outp and outn, the always-on varactor pair `lo4band_varactor` and the switched bank `lo4band_bank`. A divider of res_xhigh_po units makes the bias node vbias, decoupled by MIM units to vss.
+lo4band is the cross-coupled core `lo4band_core`, the met5 spiral `lo4band_spiral` between outp and outn, the always-on varactor pair `lo4band_varactor` and the bank `lo4band_bank`. A divider of res_xhigh_po units makes the bias node vbias, decoupled by MIM units to vss.
 
 | cell | ports | contents |
 |---|---|---|
 | lo4band | vdd vss ibias vtune b0 b1 outp outn | the four cells below, the vbias divider and its decoupling |
 | lo4band_core | vdd vss ibias outp outn | MN1/MN2 nfet_01v8_lvt, MP1/MP2 pfet_01v8_lvt with the well on `tail`, MT1 to MT4 and the diode MR of the tail mirror |
 | lo4band_spiral | p n | the ladder model in simulation, one sky130_fd_pr__res_generic_m5 (the marker) in LVS |
-| lo4band_varactor | outp outn vtune vbias vss | per side, MIM from the tank to the gate node, cap_var_lvt from the gate to vtune, and a bias resistor from the gate to vbias |
-| lo4band_bank | outp outn vtune vbias b0 b1 vdd vss | two branches, each with MIM to its switch nodes, an AC-coupled cap_var_lvt path, an nfet_01v8 switch between the two halves, and an inverter that holds the switch nodes at vbias while off and at vss while on |
+| lo4band_varactor | outp outn vtune vbias vss | per side, MIM from the tank to the gate node, cap_var_lvt from the gate to vtune, and a chain of res_xhigh_po units of about 1 Mohm in all from the gate to vbias |
+| lo4band_bank | outp outn vbias b0 b1 vdd vss | the decoder t1 = b0 or b1, t2 = b1, t3 = b0 and b1, and three branches, each a MIM per side from the tank to its switch node, an nfet_01v8 switch between the two switch nodes on line tk, and a driver that holds the switch nodes at vbias while off and at vss while on |
+
+The varactor pair does all of the tuning. No varactor sits in a branch, and no varactor gate or well sits on a node that floats in any state, because an off branch's floating nodes put their junctions across the tank (*Design review of the lo4band plan*, finding 22). Branch t1 alone moves band 4 to band 3, t2 adds band 2's step and t3 band 1's, so each branch is sized from its own band's window (finding 25). The guide *lo4band bank cell* describes the bank and its decoder.
 
 ### Frequency rises with vtune
 
-cap_var_lvt's capacitance rises with the gate-to-well voltage. The architecture's first choice, n-well on the tank and gate on vtune, therefore makes frequency fall with vtune, while the plan and the locked rows take the lower band edge at vtune_lo and the upper one at vtune_hi. DECOR uses the other connection that the architecture allows. Each varactor's gate is AC-coupled to the tank by a MIM and biased at vbias through a resistor, and its n-well sits on vtune. The gate-to-well voltage is then vbias minus vtune, which falls as vtune rises, so frequency rises with vtune. The well's capacitance to substrate hangs on vtune and not on the tank.
-
-A branch varactor needs its gate and its well biased apart from the switch node, which rests at vss while the branch is on. Its path is therefore a MIM from the tank to the gate, the varactor, and a second MIM from the well to the switch node. The gate is biased at vbias and the well at vtune.
+cap_var_lvt's capacitance rises with the gate-to-well voltage. The architecture's first choice, n-well on the tank and gate on vtune, therefore makes frequency fall with vtune, while the plan and the locked rows take the lower band edge at vtune_lo and the upper one at vtune_hi. DECOR uses the other connection that the architecture allows. Each varactor's gate is AC-coupled to the tank by a MIM and biased at vbias through about 1 Mohm, and its n-well sits on vtune. The gate-to-well voltage is then vbias minus vtune, which falls as vtune rises, so frequency rises with vtune. The well's capacitance to substrate hangs on vtune and not on the tank. The gate resistor is large because its noise reaches the phase noise through KVCO (finding 32).
 
 ### Varactor fingers
 
@@ -39,13 +39,13 @@ bin/decor size vco -plan plans/lo4band.tcl -out build/lo4band -pending signoff/p
 | `-devices FILE` | a device table from an earlier run, instead of characterising again |
 | `-pending FILE` | the open list. A row of the locked limits that fails and stands open there is reported and does not stop the command |
 
-The command fails with one line and exit 1 when the plan is missing, holds a command or a substitution, lacks a key, names an unknown key or gives a malformed value. Nothing is written then. It fails in the same way when no design places the four bands, naming the band that the others cannot make room for, and when the best design fails a row that is not open, naming each such row with its best figure.
+The command fails with one line and exit 1 when the plan is missing, holds a command or a substitution, lacks a key, names an unknown key or gives a malformed value. Nothing is written then. It fails in the same way when a band's step cannot be covered by any varactor, or by any varactor inside the plan's area, naming the band, and when the best design fails a row that is not open, naming each such row with its best figure. When the bands can each be covered but not all placed together, the command still writes its outputs with the edge rows unmet, and the budget names the binding edge and its corner.
 
 | output | contents |
 |---|---|
 | `sizes.tcl` | every drawn size, read by the layout generators and the schematic writer |
-| `budget.md` | the rows, the per-band and per-corner table with its binding row, the band-4 capacitance and the worst loss |
-| `predicted.tcl` | the frequencies at tt that the schematic check compares with |
+| `budget.md` | the design, the rows with the binding one and its corner, the per-band and per-corner table, each band's fixed capacitance X against its bound, band 4's X by part and the plan's bound for this L, every edge at the MIM capacitance corners, the band-4 capacitance and the worst loss |
+| `predicted.tcl` | the frequencies, differential swings and tank capacitances at tt that the schematic check compares with and starts from, and the off bank's capacitance at band 4's top at every corner, which the off-state bench compares with |
 | `lo4band_spiral_ladder.spice` | the spiral's ladder model from `decor spiral` |
 | `xschem/` | the schematics and symbols of the five cells, `lo4band_dut.sym` for testbenches and `lo4band_cap_var.sym` |
 | `devices/` | the characterisation's decks, logs and `devices.tcl` |
@@ -68,8 +68,8 @@ A plan holds comments and `set name value` lines only. DECOR checks each line be
 | ibias, headroom_guard | 100u, 50m | reference current and the tail's guard above vdsat |
 | core_wiring, tank_wiring | 40f, 20f | wiring capacitance across the tank for the core and for the rest |
 | load_max | 40f | load on each output at vtune_hi |
-| bias | 1.0 | vbias |
-| coupling_ratio | 3 | coupling MIM over the varactor's largest capacitance |
+| bias | 1.0 | vbias, the varactor gates' and the off switch nodes' bias |
+| gate_resistance | 1M | each varactor gate's resistor to vbias |
 | varactor_l, switch_l | 0.18u, 0.15u | channel lengths |
 | spiral_l_min, spiral_l_max, spiral_outer_max, spiral_space | 3n, 8n, 300u, 2u | spiral search range |
 
@@ -88,100 +88,178 @@ DECOR characterises the unit devices at each corner in one ngspice deck per corn
 | nfet_01v8 switch | Ron, and off-state drain-source, drain-gate and drain-body capacitance |
 | res_xhigh_po at 0.35 um | resistance per length and at the ends |
 
+### The varactor pair's coupling
+
+Before the search, DECOR chooses the coupling MIM per um of varactor as a multiple of the finger's Cmin at tt, from 4 to 40. Band 1 must reach its lower edge on the slowest corner's Cmax and band 4 its upper edge on the fastest corner's Cmin (finding 29), so the figure to raise is the ratio of the pair's side capacitance at vtune_lo at the slowest corner to that at vtune_hi at the fastest, at the plan's swing. A larger coupling raises it until the MIM's own bottom plate on the gate node takes over (finding 34). The gate node carries the bottom plate (Magic's 12.37 aF/um2 and 40.99 aF/um of met3, 0.88 % of a 30 um unit), the kit's 0.15 fF per finger outside VM, and 0.64 fF per finger of gate bars over the n-well from the extracted varactor cell (guide *lo4band varactor cell*). For lo4band the best is 18 times Cmin, with a ratio of 1.64.
+
 ### Unknowns and rows
 
-The search tries 106 spirals (3 to 5 turns, 180 um to 300 um outer, 10 um to 20 um wide, with and without met4 strapping) whose L lies in the plan's range, up to 40 core sizes with the tail at the most fingers, in steps of 8 so that the layout can split it evenly, that keep the supply current inside 4 mA and the headroom line at every corner, and branch switches from 8 to 48 fingers. It ranks the spirals with a reference core, tries every core with the two best spirals, and refines the switches of the three best designs.
+The search tries 106 spirals (3 to 5 turns, 180 um to 300 um outer, 10 um to 20 um wide, with and without met4 strapping) whose L lies in the plan's range, up to 40 core sizes with the tail at the most fingers, in steps of 8 so that the layout can split it evenly, that keep the supply current inside 4 mA and the headroom line at every corner, and switches of 8 to 48 fingers for each branch. It ranks the spirals with a reference core, tries every core with the two best spirals, and refines the switches of the three best designs one branch at a time.
 
-For one spiral, core and pair of switches, the capacitances are shared out by a least-cost linear solve. Its unknowns are the always-on varactor's width, each branch's MIM and each branch's varactor width. Each code's capacitance is linear in them at fixed amplitudes. The solve holds both edges of every band at every corner, the lower edge with no load and the upper edge with 40 fF on each output, both with the plan's spread and the MIM capacitance corner that hurts the edge. It also holds the area row. Its cost is the tank loss of band 1 at vtune_lo at the corner with the least swing. The solve is repeated four times, each time with the swings and off-branch capacitances of the last, and the result is rounded to drawn fingers and MIM squares.
+For one spiral, core and set of switches, the capacitances are shared out by a least-cost linear solve. Its unknowns are the varactor pair's width w0, the MIM of each branch, m1 to m3, and a shortfall u. Each code's capacitance is linear in them at fixed amplitudes, and an off branch is held at its last value. The solve holds both edges of every band at every corner, the lower edge with no load and the upper edge with 40 fF on each output, both with the plan's spread at typical MIM, and it holds the area row. Each edge may miss by the fraction u of its capacitance. u costs far more than any loss, so the solve first makes every edge hold as well as it can, sharing any shortfall evenly over the edges that bind, and only then spends the least loss. Its loss is that of band 1 at vtune_lo at the corner with the least swing. The solve runs four times, each time with the swings of the last, and the result is rounded to drawn fingers and MIM squares. The design with the most margin on its worst row is kept.
 
-When no design places the bands at the MIM capacitance corners, the solve drops them, and then the spread, and the budget says which it held. Any design at a stricter level ranks above every design at a looser one.
+When the kept design misses, DECOR asks of the design with the least shortfall whether each band alone can be placed. A band whose step no varactor covers, or none inside the area, fails the command with its name. Otherwise the command writes its outputs with the edge rows unmet.
+
+The kit's MIM corners, 2.231 fF/um2 at cap high and 1.778 at cap low, move every branch together and cannot be held with fixed band bits (finding 28). The solve reports every edge at both and holds none of them.
 
 | row | how DECOR works it |
 |---|---|
-| band edges | 1 / (2 pi sqrt(L C)) with the spiral's total L, the core's capacitance from the device tables plus the plan's wiring, the spiral's graded capacitance, the large-signal varactor capacitance at the state's swing, and the branches on or off |
-| swing | 4/pi x Itail x Rp, with Rp from the spiral's resistance at the band's frequency and the corner's temperature, the varactors' and switches' loss and the pair's gds |
+| band edges | 1 / (2 pi sqrt(L C)) with the spiral's total L, the core's capacitance from the device tables plus the plan's wiring, the spiral's graded capacitance, the varactor pair's large-signal capacitance at the state's swing with its coupling and gate node, the on branches' MIMs, and the off branches as below |
+| off branch | per side the series of its MIM and its switch node's capacitance, halved across the tank. The node holds the switch's drain junction at 0.6 of the device table's single finger (the drawn switch shares its drains), its overlap, 0.70 fF a finger coupled across the switch and counted twice, 0.18 fF a finger to the gate line, the MIM's bottom plate and 8.3 fF of wiring. The bank's tank bars add 7.9 fF a tank node. These constants are fitted to the extracted bank (guide *lo4band bank cell*, section The off bank against the solve) |
+| swing | 4/pi x Itail x Rp, with Rp from the spiral's resistance at the band's frequency and the corner's temperature, the varactors', MIMs', switches' and bias resistors' loss and the pair's gds |
 | loop gain | (gm - gds) / G of the tank alone, the form that the startup row reads |
 | core current | tail current at the corner, plus the reference and the divider |
 | headroom | Vgs,n + Vsg,p + vdsat,tail + 50 mV at or below vdd |
 | off switch nodes | vbias plus and minus the swing coupled onto the node, inside 0 V to 1.95 V |
 | area | spiral outer squared, plus a strip as wide as the spiral holding the core, MIMs and varactors with half as much again around them |
 
+### Fixed capacitance and its bound
+
+For every band the budget gives X, the tank's capacitance less the varactor pair at the edge's tuning end, at the corner where the edge has the least margin, against the bound that the pair leaves there. For band 4 it also gives the bound of the plan's table (*DECOR architecture*, section Budget after the tank cells) for the design's own L, its pair ratio r at tt and the slowest and fastest corners' shares of tt's Cmax and Cmin, all at each band's amplitude.
+
+X at most = C(f4,high) (1 - g) - k_fast Cmin, with Cmin = (C(f1,low) (1 + g) - C(f1,high) (1 - g)) / (r k_slow - k_fast)
+
+With the table's own 4.07 nH, r 2.5, 2 % and the finger's 0.824 and 1.095 it gives 0.450 pF, the table's figure, and test `table-bound` of `tests/size_vco.test` holds it.
+
 ## What it found for lo4band
 
-These figures come from `make sizes`, which ran `bin/decor size vco -plan plans/lo4band.tcl -out build/lo4band -pending signoff/pending`. The solve held the plan's 2 % spread and the MIM capacitance corners.
+These figures come from `make sizes`, which ran `bin/decor size vco -plan plans/lo4band.tcl -out build/lo4band -pending signoff/pending`. No design tried places every band edge at every corner.
 
 | part | size |
 |---|---|
-| spiral | 5 turns, 200 um outer, 12 um wide, 2 um space, met4 strapped, 4.067 nH, 75.2 fF across the tank |
+| spiral | 4 turns, 240 um outer, 15 um wide, 2 um space, met4 strapped, 4.056 nH, 94.3 fF across the tank |
 | core | NMOS 28 x 5 um, PMOS 28 x 5 um, tail 152 x 20 um over 4 x 20 um at L 0.5 um |
-| always-on varactor | 11 x 19 fingers of 4.95 um per side, coupled by 4 MIMs of 26.06 um |
-| branch 0 (b0) | MIM of 2 um (none needed), 14 x 20 fingers of 4.77 um of varactor, 32 x 5 um switch |
-| branch 1 (b1) | MIM of 11.82 um, 19 x 20 fingers of 4.85 um of varactor, 32 x 5 um switch |
-| bias | vbias 1.0 V from 4 over 5 units of res_xhigh_po, about 100 kohm to every biased node |
+| varactor pair | 9 x 19 fingers of 4.81 um per side, coupled by 5 MIMs of 29.21 um (18 times the finger's Cmin), gate resistor of 4 units of 33.91 um |
+| branch t1 | MIM of 14.08 um (405.8 fF) per side, 8 x 5 um switch |
+| branch t2 | MIM of 21.76 um (961.3 fF) per side, 24 x 5 um switch |
+| branch t3 | MIM of 24.90 um (1256.4 fF) per side, 24 x 5 um switch |
+| bias | vbias 1.0 V from 4 over 5 units of res_xhigh_po, about 100 kohm to each switch node and about 1 Mohm to each varactor gate |
 
 | row | limit | worst | where | state |
 |---|---|---|---|---|
-| b1_low_edge | at most 1585 MHz | 1578.8 MHz | ss_cold | holds |
-| b1_high_edge | at least 1715 MHz | 1823.7 MHz | ff_cold | holds |
-| b2_low_edge | at most 1865 MHz | 1777.0 MHz | ss_cold | holds |
-| b2_high_edge | at least 1995 MHz | 2001.1 MHz | ff_cold | holds |
-| b3_low_edge | at most 2085 MHz | 1956.0 MHz | ss_cold | holds |
-| b3_high_edge | at least 2215 MHz | 2217.0 MHz | ff_cold | holds |
-| b4_low_edge | at most 2385 MHz | 2366.6 MHz | ss_cold | holds |
-| b4_high_edge | at least 2515 MHz | 2558.2 MHz | ff_hot | holds |
-| swing | at least 0.8 V | 0.574 V | ff_hot, band 1, vtune_lo | fails |
-| loop_gain | at least 2.5 | 2.019 | ff_hot, band 1, vtune_lo | fails |
-| off switch nodes | 0 V to 1.95 V | 0.130 V and 1.870 V | ss_cold, band 4, vtune_hi | holds |
+| b1_low_edge | at most 1585 MHz | 1628.8 MHz | ss_cold | fails |
+| b1_high_edge | at least 1715 MHz | 1671.3 MHz | ff_hot | fails |
+| b2_low_edge | at most 1865 MHz | 1870.2 MHz | ss_cold | fails |
+| b2_high_edge | at least 1995 MHz | 1944.1 MHz | ff_hot | fails |
+| b3_low_edge | at most 2085 MHz | 2142.5 MHz | ss_cold | fails |
+| b3_high_edge | at least 2215 MHz | 2261.9 MHz | ff_hot | holds |
+| b4_low_edge | at most 2385 MHz | 2302.2 MHz | ss_cold | holds |
+| b4_high_edge | at least 2515 MHz | 2450.8 MHz | ff_hot | fails |
+| swing | at least 0.8 V | 0.789 V | ff_hot, band 1, vtune_lo | fails |
+| loop_gain | at least 2.5 | 3.058 | ff_hot, band 1, vtune_lo | holds |
+| off switch nodes | 0 V to 1.95 V | 0.199 V and 1.801 V | ss_hot, band 4, vtune_hi | holds |
 | core_current | at most 4 mA | 3.815 mA | ff_hot | holds |
 | headroom | at least 0 mV | 3 mV | ss_cold | holds |
-| area | at most 160000 um2 | 159084 um2 | estimate | holds |
+| area | at most 160000 um2 | 110335 um2 | estimate | holds |
 
-The binding row is swing. The swing and loop-gain rows stand open in `signoff/pending`, so the command writes its outputs and reports them as unmet.
+The binding row is b1_low_edge at ss_cold. The edge and swing rows stand open in `signoff/pending`, so the command writes its outputs and reports them as unmet.
 
-| band | corner | lowest fmin (MHz) | highest fmax (MHz) | swing lo/hi (V) | loop gain lo/hi | Idd (mA) | headroom (mV) | binding |
-|---|---|---|---|---|---|---|---|---|
-| 1 | ss_cold | 1578.8 | 1907.6 | 0.899 / 1.294 | 4.75 / 7.73 | 3.378 | 3 | headroom |
-| 1 | tt | 1495.6 | 1871.1 | 0.740 / 1.150 | 3.29 / 5.89 | 3.630 | 220 | swing |
-| 1 | ff_hot | 1437.9 | 1825.8 | 0.574 / 0.917 | 2.02 / 3.79 | 3.815 | 468 | swing |
-| 4 | ss_cold | 2366.6 | 2589.0 | 1.521 / 1.845 | 9.82 / 13.47 | 3.378 | 3 | headroom |
-| 4 | tt | 2287.6 | 2582.1 | 1.316 / 1.692 | 7.19 / 10.86 | 3.630 | 220 | b4_high_edge |
-| 4 | ff_hot | 2207.9 | 2558.2 | 1.030 / 1.366 | 4.51 / 7.30 | 3.815 | 468 | b4_high_edge |
+| band | edge | worst corner | X (pF) | pair (pF) | bound (pF) | margin (fF) |
+|---|---|---|---|---|---|---|
+| 1 | upper | ff_hot | 1.8495 | 0.3422 | at most 1.7393 | -110.2 |
+| 1 | lower | ss_cold | 1.8569 | 0.5449 | at least 1.9915 | -134.6 |
+| 2 | upper | ff_hot | 1.2736 | 0.3462 | at most 1.1920 | -81.6 |
+| 2 | lower | ss_cold | 1.2847 | 0.5371 | at least 1.2948 | -10.1 |
+| 3 | upper | ff_hot | 0.8428 | 0.3538 | at most 0.8941 | +51.3 |
+| 3 | lower | ss_cold | 0.8576 | 0.5305 | at least 0.9352 | -77.6 |
+| 4 | upper | ff_hot | 0.6595 | 0.3597 | at most 0.6082 | -51.4 |
+| 4 | lower | ss_cold | 0.6755 | 0.5267 | at least 0.5935 | +82.1 |
 
-`build/lo4band/budget.md` holds the same table for all four bands and seven corners. At tt and vtune_hi band 4 holds 404.9 fF of core with its 40 fF of wiring, 75.2 fF of spiral, 20 fF of other wiring, 288.0 fF of always-on varactor, 103.3 fF of off branches and 20 fF of load, 911.4 fF in all.
+Band 4's X is largest at ss_hot, 708.4 fF: 438.6 fF of core with its 40 fF of wiring, 94.3 fF of spiral, 20 fF of other wiring, 135.5 fF of off branches with the bank's tank bars and 20 fF of load. With the design's L, r of 1.96 at tt and at each band's amplitude, and the slowest and fastest corners at 0.834 and 1.081 of tt, the plan's table allows 79 fF. The pair's ratio at amplitude, 1.96 at tt and 1.64 from the slowest Cmax to the fastest Cmin, is far below the table's small-signal 2.5, which is finding 29 at work.
 
-### Why the swing row is out of reach here
+At cap low and cap high, which gate nothing, band 1's lower edge reaches 1683.4 MHz and its upper edge 1615.3 MHz, about 100 MHz past each limit, and band 4's upper edge 2444.7 MHz. `build/lo4band/budget.md` holds every table for all bands and corners.
 
-The edges must hold with the varactor's process spread (its largest capacitance moves by about 15 % between ss and ff), the core's capacitance moving by 50 fF over the corners, the MIM corners and the 2 % spread, all at once. Over the seven corners the usable ratio of one varactor's capacitance at vtune_lo to that at vtune_hi is only about 2.1, against 2.9 at tt. Band 1 therefore needs a very wide tuning range, and band 4's fixed capacitance caps L near 4 nH. Most of band 1's capacitance is then varactor, and at ff_hot band 1 tunes down to about 1450 MHz, where the spiral's loss is highest. The worst loss is 4.9 mS in the spiral, 1.7 mS in the varactors and switches and 1.6 mS of pair gds, so Rp is 122 ohm.
+### Why the band edges are out of reach here
 
-`study/size_vco/variants.sh` sizes three variants of the plan with the same device table, each a copy of the plan with one or two keys changed. Their worst figures follow.
+The solve places each edge within about 2.8 % of its limit in frequency, but cannot place them all at once, because the varactor pair's range over the corners and at the bands' amplitudes is too narrow for the window that band 1 needs while band 4 carries the pair's fastest Cmin. The three branches do their part. At tt alone the same plan places every edge (test `solve-not-additive` of `tests/size_vco.test`, on `tests/cases/size_vco/plan_tt.tcl`).
 
-| variant | worst swing | worst loop gain | what binds |
-|---|---|---|---|
-| the plan as committed (coupling_ratio 3, bias 1.0) | 0.574 V | 2.02 | swing, with area 0.6 % inside its row and the off switch nodes at 1.870 V |
-| coupling_ratio 4, bias 1.1 | 0.542 V | 1.83 | swing, with the off switch nodes at 1.937 V |
-| coupling_ratio 3, bias 1.1 | 0.606 V | 2.16 | swing, with the off switch nodes at 1.941 V, 9 mV inside 1.95 V |
-| area_max 1e-6 (no area row) | 0.633 V | 2.28 | swing, at 182864 um2 of area |
+`study/size_vco/variants.sh` sizes variants of the plan with the same device table, each a copy of the plan with one key changed. Their worst figures follow.
 
-A vbias of 1.1 V buys 32 mV of swing at the cost of all but 9 mV of the off switch nodes' stress margin, so the plan keeps 1.0 V, the bias that the architecture gives the off switch nodes. The swing row cannot be met by any spiral, core and bank that the search tries under this plan. It stays open in `signoff/pending` with 0.574 V as the best figure of the solve, and the osc bench on the extracted block has the last word.
+| variant | b1_low_edge at ss_cold (MHz) | b4_high_edge (MHz) | worst swing (V) | binding |
+|---|---|---|---|---|
+| the plan as committed | 1625.8 | 2455.0 | 0.784 | b3_low_edge -2.6 % |
+| bias 0.9 V | 1631.0 | 2447.9 | 0.779 | b3_low_edge -2.9 % |
+| bias 1.1 V | 1624.0 | 2457.4 | 0.794 | b3_low_edge -2.5 %, the off switch nodes at 1.908 V |
+| spread 1 % | 1617.5 | 2467.1 | 0.784 | b3_low_edge -2.1 % |
+| no area row | 1625.8 | 2455.0 | 0.784 | b3_low_edge -2.6 % |
+
+These ran before the solve's off-branch model was fitted to the extracted bank, which moved the committed plan's binding edge from -2.6 % to -2.8 %. The gate bias moves the edges by about 0.2 %, the guard by about 0.5 % per 1 %, and the area row does not bind. The levers that remain are those of the plan's table in Budget after the tank cells: describing functions and the amplitude loop in place of the small-signal swing, a tail that steps down in band 4, a gate bias of its own that tracks the kit's C-V shift, NMOS pair segments switched by the thermometer lines, and the parasitics fitted by `decor calibrate`. They belong to the next change of the solve. Until then the edge rows stay open with the figures above.
 
 ## The schematic check
 
-`make size-check` runs `benches/size_check.tcl -misses tests/known_misses.txt`. It netlists the DECOR-written lo4band with the spiral's ladder, runs a 25 ns transient at tt for each band at vtune_lo with no load and at vtune_hi with 40 fF on each output, and compares the frequency of the last five periods with `predicted.tcl`. Every band oscillates. Three of the eight points lie within 3 % of the prediction and five lie below it by 3.6 % to 8.6 %. Those five are listed in `tests/known_misses.txt`, so the check reports them without failing.
+`make size-check` runs `tclsh benches/size_check.tcl -misses tests/known_misses.txt`. It netlists the DECOR-written lo4band with the spiral's ladder and simulates it at tt and 27 C at eight points, each band at vtune_lo with no load and at vtune_hi with 40 fF on each output. It compares the frequency of each point with `predicted.tcl` and fails when one lies 3 % or more from it, unless `tests/known_misses.txt` lists that point. It also reports the swing against the solve's, without judging it. Give `-out DIR` to write somewhere other than `build/size_check`, and `-only b1_lo,b4_hi` to run some points alone.
 
-| band | end | predicted (MHz) | simulated (MHz) | difference | swing (V) | Idd (mA) |
-|---|---|---|---|---|---|---|
-| 1 | vtune_lo | 1452.8 | 1478.0 | +1.73 % | 1.029 | 3.725 |
-| 1 | vtune_hi | 1909.1 | 1840.6 | -3.59 % | 1.352 | 3.663 |
-| 2 | vtune_lo | 1646.5 | 1664.7 | +1.10 % | 1.126 | 3.712 |
-| 2 | vtune_hi | 2081.8 | 1990.6 | -4.38 % | 1.413 | 3.645 |
-| 3 | vtune_lo | 1816.1 | 1812.4 | -0.20 % | 1.215 | 3.694 |
-| 3 | vtune_hi | 2292.9 | 2147.7 | -6.33 % | 1.485 | 3.617 |
-| 4 | vtune_lo | 2250.2 | 2153.7 | -4.29 % | 1.372 | 3.651 |
-| 4 | vtune_hi | 2614.0 | 2390.6 | -8.55 % | 1.567 | 3.579 |
+### How a point is run
 
-The misses matter for the design and not only for the model. At tt the schematic's upper edges of bands 2, 3 and 4 lie at 1990.6 MHz, 2147.7 MHz and 2390.6 MHz, below the rows' 1995 MHz, 2215 MHz and 2515 MHz. The sized block therefore does not cover bands 2 to 4 in the schematic, although the solve places them with margin. Those band-edge rows stand open in `signoff/pending` until the osc bench measures them on the extracted block.
+The varactor gates sit behind large coupling MIMs and are biased through about 1 Mohm, so each gate settles in several microseconds, far longer than any run. A gate therefore keeps the charge that the start gives it, and the start must give it the charge of the steady state. The check runs each point twice, one ngspice thread each and two runs at once, at a fixed 2 ps step. A 5 ps step would move the frequency by about 7 MHz.
 
-The error grows with the swing. `study/size_vco/run.sh` drives the sized core, and then the sized block without its spiral, with a sine across outp and outn at tt, and reads the fundamental's conductance and capacitance.
+| run | length | start | what it gives |
+|---|---|---|---|
+| probe | 4 ns | the operating point, then a 20 ps differential current impulse into outp | the mean of every node behind a MIM on the tank, of its bias, and of the mirror gate ibias, over the last 3 periods |
+| measured | 10 ns | the same impulse, with each such node held during the operating point at its operating-point voltage moved by the probe's offset from its bias, the other way, and each bias held at its operating point | frequency, swing and Idd over the last 5 periods, and the settling checks |
+
+The impulse's charge is the predicted differential capacitance times the predicted differential swing, both from `predicted.tcl`, so the tank starts near its final amplitude while every coupling MIM keeps its operating-point charge. That charge is not what the steady state wants. The swing moves the tank's common mode and the varactor's capacitance is not linear, so with the operating-point charge the gates settle 5 mV to 100 mV below their bias and the on-branch switch nodes up to 90 mV below theirs (the probe offsets in the table below). The probe measures those offsets, and the measured run starts each node that much the other way. The mirror gate ibias settles through its diode in about 8 ns after the tail's step at the start, so the check takes its probe offset off it in the same way, with its operating point as its bias.
+
+The check finds the nodes behind the tank's MIMs in the netlist. Each is the far end of a cap_mim_m3_1 whose other end is outp or outn, and its bias is the node at the end of its chain of resistors. In lo4band these are the two varactor gates, biased from vbias, and the six switch nodes, biased from their branch's driver.
+
+A measured run passes its settling checks when its swing moved less than 1 % and its frequency less than 0.1 % between the last five periods and the five before, when every varactor gate's mean over the measured periods lies less than 20 mV from its bias's, and when every switch node's lies less than 50 mV from its bias's. A run that fails any of them fails the check, whether or not the point is listed.
+
+The check fails with one line when `predicted.tcl` lacks a key, gives a band twice or not at all, gives a code that is not the band's, or gives a value that is not a plain positive number. A swing above twice the supply or a capacitance above 100 pF fails as well, since it is in the wrong unit.
+
+### What it found for lo4band
+
+These figures come from `tclsh benches/size_check.tcl -misses tests/known_misses.txt -out build/size_check_impulse` on the sizes that `make sizes` wrote with the three MIM branches. Six of the eight points lie within 3 % of the prediction. Band 3 and band 4 at vtune_hi lie 3.02 % and 4.19 % below it, and `tests/known_misses.txt` lists both, so the check reports them without failing.
+
+| band | end | predicted (MHz) | simulated (MHz) | difference | predicted swing (V) | swing (V) | swing difference | Idd (mA) |
+|---|---|---|---|---|---|---|---|---|
+| 1 | vtune_lo | 1578.6 | 1582.6 | +0.25 % | 0.969 | 1.211 | +25.0 % | 3.705 |
+| 1 | vtune_hi | 1698.0 | 1693.3 | -0.28 % | 1.081 | 1.318 | +21.9 % | 3.679 |
+| 2 | vtune_lo | 1801.3 | 1794.2 | -0.39 % | 1.105 | 1.298 | +17.4 % | 3.681 |
+| 2 | vtune_hi | 1977.2 | 1947.3 | -1.51 % | 1.280 | 1.433 | +12.0 % | 3.640 |
+| 3 | vtune_lo | 2055.8 | 2033.8 | -1.07 % | 1.242 | 1.363 | +9.7 % | 3.659 |
+| 3 | vtune_hi | 2312.6 | 2242.6 | -3.02 % | 1.503 | 1.533 | +2.0 % | 3.593 |
+| 4 | vtune_lo | 2191.1 | 2157.0 | -1.55 % | 1.317 | 1.393 | +5.7 % | 3.648 |
+| 4 | vtune_hi | 2498.5 | 2393.7 | -4.19 % | 1.641 | 1.585 | -3.4 % | 3.562 |
+
+| band | end | probe gate offset (mV) | probe switch-node offset (mV) | gate offset (mV) | switch-node offset (mV) |
+|---|---|---|---|---|---|
+| 1 | vtune_lo | -100.2 | -92.0 | -1.5 | -9.4 |
+| 1 | vtune_hi | -83.3 | -75.2 | -3.6 | -6.4 |
+| 2 | vtune_lo | -78.8 | -69.6 | -1.9 | -12.9 |
+| 2 | vtune_hi | -49.5 | -43.7 | -2.9 | -7.5 |
+| 3 | vtune_lo | -61.2 | -51.9 | -1.7 | -10.0 |
+| 3 | vtune_hi | -19.9 | -16.2 | -0.2 | -1.7 |
+| 4 | vtune_lo | -52.7 | -41.0 | -1.4 | -8.4 |
+| 4 | vtune_hi | -4.5 | +0.6 | +2.0 | +1.8 |
+
+Each offset is the largest of its kind at that point. The probe's are what a start with the operating-point charge leaves, and the measured run's are what the check judges.
+
+The schematic's swing lies 10 % to 25 % above the solve's in bands 1 and 2 and within 6 % in bands 3 and 4. The architecture expects the schematic check to hold the swing within 10 %. This check reports the swing only, so four points outside 10 % fail nothing here.
+
+At tt the schematic's upper edges of bands 1, 2 and 4 lie at 1693.3 MHz, 1947.3 MHz and 2393.7 MHz, below the rows' 1715 MHz, 1995 MHz and 2515 MHz, and band 1's lower edge lies 2.4 MHz inside its 1585 MHz row. The band-edge rows stand open in `signoff/pending` until the osc bench measures them on the extracted block.
+
+### Against the earlier start
+
+The check used to run each point once for 25 ns from a 1 mA, 100 ps differential kick, with the kit's models read through a `.lib` line. The table compares that bench, as committed at fb4b4c5, with the present one at every point. It ran with `-sizes` on a copy of the same sizes whose `predicted.tcl` had its swing, capacitance and off_bank lines taken out, since that bench knew no such keys.
+
+| band | end | 25 ns from the kick (MHz) | present (MHz) | difference | swing, kick (V) | swing, present (V) | difference |
+|---|---|---|---|---|---|---|---|
+| 1 | vtune_lo | 1593.9 | 1582.6 | -0.71 % | 1.211 | 1.211 | 0.0 % |
+| 1 | vtune_hi | 1696.0 | 1693.3 | -0.16 % | 1.328 | 1.318 | -0.8 % |
+| 2 | vtune_lo | 1806.9 | 1794.2 | -0.70 % | 1.296 | 1.298 | +0.2 % |
+| 2 | vtune_hi | 1951.3 | 1947.3 | -0.20 % | 1.442 | 1.433 | -0.6 % |
+| 3 | vtune_lo | 2048.2 | 2033.8 | -0.70 % | 1.361 | 1.363 | +0.1 % |
+| 3 | vtune_hi | 2245.4 | 2242.6 | -0.12 % | 1.537 | 1.533 | -0.3 % |
+| 4 | vtune_lo | 2171.7 | 2157.0 | -0.68 % | 1.390 | 1.393 | +0.2 % |
+| 4 | vtune_hi | 2393.7 | 2393.7 | 0.00 % | 1.586 | 1.585 | -0.1 % |
+
+The swings agree within 1 %. The frequencies agree within 0.2 % at vtune_hi and lie about 0.7 % lower at vtune_lo. The kick grows the oscillation in a few nanoseconds, also far faster than the gates' time constant, so it leaves the same operating-point charge as an uncorrected impulse, and the probe offsets above show what that charge leaves. At vtune_lo the gates then sit 50 mV to 100 mV below their bias, their gate-to-well voltage is that much lower, and the varactors hold less capacitance than they do in the steady state. The earlier bench therefore read the vtune_lo points about 0.7 % high, and band 1's lower edge about 11 MHz high.
+
+Run two at once on this project's 8-core machine, shared with other work, the earlier bench took 132.8 s for the eight points (`tclsh benches/size_check.tcl` at fb4b4c5, as above) and the present one 67.1 s (the command above). A point costs about 33 s of one core against about 17 s. The saving comes from two changes. The decks include the lines of the kit's tt section instead of a `.lib` line naming `sky130.lib.spice`. That loads in about 2 s instead of 13.7 s, and `print all` after an op gives the same operating point to seven digits both ways. And the transient is 14 ns in two runs instead of 25 ns in one. `.options klu` did not help. Band 1's deck at vtune_lo, run for 10 ns by `ngspice -b deck.spice` twice each way, took 8.3 s and 8.9 s of transient time with KLU against 8.8 s and 9.0 s with ngspice's default solver, so the decks keep the default.
+
+### Where the error grows
+
+These figures were made on the sizes before the bank became three MIM branches and were not run again since. `study/size_vco/run.sh` drives the sized core, and then the sized block without its spiral, with a sine across outp and outn at tt, and reads the fundamental's conductance and capacitance.
 
 | amplitude (V) | core -G (mS) | core C (pF) | block without spiral, band 4, vtune_hi, C (pF) |
 |---|---|---|---|
@@ -191,7 +269,7 @@ The error grows with the swing. `study/size_vco/run.sh` drives the sized core, a
 | 1.2 | 3.6 | 0.378 | 0.755 |
 | 1.5 | 2.2 | 0.437 | 0.851 |
 
-At band 4's swing of about 1.5 V the block presents about 0.11 pF more than its small-signal capacitance, and the core accounts for about 0.06 pF of it. The rest of the gap to the simulated frequency comes from the harmonics of the voltage-limited waveform. The solve takes the core's small-signal capacitance, which is why it predicts high where the swing is large. The same drive shows where the swing model stands. The core's -G(A) meets band 1's tank loss at tt (about 5.1 mS) near 1.0 V, close to the 1.029 V that the schematic check measures, while 4/pi x Itail x Rp gives 0.740 V. A solve on the core's describing function would predict both better. It is not written yet.
+At band 4's swing of about 1.5 V that block presented about 0.11 pF more than its small-signal capacitance, and the core accounted for about 0.06 pF of it, so a solve on small-signal capacitance predicted high where the swing was large. Both present misses also lie at the largest swings, but no run has yet shown whether the same capacitance explains them.
 
 ## Second methods
 
@@ -201,11 +279,15 @@ At band 4's swing of about 1.5 V the block presents about 0.11 pF more than its 
 | spiral capacitance across the tank | resonance of its 32-section ladder with 1.1 pF | within 5 % | `second-spiral-ladder` in `tests/size_vco.test` |
 | large-signal varactor capacitance | a transient of one 5 um finger at -0.29 V with 0.6 V of drive at 2.4 GHz | 3.15 fF from the tables against 3.29 fF | a run outside the tests |
 | least-cost solve | a two-unknown case with a known optimum, an infeasible case and a just-feasible case | exact | `solve-*` in `tests/size_vco.test` |
-| frequencies and swing | the schematic check above | five of eight points outside 3 %, listed misses | `make size-check` |
+| band 4's bound on X | the plan's table at 4.07 nH, r 2.5 and 2 % | 0.450 pF both ways | `table-bound` in `tests/size_vco.test` |
+| off bank across the tank | `make bank-off` on the extracted bank at ff_hot | 128.78 fF extracted against 125.73 fF, +2.4 %, inside the bench's 5 % | `make bank-off` |
+| coupling ratio | finding 34's best coupling of about 15 times Cmin | 18 times, with the gate bars over the well on the gate node | a run of `make sizes` |
+| frequencies and swing | the schematic check above | two of eight frequencies outside 3 %, listed misses; the swing is reported and not judged | `make size-check` |
 
 ## Limits
 
 - The solve uses the core's small-signal capacitance and the 4/pi x Itail x Rp swing. The schematic check shows the error this leaves.
-- The n-well of a branch varactor sits on an internal node of the branch, and its area capacitance, which Magic extracts and no model holds, is not counted.
+- The off branch's layout terms, the gate node's gate bars and the bottom plate's share are constants fitted to one extraction each. The calibration of a later change fits them per node from the extracted cells.
+- Magic puts about 4.4 % of each bank MIM beside it, from the met4 strap over the met3 plate. An on branch carries it whole in any bench on the extraction, and the solve does not.
 - The area is an estimate from device areas. The layout measures it.
 - The bias divider draws about 5 uA, taken from typical res_xhigh_po. Its spread over the corners is not in the core-current row yet.
