@@ -42,7 +42,7 @@ Findings 15 to 21 were raised against the plan as it was changed for those five 
      - In code 00 the switch nodes float, swing below ground at ff and 125 C, and turn the off switch on at the peaks. That adds capacitance and loss that only a transient shows, and b4_fmax falls past its margin.
      - Misses b4_high_edge
      - A high-value resistor gives every switch node a DC path, to vss when its switch is on. Band 4 is sized from the large-signal osc bench. Finding 14 replaces vdd as the off-state bias with about 1.0 V.
-     - The osc bench's b4_high_edge at ff_hot (``lo4band:spec:b4_high_edge``). The one-branch off-state transient at ff and 125 C is ``case5_switch.spice`` of ``study/review2/run.sh``, whose node trough stays at 1.28 V (1.8 V bias) or 0.49 V (1.0 V bias). On the extracted bank, ``make bank-off`` runs ``benches/bank_off.tcl`` at ff_hot with 0.6 V a side: the least switch node is 0.518 V and the off bank adds 0.21 fF at most, against limits of -0.1 V and 2 fF (``tests/bank_off.test`` holds the cases just past each limit).
+     - The osc bench's b4_high_edge at ff_hot (``lo4band:spec:b4_high_edge``). The one-branch off-state transient at ff and 125 C is ``case5_switch.spice`` of ``study/review2/run.sh``, whose node trough stays at 1.28 V (1.8 V bias) or 0.49 V (1.0 V bias). On the extracted bank of three MIM branches, ``make bank-off`` runs ``benches/bank_off.tcl`` at ff_hot with 0.6 V a side: the least switch node is 0.449 V and the off bank adds 0.32 fF, against limits of -0.1 V and 2 fF (``tests/bank_off.test`` holds the cases just past each limit). ``make bank-op`` holds every off switch node of the schematic between 0.8 V and 1.2 V at the seven corners.
    * - 5
      - A bench deck netlisted for CACE would carry model lines, CACE tokens or xschem's own lo4band subcircuit. ngspice then either stops on the parameter mismatch or keeps whichever lo4band comes first.
      - Blocks every row
@@ -273,7 +273,7 @@ Drawing and extracting the varactor, bank and spiral cells found these. The guid
      - The extracted bank in the off state puts 669 fF across the tank at ff_hot and vtune 0.4 V, against 82 fF in the schematic. The branch varactors' n-well junction on the floating well nodes gives 239 fF of it, the gate and switch nodes' plates and wiring 158 fF, the other extracted capacitors 101 fF and the per-finger devices of the extraction 89 fF. Band 4's whole tank may hold only 0.985 pF at its top edge.
      - Misses band 4's rows
      - None in that layout, since the well's junction is its area. The bank is redrawn without varactors (finding 22): three MIM branches, t1, t2 and t3, with nfet_01v8 switches only, so no varactor gate or well floats in any state.
-     - ``make bank-off`` (``benches/bank_off.tcl``) on the extracted new bank, with all branches off at band 4's top, whose capacitance must lie within 5 % of the solve's off-bank capacitance. ``study/bank_off/breakdown.tcl`` for the old bank's figures. The band-4 edge rows on the extracted block (``lo4band:spec:b4_low_edge``, ``lo4band:spec:b4_high_edge``).
+     - ``make bank-off`` (``benches/bank_off.tcl``) on the extracted new bank, with all branches off at band 4's top, whose capacitance must lie within 5 % of the solve's off-bank capacitance. ``study/bank_off/breakdown.tcl``, which breaks the extracted off bank down by node and term. The band-4 edge rows on the extracted block (``lo4band:spec:b4_low_edge``, ``lo4band:spec:b4_high_edge``).
    * - T-3
      - A dummy MIM whose plates are tied only to each other leaves a node that only capacitors reach. ngspice's operating point of the extracted bank then fails on a singular matrix, and its gmin and source stepping fail.
      - Blocks every bench of the extracted bank
@@ -284,4 +284,13 @@ Drawing and extracting the varactor, bank and spiral cells found these. The guid
      - Costs CI time
      - The off-state bench sets ``.options klu``, about 25 times faster on the same deck, and a 5 ps step, since its drive frequency is fixed. The bench takes 264 s on two runs at a time.
      - The CI time of every landing. The osc bench will meet the same netlist in the block (``unbuilt:cell:lo4band``).
-
+   * - T-5
+     - The first extraction of the bank of three MIM branches held 128.29 fF across the tank with every branch off at ff_hot, against 94.13 fF in the solve, 36 % more. The drain and source straps of each switch couple 0.70 fF a finger straight across it, which counts twice because the two switch nodes move in antiphase (+32.8 fF). Each node's wiring, resistor and gate-line coupling add 12.5 fF more than the solve's 2 fF, and the tank bars 4 fF, while the drawn switch's shared drains hold 17 fF less junction than the device table's single finger.
+     - Misses band 4's rows
+     - The switch is redrawn with its drain and source collectors on opposite sides and its met1 straps shortened, which cuts the coupling across it by a third. The solve's off-branch model carries each term as a constant fitted to the extraction, and now gives 125.73 fF against 128.78 fF extracted (+2.4 %).
+     - ``make bank-off``, whose check against the solve's off bank holds 5 %, with ``tests/bank_off.test`` just inside and outside 5 % both ways. ``study/bank_off/breakdown.tcl`` for the terms. The guide *lo4band bank cell*, section The off bank against the solve.
+   * - T-6
+     - Magic extracts about 4.4 % of each MIM as wiring beside it, from the met4 strap over the met3 plate (18, 42 and 55 fF on the three branches, 370 fF on each coupling side of the varactor pair). The varactor pair's gate node also holds 0.64 fF a finger of gate bars over the n-well, which the solve first left out.
+     - Moves bands 1 to 3 in benches on the extraction
+     - The gate bars are counted on the gate node in the solve, which then chose a coupling of 18 times the finger's Cmin. The capacitance beside the MIM is not in the solve, since it is Magic's and the parasitic table that ``decor calibrate`` is to fit from the extracted cells is its place.
+     - The band-edge rows on the extracted block (``lo4band:spec:b1_low_edge`` to ``lo4band:spec:b3_high_edge``) and the extracted varactor cell (guide *lo4band varactor cell*).

@@ -177,13 +177,13 @@ The solve places each edge within about 2.8 % of its limit in frequency, but can
 
 | variant | b1_low_edge at ss_cold (MHz) | b4_high_edge (MHz) | worst swing (V) | binding |
 |---|---|---|---|---|
-| the plan as committed | 1625.8 | 2455.0 | 0.784 | b3_low_edge -2.6 % |
-| bias 0.9 V | 1631.0 | 2447.9 | 0.779 | b3_low_edge -2.9 % |
-| bias 1.1 V | 1624.0 | 2457.4 | 0.794 | b3_low_edge -2.5 %, the off switch nodes at 1.908 V |
-| spread 1 % | 1617.5 | 2467.1 | 0.784 | b3_low_edge -2.1 % |
-| no area row | 1625.8 | 2455.0 | 0.784 | b3_low_edge -2.6 % |
+| the plan as committed | 1628.8 | 2450.8 | 0.789 | b1_low_edge -2.8 % |
+| bias 0.9 V | 1633.5 | 2445.1 | 0.783 | b3_low_edge -3.1 % |
+| bias 1.1 V | 1627.1 | 2453.2 | 0.783 | b3_low_edge -2.7 %, the off switch nodes at 1.846 V |
+| spread 1 % | 1620.2 | 2462.9 | 0.788 | b3_low_edge -2.2 % |
+| no area row | 1628.8 | 2450.8 | 0.789 | b1_low_edge -2.8 % |
 
-These ran before the solve's off-branch model was fitted to the extracted bank, which moved the committed plan's binding edge from -2.6 % to -2.8 %. The gate bias moves the edges by about 0.2 %, the guard by about 0.5 % per 1 %, and the area row does not bind. The levers that remain are those of the plan's table in Budget after the tank cells: describing functions and the amplitude loop in place of the small-signal swing, a tail that steps down in band 4, a gate bias of its own that tracks the kit's C-V shift, NMOS pair segments switched by the thermometer lines, and the parasitics fitted by `decor calibrate`. They belong to the next change of the solve. Until then the edge rows stay open with the figures above.
+The gate bias moves the edges by about 0.2 %, the guard by about 0.6 % per 1 %, and the area row does not bind. The levers that remain are those of the plan's table in Budget after the tank cells: describing functions and the amplitude loop in place of the small-signal swing, a tail that steps down in band 4, a gate bias of its own that tracks the kit's C-V shift, NMOS pair segments switched by the thermometer lines, and the parasitics fitted by `decor calibrate`. They belong to the next change of the solve. Until then the edge rows stay open with the figures above.
 
 ## The schematic check
 
