@@ -282,7 +282,7 @@ Drawing and extracting the varactor, bank and spiral cells found these. The guid
    * - T-4
      - ngspice's default sparse solver takes about 2.5 s a time point on the extracted bank, whose 1,320 varactor fingers each bring their own instance.
      - Costs CI time
-     - The off-state bench sets ``.options klu``, about 25 times faster on the same deck, and a 5 ps step, since its drive frequency is fixed. The bench takes 264 s on two runs at a time.
+     - The off-state bench sets ``.options klu``, about 25 times faster on the same deck, and a 5 ps step, since its drive frequency is fixed. The bench took 264 s on two runs at a time on that bank. The bank of three MIM branches holds no varactor, and the bench takes about 3 s on it.
      - The CI time of every landing. The osc bench will meet the same netlist in the block (``unbuilt:cell:lo4band``).
    * - T-5
      - The first extraction of the bank of three MIM branches held 128.29 fF across the tank with every branch off at ff_hot, against 94.13 fF in the solve, 36 % more. The drain and source straps of each switch couple 0.70 fF a finger straight across it, which counts twice because the two switch nodes move in antiphase (+32.8 fF). Each node's wiring, resistor and gate-line coupling add 12.5 fF more than the solve's 2 fF, and the tank bars 4 fF, while the drawn switch's shared drains hold 17 fF less junction than the device table's single finger.

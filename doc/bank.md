@@ -358,8 +358,8 @@ DRC, LVS and extraction pass, and LVS matches the schematic with each driver PMO
 
 | figure | value | source |
 |---|---|---|
-| area | 12,616 um2, 130.2 um by 96.9 um | `signoff run build/proto/bank.toml --only drc,lvs,pex`, lo4band_bank.area_um2 |
-| wiring capacitance | 612.6 fF | the same run, lo4band_bank.wiring_fF |
+| area | 12,616 um2, 130.2 um by 96.9 um, and 12,750 um2 on the sizes of the off-state bench's Results | `signoff run build/proto/bank.toml --only drc,lvs,pex`, lo4band_bank.area_um2, and `make test`'s `signoff run signoff/lo4band.toml` |
+| wiring capacitance | 612.6 fF, and 618.8 fF on those sizes | the same two runs, lo4band_bank.wiring_fF |
 | Magic errors | 0 | the drawing command |
 | guard rings | 6 closed rings, every gate inside its own ring's met1 loop | `checks/structure.py` as above |
 | MIM units | 12 in 3 rows, a dummy at both ends of each row | `checks/structure.py` as above |

@@ -208,35 +208,35 @@ The check fails with one line when `predicted.tcl` lacks a key, gives a band twi
 
 ### What it found for lo4band
 
-These figures come from `tclsh benches/size_check.tcl -misses tests/known_misses.txt -out build/size_check_impulse` on the sizes that `make sizes` wrote with the three MIM branches. Six of the eight points lie within 3 % of the prediction. Band 3 and band 4 at vtune_hi lie 3.02 % and 4.19 % below it, and `tests/known_misses.txt` lists both, so the check reports them without failing.
+These figures come from `make size-check` in a clean clone of the project run through `.ci/run` on 2 cores, on the sizes that `make sizes` wrote with the three MIM branches and the fitted off-branch model. Seven of the eight points lie within 3 % of the prediction. Band 4 at vtune_hi lies 3.29 % below it, and `tests/known_misses.txt` lists it, so the check reports it without failing.
 
 | band | end | predicted (MHz) | simulated (MHz) | difference | predicted swing (V) | swing (V) | swing difference | Idd (mA) |
 |---|---|---|---|---|---|---|---|---|
-| 1 | vtune_lo | 1578.6 | 1582.6 | +0.25 % | 0.969 | 1.211 | +25.0 % | 3.705 |
-| 1 | vtune_hi | 1698.0 | 1693.3 | -0.28 % | 1.081 | 1.318 | +21.9 % | 3.679 |
-| 2 | vtune_lo | 1801.3 | 1794.2 | -0.39 % | 1.105 | 1.298 | +17.4 % | 3.681 |
-| 2 | vtune_hi | 1977.2 | 1947.3 | -1.51 % | 1.280 | 1.433 | +12.0 % | 3.640 |
-| 3 | vtune_lo | 2055.8 | 2033.8 | -1.07 % | 1.242 | 1.363 | +9.7 % | 3.659 |
-| 3 | vtune_hi | 2312.6 | 2242.6 | -3.02 % | 1.503 | 1.533 | +2.0 % | 3.593 |
-| 4 | vtune_lo | 2191.1 | 2157.0 | -1.55 % | 1.317 | 1.393 | +5.7 % | 3.648 |
-| 4 | vtune_hi | 2498.5 | 2393.7 | -4.19 % | 1.641 | 1.585 | -3.4 % | 3.562 |
+| 1 | vtune_lo | 1584.2 | 1587.0 | +0.18 % | 0.972 | 1.215 | +25.1 % | 3.704 |
+| 1 | vtune_hi | 1694.5 | 1689.9 | -0.27 % | 1.075 | 1.315 | +22.3 % | 3.680 |
+| 2 | vtune_lo | 1810.6 | 1805.5 | -0.28 % | 1.112 | 1.307 | +17.5 % | 3.679 |
+| 2 | vtune_hi | 1973.4 | 1949.1 | -1.23 % | 1.274 | 1.434 | +12.6 % | 3.640 |
+| 3 | vtune_lo | 2063.4 | 2050.7 | -0.62 % | 1.250 | 1.375 | +10.0 % | 3.656 |
+| 3 | vtune_hi | 2299.4 | 2247.3 | -2.27 % | 1.492 | 1.534 | +2.8 % | 3.592 |
+| 4 | vtune_lo | 2210.4 | 2188.7 | -0.98 % | 1.338 | 1.411 | +5.4 % | 3.641 |
+| 4 | vtune_hi | 2495.7 | 2413.7 | -3.29 % | 1.646 | 1.596 | -3.0 % | 3.557 |
 
 | band | end | probe gate offset (mV) | probe switch-node offset (mV) | gate offset (mV) | switch-node offset (mV) |
 |---|---|---|---|---|---|
-| 1 | vtune_lo | -100.2 | -92.0 | -1.5 | -9.4 |
-| 1 | vtune_hi | -83.3 | -75.2 | -3.6 | -6.4 |
-| 2 | vtune_lo | -78.8 | -69.6 | -1.9 | -12.9 |
-| 2 | vtune_hi | -49.5 | -43.7 | -2.9 | -7.5 |
-| 3 | vtune_lo | -61.2 | -51.9 | -1.7 | -10.0 |
-| 3 | vtune_hi | -19.9 | -16.2 | -0.2 | -1.7 |
-| 4 | vtune_lo | -52.7 | -41.0 | -1.4 | -8.4 |
-| 4 | vtune_hi | -4.5 | +0.6 | +2.0 | +1.8 |
+| 1 | vtune_lo | -99.8 | -91.8 | -1.4 | -9.1 |
+| 1 | vtune_hi | -84.4 | -76.4 | -3.6 | -6.4 |
+| 2 | vtune_lo | -77.3 | -68.1 | -1.7 | -12.6 |
+| 2 | vtune_hi | -49.8 | -44.0 | -2.9 | -7.5 |
+| 3 | vtune_lo | -59.0 | -50.5 | -1.5 | -9.5 |
+| 3 | vtune_hi | -20.0 | -16.6 | -0.2 | -1.7 |
+| 4 | vtune_lo | -49.0 | -37.4 | -1.0 | -7.4 |
+| 4 | vtune_hi | -2.2 | +2.5 | +2.3 | +2.4 |
 
 Each offset is the largest of its kind at that point. The probe's are what a start with the operating-point charge leaves, and the measured run's are what the check judges.
 
-The schematic's swing lies 10 % to 25 % above the solve's in bands 1 and 2 and within 6 % in bands 3 and 4. The architecture expects the schematic check to hold the swing within 10 %. This check reports the swing only, so four points outside 10 % fail nothing here.
+The schematic's swing lies 12 % to 25 % above the solve's in bands 1 and 2, 10 % at band 3's vtune_lo and within 6 % elsewhere. The architecture expects the schematic check to hold the swing within 10 %. This check reports the swing only, so four points outside 10 % fail nothing here.
 
-At tt the schematic's upper edges of bands 1, 2 and 4 lie at 1693.3 MHz, 1947.3 MHz and 2393.7 MHz, below the rows' 1715 MHz, 1995 MHz and 2515 MHz, and band 1's lower edge lies 2.4 MHz inside its 1585 MHz row. The band-edge rows stand open in `signoff/pending` until the osc bench measures them on the extracted block.
+At tt the schematic's upper edges of bands 1, 2 and 4 lie at 1689.9 MHz, 1949.1 MHz and 2413.7 MHz, below the rows' 1715 MHz, 1995 MHz and 2515 MHz, and band 1's lower edge lies 2.0 MHz past its 1585 MHz row. The band-edge rows stand open in `signoff/pending` until the osc bench measures them on the extracted block.
 
 ### Against the earlier start
 
@@ -282,7 +282,7 @@ At band 4's swing of about 1.5 V that block presented about 0.11 pF more than it
 | band 4's bound on X | the plan's table at 4.07 nH, r 2.5 and 2 % | 0.450 pF both ways | `table-bound` in `tests/size_vco.test` |
 | off bank across the tank | `make bank-off` on the extracted bank at ff_hot | 128.78 fF extracted against 125.73 fF, +2.4 %, inside the bench's 5 % | `make bank-off` |
 | coupling ratio | finding 34's best coupling of about 15 times Cmin | 18 times, with the gate bars over the well on the gate node | a run of `make sizes` |
-| frequencies and swing | the schematic check above | two of eight frequencies outside 3 %, listed misses; the swing is reported and not judged | `make size-check` |
+| frequencies and swing | the schematic check above | one of eight frequencies outside 3 %, a listed miss; the swing is reported and not judged | `make size-check` |
 
 ## Limits
 

@@ -10,8 +10,8 @@ The coupling is sized against the gate node's own capacitance, at about 15 times
 
 | part | per side, as sized today | connection |
 |---|---|---|
-| coupling MIMs CG1 to CG5 | 5 cap_mim_m3_1 of 29.1 um by 29.1 um | top plate on outp (outn), bottom plate on the gate node gp (gn) |
-| varactors CV1 to CV10 | 10 cap_var_lvt of 20 fingers of 4.9 um at L 0.18 um | gate on gp (gn), n-well on vtune, substrate on vss |
+| coupling MIMs CG1 to CG5 | 5 cap_mim_m3_1 of 29.21 um by 29.21 um | top plate on outp (outn), bottom plate on the gate node gp (gn) |
+| varactors CV1 to CV9 | 9 cap_var_lvt of 19 fingers of 4.81 um at L 0.18 um | gate on gp (gn), n-well on vtune, substrate on vss |
 | gate resistors RG1 to RG4 | 4 res_xhigh_po of 0.35 um by 33.91 um in series | from gp (gn) through gp1, gp2 and gp3 (gn1, gn2, gn3) to vbias, body on vss |
 
 The sizes come from `build/lo4band/sizes.tcl`, which `make sizes` writes.
@@ -63,32 +63,32 @@ vbias runs on met2 along the bottom of the cell and vtune on met3 just above it,
 
 ## Checks
 
-LVS and extraction pass on the cell. Magic's full rules report "All taps must be contacted (licon.16)" on every varactor gate, 400 of them today, and they do the same on the kit's own varactor from its device generator, while the kit's KLayout deck reports nothing on the cell. That item stands open in `signoff/pending` with a reason that starts with "tool:". `checks/magic_drc.sh` stands in for it, and passes a cell only when every Magic error is licon.16 and lies wholly on a varactor gate.
+LVS and extraction pass on the cell. Magic's full rules report "All taps must be contacted (licon.16)" on every varactor gate, 342 of them today, and they do the same on the kit's own varactor from its device generator, while the kit's KLayout deck reports nothing on the cell. That item stands open in `signoff/pending` with a reason that starts with "tool:". `checks/magic_drc.sh` stands in for it, and passes a cell only when every Magic error is licon.16 and lies wholly on a varactor gate.
 
 You can run the cell's checks alone with a scratch configuration, `build/proto/varactor.toml`. It holds the include line of `signoff/lo4band.toml`, `name = "lo4band"` so that the open rows of `signoff/pending` apply, and the `[[cell]]` block of lo4band_varactor from the same file. `signoff/lo4band.toml` runs the same checks on this cell among the others.
 
 | figure | value | command |
 |---|---|---|
-| area | 16,327 um2 (317.0 um by 51.5 um) | `signoff run build/proto/varactor.toml --only drc,lvs,pex`, lo4band_varactor.area_um2 |
-| wiring capacitance | 1,564.7 fF | the same run, lo4band_varactor.wiring_fF |
-| LVS | 38 devices and 5 ports match | the same run |
-| DRC | open on licon.16 only, 400 boxes, and no item from the KLayout deck | the same run |
-| Magic errors | 400, all licon.16 on varactor gates, PASS | `sh checks/magic_drc.sh build/lo4band/layout/lo4band_varactor.gds lo4band_varactor` |
-| varactor gates | 2 x 10 x 20 = 400 | the sizes |
+| area | 16,361 um2 | `make test`, whose `signoff run signoff/lo4band.toml` reports lo4band_varactor.area_um2 |
+| wiring capacitance | 1,531.9 fF | the same run, lo4band_varactor.wiring_fF |
+| LVS | every device and the 5 ports match | the same run |
+| DRC | open on licon.16 only, and no item from the KLayout deck | the same run |
+| Magic errors | 342, all licon.16 on varactor gates, PASS | `make magic-drc`, which runs `sh checks/magic_drc.sh build/lo4band/layout/lo4band_varactor.gds lo4band_varactor` |
+| varactor gates | 2 x 9 x 19 = 342 | the sizes |
 
 ### The gate node's capacitance
 
-`signoff extract build/proto/varactor.toml lo4band_varactor` writes the extracted netlist to `build/extracted/lo4band_varactor.spice`. Besides the varactors and the MIMs, it holds these capacitors on each gate node. Both sides carry the same values.
+`signoff extract signoff/lo4band.toml lo4band_varactor` writes the extracted netlist to `build/extracted/lo4band_varactor.spice`. Besides the varactors and the MIMs, it holds these capacitors on each gate node. Both sides carry the same values. The hand figures were worked on the earlier drawing of 10 rows of 20 fingers and 5 MIMs of 29.1 um, which gave 89.5 fF, 127.8 fF and 369.6 fF in the same three rows.
 
 | from gp (gn) to | extracted | hand figure from the drawn geometry |
 |---|---|---|
-| vss | 89.5 fF | 69.9 fF for the MIM row's met3 plate (4,458 um2 at 12.37 aF/um2 and 359.6 um of edge at 40.99 aF/um). The rest is the first gate spine, the stubs and the resistor run outside the n-well |
-| vtune | 127.8 fF | not worked by hand. It is the poly, li and met1 gate bars and the spines over the n-well, about 0.64 fF per finger |
-| outp (outn) | 369.6 fF | 356.6 fF for the met4 strap over the met3 plate (4,244 um2 at 84.03 aF/um2) and its edges |
+| vss | 88.0 fF | 69.9 fF for the MIM row's met3 plate (4,458 um2 at 12.37 aF/um2 and 359.6 um of edge at 40.99 aF/um). The rest is the first gate spine, the stubs and the resistor run outside the n-well |
+| vtune | 111.0 fF | not worked by hand. It is the poly, li and met1 gate bars and the spines over the n-well, 0.65 fF per finger over 171 fingers, and 0.64 fF per finger over the earlier 200 |
+| outp (outn) | 372.2 fF | 356.6 fF for the met4 strap over the met3 plate (4,244 um2 at 84.03 aF/um2) and its edges |
 | vbias, gp1 to gp3, the other side | under 1 fF together | |
 
-Magic's sky130A extraction counts met4 over met3 inside each MIM's outline as well as the MIM device itself. The capm top plate lies between the two metals there, so most of the 369.6 fF from the gate node to its tank node is likely counted twice. It adds about 4 % to the coupling in every bench that runs on the extracted netlist.
+Magic's sky130A extraction counts met4 over met3 inside each MIM's outline as well as the MIM device itself. The capm top plate lies between the two metals there, so most of the 372.2 fF from the gate node to its tank node is likely counted twice. It adds about 4 % to the coupling in every bench that runs on the extracted netlist.
 
-To AC ground the gate node therefore holds about 217 fF of wiring and plate (89.5 fF to vss and 127.8 fF to vtune), beside the kit's 0.15 fF per finger (30 fF a side) and the varactors' own Cmin. The solve of `decor size vco` counts the plate and the kit's 0.15 fF per finger. The gate bars over the n-well are not in it yet, and they are the largest part.
+To AC ground the gate node therefore holds about 199 fF of wiring and plate (88.0 fF to vss and 111.0 fF to vtune), beside the kit's 0.15 fF per finger (26 fF a side) and the varactors' own Cmin. The solve of `decor size vco` counts the plate, the kit's 0.15 fF per finger and 0.64 fF per finger of gate bars over the n-well, the figure of the earlier drawing (guide *decor size vco*, section The varactor pair's coupling).
 
 `tests/tank_layout.test` draws the cell from the copy of the sizes in `tests/cases/tank_layout/sizes.tcl` and from broken copies. It checks that a good drawing reports only licon.16, once per varactor gate, and that a missing, garbled or out-of-range size stops the script.
