@@ -86,23 +86,10 @@ proc bank_off::usage {} {
     return "usage: tclsh benches/bank_off.tcl -netlist FILE ?-predicted FILE? ?-vcm VOLTS? ?-settle PERIODS? ?-measure PERIODS? ?-out DIR? ?-jobs 1|2?\n       tclsh benches/bank_off.tcl -figures FILE ?-predicted FILE?"
 }
 
-# Accept plain decimal numbers only, since Tcl also reads nan and inf as doubles
-proc bank_off::is_number {value} {
-    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
-}
-
-proc bank_off::read_text {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc bank_off::write_file {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
+# Take the shared bench steps from DECOR
+lappend ::auto_path [file join $bank_off::root lib]
+package require decor
+::decor::bench::import bank_off
 
 # Read the command line
 proc bank_off::parse_args {argv} {

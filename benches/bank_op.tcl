@@ -70,23 +70,10 @@ proc bank_op::usage {} {
     return "usage: tclsh benches/bank_op.tcl ?-netlist FILE? ?-sizes DIR? ?-plan FILE? ?-out DIR? ?-jobs 1|2?\n       tclsh benches/bank_op.tcl -figures FILE"
 }
 
-# Accept plain decimal numbers only, since Tcl also reads nan and inf as doubles
-proc bank_op::is_number {value} {
-    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
-}
-
-proc bank_op::read_text {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc bank_op::write_file {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
+# Take the shared bench steps from DECOR
+lappend ::auto_path [file join $bank_op::root lib]
+package require decor
+::decor::bench::import bank_op
 
 # Columns of the figures file after corner and code
 proc bank_op::figure_names {} {

@@ -151,23 +151,8 @@ proc size_check::parse_args {argv} {
     return $options
 }
 
-# Accept plain decimal numbers only, since Tcl also reads nan and inf as doubles
-proc size_check::is_number {value} {
-    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
-}
-
-proc size_check::read_text {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc size_check::write_file {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
+# Take the shared bench steps
+::decor::bench::import size_check
 
 # Read the predicted frequencies, swings and capacitances
 #
