@@ -10,6 +10,9 @@ CI must end within 60 minutes on a 2-core machine (*DECOR architecture*, section
 |---|---|
 | `.ci/run` on 2 cores | 9 min 56 s |
 | `.ci/run` on 6 cores | 9 min 49 s |
+| `.ci/run` on 2 cores, a later clean clone of main alone on the machine, after the benches took their shared steps from `lib/decor/bench.tcl` | 9 min 11 s |
+
+The later run's steps took 34 s, 1 s, 217 s, 1 s, 3 s, 10 s, 4 s, 14 s, 19 s, 67 s, 144 s and 37 s, in the order of the table below.
 
 ## Steps of make test
 
