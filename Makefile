@@ -16,7 +16,7 @@ TANK_SPICE = $(foreach cell,$(TANK_CELLS),$(OUT)/$(cell).spice)
 LAYOUT_PARTS = core varactor bank spiral
 LAYOUT_GDS = $(foreach part,$(LAYOUT_PARTS),$(OUT)/layout/lo4band_$(part).gds)
 
-.PHONY: all build sizes schematics update-schematics netlist layout structure magic-drc spiral-extracted bank-off core-op core-op-extracted size-check study signoff pending test test-tcl test-tank bank-op clean
+.PHONY: levers all build sizes schematics update-schematics netlist layout structure magic-drc spiral-extracted bank-off core-op core-op-extracted calibrate-check size-check study signoff pending test test-tcl test-tank bank-op clean
 
 all: build signoff
 
@@ -30,8 +30,8 @@ SCHEMATICS = $(foreach cell,$(CELLS),$(cell).sch $(cell).sym) lo4band_spiral.sch
 
 sizes: $(OUT)/sizes.tcl
 
-$(OUT)/sizes.tcl: plans/lo4band.tcl signoff/pending $(DECOR_SOURCES)
-	bin/decor size vco -plan plans/lo4band.tcl -out $(OUT) -pending signoff/pending
+$(OUT)/sizes.tcl: plans/lo4band.tcl plans/lo4band_parasitics.tcl signoff/pending $(DECOR_SOURCES)
+	bin/decor size vco -plan plans/lo4band.tcl -parasitics plans/lo4band_parasitics.tcl -out $(OUT) -pending signoff/pending
 
 # Committed schematics
 # The copies under xschem/ must equal what DECOR just wrote; update-schematics copies them over.
@@ -114,6 +114,22 @@ core-op-extracted: build
 	signoff extract signoff/lo4band.toml lo4band_core
 	tclsh benches/core_op.tcl -extracted
 
+# Parasitic table against the extracted cells
+# An extraction newer than its layout is taken as it is, since bank-off and
+# core-op-extracted leave the bank's and the core's just before this target.
+CALIBRATE_CELLS = lo4band_core lo4band_varactor lo4band_bank
+
+calibrate-check: build
+	@for cell in $(CALIBRATE_CELLS); do \
+	    if [ build/extracted/$$cell.spice -nt $(OUT)/layout/$$cell.gds ]; then \
+	        echo "calibrate-check: build/extracted/$$cell.spice is newer than its layout"; \
+	    else \
+	        echo "calibrate-check: extracting $$cell"; \
+	        signoff extract signoff/lo4band.toml $$cell || exit 1; \
+	    fi; \
+	done
+	bin/decor calibrate build/extracted -out $(OUT)/parasitics_refit.tcl -sizes $(OUT)/sizes.tcl -check plans/lo4band_parasitics.tcl
+
 # Sized lo4band at tt, against the solve's frequencies
 size-check: sizes schematics
 	tclsh benches/size_check.tcl -misses tests/known_misses.txt
@@ -122,6 +138,12 @@ size-check: sizes schematics
 study: netlist size-check
 	sh study/review2/run.sh
 	sh study/size_vco/run.sh
+
+# Lever study of the large-signal solve, outside CI
+# It tries each lever of the architecture's table in the solve and takes
+# about 20 minutes, most of it in describing-function tables of its variants.
+levers: sizes
+	tclsh study/levers/levers.tcl -parasitics plans/lo4band_parasitics.tcl
 
 # Sign-off
 # signoff exits 1 on SIGNOFF FAIL and 0 on OPEN; the open list is printed after it.
@@ -145,7 +167,7 @@ test-tank:
 	tclsh tests/all.tcl units.test tank.test fom.test
 
 # Each step is timed, so that CI's log gives the budget of doc/ci_budget.md.
-TEST_STEPS = build spiral-extracted test-tcl structure magic-drc bank-op bank-off core-op core-op-extracted size-check study signoff
+TEST_STEPS = build spiral-extracted test-tcl structure magic-drc bank-op bank-off core-op core-op-extracted calibrate-check size-check study signoff
 
 test:
 	@for step in $(TEST_STEPS); do \

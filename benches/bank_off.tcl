@@ -5,7 +5,7 @@ package require Tcl 8.6
 namespace eval bank_off {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable cell lo4band_bank
-    variable ports {outp outn vbias b0 b1 vdd vss}
+    variable ports {outp outn vbias b0 b1 vdd vss t1 t2 t3}
     variable switch_nodes {a1p a1n a2p a2n a3p a3n}
     variable max_jobs 2
 
@@ -357,7 +357,7 @@ proc bank_off::deck_text {amplitude vcm section netlist_path from to} {
     append text "* transient starts from holds every switch node at its bias.\n"
     append text "Vp outp 0 DC $vcm AC 0.5 0 SIN($vcm $amplitude $frequency 0 0 0)\n"
     append text "Vn outn 0 DC $vcm AC 0.5 180 SIN($vcm -$amplitude $frequency 0 0 0)\n"
-    append text "\nX1 outp outn vbias b0 b1 vdd 0 $cell\n"
+    append text "\nX1 outp outn vbias b0 b1 vdd 0 t1 t2 t3 $cell\n"
     append text "\n.control\n"
     append text "set num_threads=1\n"
     append text "op\n"

@@ -7,7 +7,7 @@ namespace eval bank_op {
     variable cell lo4band
     variable cell_ports {vdd vss ibias vtune b0 b1 outp outn}
     variable bank lo4band_bank
-    variable bank_ports {outp outn vbias b0 b1 vdd vss}
+    variable bank_ports {outp outn vbias b0 b1 vdd vss t1 t2 t3}
     variable ladder lo4band_spiral_ladder
     variable max_jobs 2
 

@@ -5,6 +5,7 @@ package require Tcl 8.6
 namespace eval core_op {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable cell lo4band_core
+    variable cell_ports {vdd vss ibias outp outn t1 t2 t3}
     variable iref 100e-6
     variable headroom_guard 0.050
     variable ac_freqs {1.6e9 2.5e9}
@@ -13,11 +14,25 @@ namespace eval core_op {
     variable pfet sky130_fd_pr__pfet_01v8_lvt
     variable tailfet sky130_fd_pr__pfet_01v8
 
+    # Bands from the lowest up, with the levels of lines t1 to t3 (DECOR
+    # architecture, section The band plan)
+    variable bands {
+        1 {1 1 1}
+        2 {1 1 0}
+        3 {1 0 0}
+        4 {0 0 0}
+    }
+
+    # Current row
+    # The solve's divider draws 5 uA from vdd beside the core (::decor::vco::divider_current).
+    variable divider_default 5e-6
+
     # Figures that every run must print, as echoed by the deck
     variable raw_figures {
         vsup vcm vcmn vtail vbias idd
         gm_n gds_n cgg_n vth_n gm_p gds_p cgg_p vth_p vdsat_t id_t
         g_1g6 c_1g6 g_2g5 c_2g5
+        idd_b2 idd_b3 idd_b4 vtail_b2 vtail_b3 vtail_b4
     }
 
     # Figures that need a device probe, and so are absent on the extracted netlist
@@ -45,8 +60,12 @@ proc core_op::fail {message} {
     return -code error -errorcode {CORE_OP FAIL} $message
 }
 
+# Take the plan reader and the number check from DECOR
+lappend ::auto_path [file join $core_op::root lib]
+package require decor
+
 proc core_op::usage {} {
-    return "usage: tclsh benches/core_op.tcl ?-extracted? ?-netlist FILE? ?-limits FILE? ?-out DIR? ?-jobs 1|2? ?-set INST\[,INST\]:PARAM=VALUE\[,PARAM=VALUE\]? ..."
+    return "usage: tclsh benches/core_op.tcl ?-extracted? ?-netlist FILE? ?-limits FILE? ?-plan FILE? ?-out DIR? ?-jobs 1|2? ?-set INST\[,INST\]:PARAM=VALUE\[,PARAM=VALUE\]? ..."
 }
 
 # Read the command line
@@ -57,6 +76,7 @@ proc core_op::parse_args {argv} {
         form schematic \
         netlist "" \
         limits [file join $root signoff lo4band.limits.toml] \
+        plan [file join $root plans lo4band.tcl] \
         out "" \
         jobs $max_jobs \
         overrides {}]
@@ -74,6 +94,7 @@ proc core_op::parse_args {argv} {
         switch -- $key {
             -netlist { dict set options netlist $value }
             -limits  { dict set options limits $value }
+            -plan    { dict set options plan $value }
             -out     { dict set options out $value }
             -jobs {
                 if {![string is integer -strict $value] || $value < 1 || $value > $max_jobs} {
@@ -190,12 +211,19 @@ proc core_op::check_corner {corner} {
     return $corner
 }
 
+# Refuse a netlist without the core's .subckt line and ports in order
+proc core_op::check_ports {text} {
+    variable cell
+    variable cell_ports
+    if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s+[join $cell_ports {\s+}]\\s*$" $text]} {
+        fail "the netlist holds no .subckt $cell $cell_ports"
+    }
+}
+
 # Read the netlist and apply the size overrides
 proc core_op::prepare_netlist {text overrides} {
     variable cell
-    if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s+vdd\\s+vss\\s+ibias\\s+outp\\s+outn\\s*$" $text]} {
-        fail "the netlist holds no .subckt $cell vdd vss ibias outp outn"
-    }
+    check_ports $text
 
     set lines [join_lines $text]
 
@@ -251,9 +279,7 @@ proc core_op::join_lines {text} {
 # capacitance across outp and outn.
 proc core_op::prepare_extracted {text} {
     variable cell
-    if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s+vdd\\s+vss\\s+ibias\\s+outp\\s+outn\\s*$" $text]} {
-        fail "the netlist holds no .subckt $cell vdd vss ibias outp outn"
-    }
+    check_ports $text
     set lines [join_lines $text]
 
     # Sort every line into devices and capacitors
@@ -363,18 +389,84 @@ proc core_op::wiring_across {capacitors} {
     return $total
 }
 
+# Widths of the mirror's devices, by drain and gate
+#
+# The diode has its gate and a drain on ibias, the tail's fingers that are on
+# in every band a drain on tail and the gate on ibias, and step k's fingers a
+# drain on tail and the gate on gk. Either end may be the drain, since Magic
+# names the ends of an extracted finger in no fixed order. Returns a dict of
+# ref, base and step1 to step3, in the netlist's unit of width.
+proc core_op::mirror_widths {lines} {
+    set widths [dict create ref 0.0 base 0.0 step1 0.0 step2 0.0 step3 0.0]
+    foreach line $lines {
+        if {![regexp {^[Xx]\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+(\S+)} $line -> drain gate source model]
+                || ![regexp -nocase {(^|__)pfet_01v8$} $model]} {
+            continue
+        }
+        set ends [string tolower [list $drain $source]]
+        set gate [string tolower $gate]
+        if {$gate eq "ibias" && "ibias" in $ends} {
+            set key ref
+        } elseif {$gate eq "ibias" && "tail" in $ends} {
+            set key base
+        } elseif {[regexp {^g([123])$} $gate -> k] && "tail" in $ends} {
+            set key step$k
+        } else {
+            continue
+        }
+        if {![regexp -nocase {\sw=(\S+)} $line -> width] || ![::decor::bench::is_number $width] || $width <= 0} {
+            fail "mirror device [lindex $line 0] has no plain positive w="
+        }
+        dict set widths $key [expr {[dict get $widths $key] + $width}]
+    }
+    foreach key {ref base} {
+        if {[dict get $widths $key] == 0} {
+            fail "the netlist holds no [dict get {ref {mirror diode on ibias} base {tail finger with its gate on ibias}} $key]"
+        }
+    }
+    return $widths
+}
+
+# Steps that the netlist holds
+proc core_op::steps_of {widths} {
+    set steps {}
+    foreach k {1 2 3} {
+        if {[dict get $widths step$k] > 0} {
+            lappend steps $k
+        }
+    }
+    return $steps
+}
+
+# Mirror ratio that the widths give in one band
+proc core_op::drawn_ratio {widths band} {
+    variable bands
+    set on [dict get $widths base]
+    foreach k {1 2 3} level [dict get $bands $band] {
+        if {$level} {
+            set on [expr {$on + [dict get $widths step$k]}]
+        }
+    }
+    return [expr {$on / [dict get $widths ref]}]
+}
+
 # Probe names of the devices inside the bench's X1
 proc core_op::probe {instance model param} {
     return "@m.x1.x[string tolower $instance].m${model}\[$param\]"
 }
 
 # Write one corner's deck
-proc core_op::deck_text {corner netlist_path {form schematic}} {
+#
+# The first .op and the admittance are taken in band 1, with every tail step
+# on. Each other band's .op follows with its lines set.
+proc core_op::deck_text {corner netlist_path {form schematic} {steps {}}} {
     variable iref
     variable ac_freqs
     variable nfet
     variable pfet
     variable tailfet
+    variable bands
+    set vdd [dict get $corner vdd]
     set lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
 
     set text "* lo4band_core .op, corner [dict get $corner name]\n"
@@ -382,12 +474,16 @@ proc core_op::deck_text {corner netlist_path {form schematic}} {
     append text ".include $netlist_path\n"
     append text ".temp [dict get $corner temp]\n"
     append text "\n* supply and reference\n"
-    append text "Vdd vdd 0 [dict get $corner vdd]\n"
+    append text "Vdd vdd 0 $vdd\n"
     append text "Iref ibias 0 DC $iref\n"
+    append text "\n* band 1, every line high\n"
+    foreach k {1 2 3} {
+        append text "Vt$k t$k 0 $vdd\n"
+    }
     append text "\n* hold outp and outn together at DC only\n"
     append text "Ldc outp outn 1\n"
     append text "Iac outn outp DC 0 AC 1\n"
-    append text "\nX1 vdd 0 ibias outp outn lo4band_core\n"
+    append text "\nX1 vdd 0 ibias outp outn t1 t2 t3 lo4band_core\n"
     append text "\n.control\n"
     append text "set num_threads=1\n"
     append text "op\n"
@@ -398,6 +494,9 @@ proc core_op::deck_text {corner netlist_path {form schematic}} {
         vtail v(x1.tail) \
         vbias v(ibias) \
         idd -i(Vdd)]
+    foreach k $steps {
+        lappend lets gerr_$k "v(x1.g$k)-v(ibias)"
+    }
     if {$form eq "extracted"} {
         set probes {}
     } else {
@@ -425,6 +524,16 @@ proc core_op::deck_text {corner netlist_path {form schematic}} {
         append text "let c_$tag = imag(y)/(2*pi*real(frequency))\n"
         append text "echo \"FIG g_$tag \$&g_$tag\"\n"
         append text "echo \"FIG c_$tag \$&c_$tag\"\n"
+    }
+    foreach band {2 3 4} {
+        foreach k {1 2 3} level [dict get $bands $band] {
+            append text "alter vt$k dc = [expr {$level ? $vdd : 0}]\n"
+        }
+        append text "op\n"
+        foreach {name expression} [list idd_b$band -i(Vdd) vtail_b$band v(x1.tail)] {
+            append text "let $name = $expression\n"
+            append text "echo \"FIG $name \$&$name\"\n"
+        }
     }
     append text ".endc\n.end\n"
     return $text
@@ -472,9 +581,13 @@ proc core_op::parse_log {text {form schematic}} {
 }
 
 # Derive the headroom and core figures
-proc core_op::derive {figures {form schematic}} {
+#
+# widths, when given, are the mirror's widths of mirror_widths, from which
+# each band's drawn ratio is formed.
+proc core_op::derive {figures {form schematic} {widths {}}} {
     variable iref
     variable headroom_guard
+    variable bands
     set f $figures
     set vdd [dict get $f vsup]
     set vcm [dict get $f vcm]
@@ -490,6 +603,27 @@ proc core_op::derive {figures {form schematic}} {
     dict set f itail [expr {[dict get $f idd] - $iref}]
     dict set f ratio [expr {[dict get $f itail] / $iref}]
     dict set f sum [expr {[dict get $f vgs_n] + [dict get $f vsg_p] + [dict get $f vsd_t]}]
+
+    # Current and mirror ratio in each band
+    dict set f idd_b1 [dict get $f idd]
+    dict set f vtail_b1 $vtail
+    foreach band [dict keys $bands] {
+        set itail [expr {[dict get $f idd_b$band] - $iref}]
+        dict set f itail_b$band $itail
+        dict set f ratio_b$band [expr {$itail / $iref}]
+        dict set f vsd_t_b$band [expr {$vdd - [dict get $f vtail_b$band]}]
+        if {[llength $widths] > 0} {
+            set drawn [drawn_ratio $widths $band]
+            dict set f drawn_b$band $drawn
+            dict set f ratio_error_b$band [expr {[dict get $f ratio_b$band] / $drawn - 1.0}]
+        }
+    }
+
+    # Gate lines of the steps against ibias, in band 1
+    set gate_errors [lmap name [lsort [dict keys $f gerr_*]] {expr {abs([dict get $f $name])}}]
+    if {[llength $gate_errors] > 0} {
+        dict set f gate_error [tcl::mathfunc::max {*}$gate_errors]
+    }
 
     # Leave the probe figures out of the extracted form
     # Without vdsat of the tail the headroom line cannot be judged, so no
@@ -523,6 +657,94 @@ proc core_op::worst_corner {results} {
         }
     }
     return $worst
+}
+
+# Limit of band 1's tail current
+#
+# The plan's core-current row holds the reference and the divider as well
+# as the tail, so the tail may take the row less both.
+proc core_op::current_limit {plan divider} {
+    foreach key {core_current_max ibias} {
+        if {![dict exists $plan $key] || ![::decor::bench::is_number [dict get $plan $key]]} {
+            fail "the plan gives no number for $key"
+        }
+    }
+    if {![::decor::bench::is_number $divider]} {
+        fail "the divider current '$divider' is not a number"
+    }
+    set limit [expr {[dict get $plan core_current_max] - [dict get $plan ibias] - $divider}]
+    if {$limit <= 0} {
+        fail "the plan leaves no tail current: core_current_max [dict get $plan core_current_max] A less ibias and the divider"
+    }
+    return $limit
+}
+
+proc core_op::current_verdict {itail limit} {
+    return [expr {$itail <= $limit ? "holds" : "fails"}]
+}
+
+# Pick the corner with the most tail current in band 1
+proc core_op::most_current {results} {
+    set most ""
+    foreach {name figures} $results {
+        set itail [dict get $figures itail_b1]
+        if {$most eq "" || $itail > $largest} {
+            set most $name
+            set largest $itail
+        }
+    }
+    return $most
+}
+
+# Format one corner's bands for the progress line
+proc core_op::band_line {name f limit} {
+    set currents [join [lmap band {1 2 3 4} {format %.3f [expr {1e3 * [dict get $f idd_b$band]}]}] /]
+    set text [format "%s bands 1/2/3/4: Idd %s mA, Itail/Iref %s" $name $currents \
+        [join [lmap band {1 2 3 4} {format %.1f [dict get $f ratio_b$band]}] /]]
+    if {[dict exists $f ratio_error_b1]} {
+        append text ", against drawn [join [lmap band {1 2 3 4} {format %+.1f%% [expr {100 * [dict get $f ratio_error_b$band]}]}] /]"
+    }
+    if {[dict exists $f gate_error]} {
+        append text [format ", step gates %.2f mV off ibias" [expr {1e3 * [dict get $f gate_error]}]]
+    }
+    append text [format ", band-1 Itail %.3f mA against %.3f mA (%s)" [expr {1e3 * [dict get $f itail_b1]}] \
+        [expr {1e3 * $limit}] [current_verdict [dict get $f itail_b1] $limit]]
+    return $text
+}
+
+# Table of the bands
+proc core_op::band_table {corners results command netlist limit divider} {
+    variable root
+    if {[string first $root/ $netlist] == 0} {
+        set netlist [string range $netlist [string length $root/] end]
+    }
+    set text "# lo4band core current in each band\n\n"
+    append text "Made by `$command` from `$netlist`.\n"
+    append text [format "The tail steps follow lines t1 to t3, which the deck sets for each band after the band-1 run. Band 1's tail current must stay at or below %.3f mA, the plan's core_current_max less the reference and the bias divider's %.0f uA. Against drawn is Itail/Iref over the ratio of the widths that are on to the diode's width. Step gates is the largest offset of a step's gate line from ibias in band 1.\n\n" \
+        [expr {1e3 * $limit}] [expr {1e6 * $divider}]]
+    set header {corner "Idd b1 (mA)" "Idd b2 (mA)" "Idd b3 (mA)" "Idd b4 (mA)" "Itail/Iref b1" "Itail/Iref b2" "Itail/Iref b3" "Itail/Iref b4"
+        "against drawn b1 (%)" "against drawn b2 (%)" "against drawn b3 (%)" "against drawn b4 (%)"
+        "Vsd,tail b1 (V)" "Vsd,tail b4 (V)" "step gates (mV)" "band-1 current"}
+    append text "| [join $header { | }] |\n"
+    append text "|[string repeat {---|} [llength $header]]\n"
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set f [dict get $results $name]
+        set row [list $name]
+        foreach band {1 2 3 4} {
+            lappend row [cell $f idd_b$band %.3f 1e3]
+        }
+        foreach band {1 2 3 4} {
+            lappend row [cell $f ratio_b$band %.2f]
+        }
+        foreach band {1 2 3 4} {
+            lappend row [cell $f ratio_error_b$band %+.1f 100]
+        }
+        lappend row [cell $f vsd_t_b1 %.3f] [cell $f vsd_t_b4 %.3f] [cell $f gate_error %.2f 1e3] \
+            [current_verdict [dict get $f itail_b1] $limit]
+        append text "| [join $row { | }] |\n"
+    }
+    return $text
 }
 
 # Format one corner for the progress line and the table
@@ -677,6 +899,12 @@ proc core_op::main {argv} {
 
     # Read the inputs whole before writing anything
     set corners [read_corners [dict get $options limits]]
+    if {[catch {::decor::vco::read_plan [file normalize [dict get $options plan]]} plan]} {
+        fail [regsub {^decor: size vco: } $plan {}]
+    }
+    variable iref [dict get $plan ibias]
+    variable divider_default
+    set limit [current_limit $plan $divider_default]
     set netlist_path [file normalize [dict get $options netlist]]
     if {![file readable $netlist_path]} {
         if {$form eq "extracted"} {
@@ -695,14 +923,18 @@ proc core_op::main {argv} {
     } else {
         set netlist [prepare_netlist $text [dict get $options overrides]]
     }
+    set widths [mirror_widths [split $netlist \n]]
+    set steps [steps_of $widths]
 
     # Write the decks
     set out [file normalize [dict get $options out]]
     file mkdir $out
-    file delete [file join $out table.md]
+    file delete [file join $out table.md] [file join $out bands.md]
     set netlist_copy [file join $out $cell.spice]
     write_file $netlist_copy "$netlist\n"
     puts "core_op: [llength $corners] corners, netlist $netlist_path, output $out, $jobs at once"
+    puts [format "core_op: mirror ratio %.1f in band 4 and %.1f in band 1 as drawn, tail steps %s, band-1 tail current at most %.3f mA" \
+        [drawn_ratio $widths 4] [drawn_ratio $widths 1] [expr {[llength $steps] ? [join $steps {, }] : "none"}] [expr {1e3 * $limit}]]
     if {$form eq "extracted"} {
         puts [format "core_op: extracted form, %d devices, %d wiring capacitors, %.1f fF of wiring across outp and outn" \
             [dict get $extracted devices] [dict get $extracted capacitors] [expr {1e15 * [dict get $extracted wiring]}]]
@@ -712,7 +944,7 @@ proc core_op::main {argv} {
         file mkdir $dir
         file delete [file join $dir ngspice.log]
         write_file [file join $dir .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\n"
-        write_file [file join $dir deck.spice] [deck_text $corner $netlist_copy $form]
+        write_file [file join $dir deck.spice] [deck_text $corner $netlist_copy $form $steps]
     }
 
     # Run the corners, at most $jobs at once
@@ -744,13 +976,19 @@ proc core_op::main {argv} {
                 if {[dict get $run status] ne "0"} {
                     fail "ngspice exited with [dict get $run status]"
                 }
-                derive $raw $form
+                foreach k $steps {
+                    if {![dict exists $raw gerr_$k]} {
+                        fail "figure gerr_$k is missing from the ngspice output"
+                    }
+                }
+                derive $raw $form $widths
             } figures]} {
                 set failure "$name: $figures (see [file join [dict get $run dir] ngspice.log])"
                 continue
             }
             dict set results $name $figures
             puts "core_op: [summary_line $name $figures]"
+            puts "core_op: [band_line $name $figures $limit]"
             flush stdout
         }
         set finished {}
@@ -763,6 +1001,18 @@ proc core_op::main {argv} {
     set command [join [concat tclsh benches/core_op.tcl $argv] " "]
     set table [table_text $corners $results $command $netlist_path [dict get $options overrides] $extracted]
     write_file [file join $out table.md] $table
+    write_file [file join $out bands.md] [band_table $corners $results $command $netlist_path $limit $divider_default]
+
+    # Judge band 1's current at every corner
+    set most [most_current $results]
+    set itail [dict get $results $most itail_b1]
+    set verdict [current_verdict $itail $limit]
+    puts [format "core_op: most band-1 tail current %.3f mA at %s, against %.3f mA (%s)" [expr {1e3 * $itail}] $most [expr {1e3 * $limit}] $verdict]
+    if {$verdict ne "holds"} {
+        puts "core_op: wrote [file join $out table.md] and [file join $out bands.md]"
+        fail [format "band 1's tail current %.3f mA at %s passes %.3f mA, the plan's core_current_max less the reference and the divider" \
+            [expr {1e3 * $itail}] $most [expr {1e3 * $limit}]]
+    }
 
     # Report the stack, and the headroom where it can be judged
     if {$form eq "extracted"} {
@@ -772,7 +1022,7 @@ proc core_op::main {argv} {
             puts [format "core_op: %s stack Vgs,n + Vsg,p + Vsd,tail = %.3f V (equals vdd by KVL)" $name [dict get $f sum]]
         }
         puts "core_op: headroom not judged, because the extracted netlist has no probe for vdsat of the tail"
-        puts "core_op: wrote [file join $out table.md]"
+        puts "core_op: wrote [file join $out table.md] and [file join $out bands.md]"
         return 0
     }
     set worst [worst_corner $results]
@@ -784,7 +1034,7 @@ proc core_op::main {argv} {
     }
     puts [format "core_op: least headroom margin %+.0f mV at %s (%s)" \
         [expr {1e3 * [dict get $results $worst margin]}] $worst [dict get $results $worst headroom]]
-    puts "core_op: wrote [file join $out table.md]"
+    puts "core_op: wrote [file join $out table.md] and [file join $out bands.md]"
     return 0
 }
 

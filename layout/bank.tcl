@@ -504,5 +504,17 @@ foreach net {t1b t2b t3b} {
         [expr {$block_left + 0.45}] [expr {$track_y($net) + 0.2}]
 }
 
+# Take lines t1 to t3 to the cell's right edge for the core's tail steps
+#
+# Nothing else runs on met3 right of the logic at the tracks' height, since
+# the rows start above the tracks.
+set cell_right [expr {$axis + $half_width}]
+foreach net {t1 t2 t3} index {8 9 10} {
+    draw::rect metal3 $block_right [expr {$track_y($net) - $track_width / 2.0}] \
+        $cell_right [expr {$track_y($net) + $track_width / 2.0}]
+    draw::pin $net metal3 [expr {$cell_right - 0.45}] [expr {$track_y($net) - 0.2}] \
+        [expr {$cell_right - 0.05}] [expr {$track_y($net) + 0.2}] $index
+}
+
 # Write the views and report DRC
 draw::finish bank.tcl lo4band_bank $out_dir

@@ -313,7 +313,7 @@ puts "bank_off.test: netlists"
 
 test netlist-schematic {the schematic's simulation form is taken} {
     set text [bank_off::prepare_netlist [bank_off::read_text [case netlist_schematic.spice]] [case netlist_schematic.spice]]
-    regexp -line {^\.subckt lo4band_bank outp outn vbias b0 b1 vdd vss$} $text
+    regexp -line {^\.subckt lo4band_bank outp outn vbias b0 b1 vdd vss t1 t2 t3$} $text
 } {1}
 
 test netlist-extracted {the flat extracted form is taken, and its .end is dropped} {
@@ -327,7 +327,7 @@ test netlist-missing-node {an extracted netlist without a3n fails by name} {
 
 test netlist-wrong-ports {the former port order with vtune fails} {
     error_of {bank_off::prepare_netlist [bank_off::read_text [case netlist_wrong_ports.spice]] [case netlist_wrong_ports.spice]}
-} "[case netlist_wrong_ports.spice]: the ports of .subckt lo4band_bank are 'outp outn vtune vbias b0 b1 vdd vss', not 'outp outn vbias b0 b1 vdd vss'"
+} "[case netlist_wrong_ports.spice]: the ports of .subckt lo4band_bank are 'outp outn vtune vbias b0 b1 vdd vss', not 'outp outn vbias b0 b1 vdd vss t1 t2 t3'"
 
 test netlist-lib {a netlist that loads the kit fails} {
     error_of {bank_off::prepare_netlist [bank_off::read_text [case netlist_lib.spice]] [case netlist_lib.spice]}

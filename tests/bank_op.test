@@ -363,8 +363,8 @@ test netlist-good {the reduced block is taken, its include made absolute and its
 
 test netlist-probes {bank nodes are read inside the instance and ports on the outermost net} {
     set prepared [prepare netlist_good.spice]
-    lmap node {t1 a3n vbias vdd vss} {bank_op::probe_name $node $prepared}
-} {x1.xbank.t1 x1.xbank.a3n x1.vbias vdd 0}
+    lmap node {t1b t1 a3n vbias vdd vss} {bank_op::probe_name $node $prepared}
+} {x1.xbank.t1b x1.t1 x1.xbank.a3n x1.vbias vdd 0}
 
 test netlist-deck {the deck sets each code before its .op and reads every node} {
     set prepared [prepare netlist_good.spice]
@@ -381,7 +381,7 @@ test netlist-missing-node {a bank without the net t2 fails by name} {
 
 test netlist-wrong-ports {a bank on its earlier ports fails} {
     error_of {prepare netlist_wrong_ports.spice}
-} "[case netlist_wrong_ports.spice]: the ports of .subckt lo4band_bank are 'outp outn vtune vbias b0 b1 vdd vss', not 'outp outn vbias b0 b1 vdd vss'"
+} "[case netlist_wrong_ports.spice]: the ports of .subckt lo4band_bank are 'outp outn vtune vbias b0 b1 vdd vss', not 'outp outn vbias b0 b1 vdd vss t1 t2 t3'"
 
 test netlist-two-banks {a block with two banks fails} {
     error_of {prepare netlist_two_banks.spice}

@@ -2,8 +2,9 @@
 #
 # The bench reads the core's differential G and C from an AC current source.
 # This test puts the same core across an ideal 9.4 nH tank with 50 ohm in
-# parallel at tt, finds the resonance and the impedance peak, and takes C
-# from the resonance and G from the peak. The two must agree at 2.5 GHz.
+# parallel at tt, in band 1 as the bench's admittance is, finds the
+# resonance and the impedance peak, and takes C from the resonance and G
+# from the peak. The two must agree at 2.5 GHz.
 
 package require tcltest
 namespace import ::tcltest::*
@@ -47,7 +48,10 @@ puts $handle "* core across an ideal tank
 .include $netlist
 vdd vdd 0 1.8
 iref ibias 0 100u
-x1 vdd 0 ibias outp outn lo4band_core
+vt1 t1 0 1.8
+vt2 t2 0 1.8
+vt3 t3 0 1.8
+x1 vdd 0 ibias outp outn t1 t2 t3 lo4band_core
 ltank outp outn 9.4n
 rtank outp outn 50
 iac outn outp dc 0 ac 1

@@ -23,6 +23,7 @@ set good_figures {
     gm_p 0.01058 gds_p 0.000793 cgg_p 3.08e-13 vth_p -0.582
     vdsat_t 0.117 id_t 0.000837
     g_1g6 -0.01852 c_1g6 4.19E-13 g_2g5 -0.0185 c_2g5 4.19E-13
+    idd_b2 0.002926 idd_b3 0.002590 idd_b4 0.002248 vtail_b2 1.559 vtail_b3 1.545 vtail_b4 1.531
 }
 
 # Return the figures with one replaced or removed
@@ -90,6 +91,10 @@ test log-vector {a vector that is not available fails} {
     set text "Warning from checkvalid: vector x1.tail is not available or has zero length.\n[fig_text $good_figures]"
     string match "ngspice: Warning from checkvalid*" [error_of {core_op::parse_log $text}]
 } 1
+
+test log-band {a missing band figure fails} {
+    error_of {core_op::parse_log [fig_text [with_figure idd_b3 -]]}
+} {figure idd_b3 is missing from the ngspice output}
 
 test log-nothing {output with no figures fails} {
     error_of {core_op::parse_log "Note: no simulation\n"}
@@ -204,11 +209,15 @@ test netlist-lvs {the LVS form is refused} {
 
 test netlist-ports {a subcircuit with its ports out of order is refused} {
     error_of {core_op::prepare_netlist [read_case core_wrong_ports.spice] {}}
-} {the netlist holds no .subckt lo4band_core vdd vss ibias outp outn}
+} {the netlist holds no .subckt lo4band_core vdd vss ibias outp outn t1 t2 t3}
 
 test netlist-empty {an empty netlist is refused} {
     error_of {core_op::prepare_netlist "" {}}
-} {the netlist holds no .subckt lo4band_core vdd vss ibias outp outn}
+} {the netlist holds no .subckt lo4band_core vdd vss ibias outp outn t1 t2 t3}
+
+test netlist-old-ports {a core without the lines t1 to t3 is refused} {
+    error_of {core_op::prepare_netlist [string map {" t1 t2 t3" ""} [read_case core_sim.spice]] {}}
+} {the netlist holds no .subckt lo4band_core vdd vss ibias outp outn t1 t2 t3}
 
 puts "core_op.test: extracted form"
 
@@ -224,7 +233,7 @@ proc extracted_figures {} {
 test extracted-log-good {the extracted run needs no probe figures} {
     set figures [core_op::parse_log [fig_text [extracted_figures]] extracted]
     list [dict size $figures] [dict exists $figures vdsat_t] [dict get $figures c_1g6]
-} {10 0 4.19E-13}
+} {16 0 4.19E-13}
 
 test extracted-log-missing {a missing admittance figure fails the extracted run} {
     set figures [extracted_figures]
@@ -267,7 +276,7 @@ test extracted-netlist-no-tail {an extracted netlist without the tail net fails}
 
 test extracted-netlist-ports {an extracted netlist with outp and outn swapped fails} {
     error_of {core_op::prepare_extracted [read_case core_extracted_wrong_ports.spice]}
-} {the netlist holds no .subckt lo4band_core vdd vss ibias outp outn}
+} {the netlist holds no .subckt lo4band_core vdd vss ibias outp outn t1 t2 t3}
 
 test extracted-netlist-garbled-device {a device line cut short fails} {
     error_of {core_op::prepare_extracted [read_case core_extracted_garbled.spice]}
@@ -299,7 +308,7 @@ test extracted-netlist-no-ends {an extracted netlist cut before .ends fails} {
 
 test extracted-netlist-empty {an empty netlist fails the extracted form} {
     error_of {core_op::prepare_extracted ""}
-} {the netlist holds no .subckt lo4band_core vdd vss ibias outp outn}
+} {the netlist holds no .subckt lo4band_core vdd vss ibias outp outn t1 t2 t3}
 
 test extracted-netlist-schematic {the schematic netlist is refused by the extracted form} {
     error_of {core_op::prepare_extracted [read_case core_sim.spice]}
@@ -322,6 +331,98 @@ test wiring-scale {a capacitor value with a unit prefix is scaled} {
         format "%s %s %.4g" $a $b $value
     }
 } {{outp outn 2.98e-14} {tail vdd 4.86e-13} {outp vss 4.887e-14}}
+
+puts "core_op.test: tail steps and the current row"
+
+# Mirror device lines: the diode, the tail on ibias and fingers of steps 1 and 3
+set mirror_lines {
+    {XMR ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=80 nf=4 m=1}
+    {XMT1 tail ibias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=480 nf=24 m=1}
+    {XMT2 tail ibias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=480 nf=24 m=1}
+    {X7 vdd g1 tail vdd sky130_fd_pr__pfet_01v8 ad=2.9 w=320 l=0.5}
+    {XMTS3 tail g3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=480 nf=24 m=1}
+    {XMP1 outp outn tail tail sky130_fd_pr__pfet_01v8_lvt L=0.35 W=140 nf=28 m=1}
+    {XMPS1 g1 t1b ibias vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 m=1}
+}
+
+test widths-by-gate {the mirror's widths are summed by gate line, either end being the drain} {
+    set widths [core_op::mirror_widths $mirror_lines]
+    list [dict get $widths ref] [dict get $widths base] [dict get $widths step1] [dict get $widths step2] [dict get $widths step3] \
+        [core_op::steps_of $widths]
+} {80.0 960.0 320.0 0.0 480.0 {1 3}}
+
+test widths-drawn-ratio {each band's drawn ratio counts the steps that its lines switch on} {
+    set widths [core_op::mirror_widths $mirror_lines]
+    lmap band {1 2 3 4} {core_op::drawn_ratio $widths $band}
+} {22.0 16.0 16.0 12.0}
+
+test widths-no-diode {a netlist without the mirror's diode fails} {
+    error_of {core_op::mirror_widths [lrange $mirror_lines 1 end]}
+} {the netlist holds no mirror diode on ibias}
+
+test widths-no-tail {a netlist without tail fingers on ibias fails} {
+    error_of {core_op::mirror_widths [lreplace $mirror_lines 1 2]}
+} {the netlist holds no tail finger with its gate on ibias}
+
+test widths-garbled {a mirror finger with a garbled width fails} {
+    error_of {core_op::mirror_widths [lreplace $mirror_lines 3 3 {X7 vdd g1 tail vdd sky130_fd_pr__pfet_01v8 w=32u0 l=0.5}]}
+} {mirror device X7 has no plain positive w=}
+
+test deck-bands {the deck runs band 1 first and then sets the lines of bands 2, 3 and 4} {
+    set deck [core_op::deck_text {name tt process tt vdd 1.8 temp 27} /tmp/core.spice schematic {1 3}]
+    list [regexp -all -line {^op$} $deck] [regexp -line {^X1 vdd 0 ibias outp outn t1 t2 t3 lo4band_core$} $deck] \
+        [regexp -all -line {^Vt[123] t[123] 0 1.8$} $deck] \
+        [regexp {alter vt1 dc = 1.8\nalter vt2 dc = 1.8\nalter vt3 dc = 0\nop\nlet idd_b2} $deck] \
+        [regexp {alter vt1 dc = 0\nalter vt2 dc = 0\nalter vt3 dc = 0\nop\nlet idd_b4} $deck] \
+        [regexp -all -line {^let gerr_[13] = v\(x1.g[13]\)-v\(ibias\)$} $deck]
+} {4 1 3 1 1 2}
+
+test derive-bands {each band's tail current and its ratio against the drawn ratio} {
+    set f [core_op::derive $good_figures schematic {ref 80.0 base 960.0 step1 320.0 step2 0.0 step3 480.0}]
+    list [format %.3f [expr {1e3 * [dict get $f itail_b1]}]] [format %.3f [expr {1e3 * [dict get $f itail_b4]}]] \
+        [format %.1f [dict get $f drawn_b1]] [format %+.2f [expr {100 * [dict get $f ratio_error_b4]}]] \
+        [format %.3f [dict get $f vsd_t_b4]]
+} {3.349 2.148 22.0 +79.00 0.269}
+
+test gate-error-largest {the step gates' offset is the largest of either sign, in either order} {
+    set first [core_op::derive [dict merge $good_figures {gerr_1 -0.0004 gerr_3 0.0001}]]
+    set last [core_op::derive [dict merge $good_figures {gerr_1 0.0001 gerr_3 -0.0004}]]
+    list [dict get $first gate_error] [dict get $last gate_error]
+} {0.0004 0.0004}
+
+set plan_4m {core_current_max 0.004 ibias 0.0001}
+
+test current-limit {the tail may take the plan's row less the reference and the divider} {
+    format %.6f [core_op::current_limit $plan_4m 5e-6]
+} {0.003895}
+
+test current-just-past {a band-1 tail current 1 uA past the limit fails} {
+    core_op::current_verdict [expr {0.003895 + 1e-6}] [core_op::current_limit $plan_4m 5e-6]
+} fails
+
+test current-just-inside {a band-1 tail current 1 uA inside the limit holds} {
+    core_op::current_verdict [expr {0.003895 - 1e-6}] [core_op::current_limit $plan_4m 5e-6]
+} holds
+
+test current-most-first {the most band-1 current is found when it comes first} {
+    core_op::most_current {ff_hot {itail_b1 0.003707} ss_cold {itail_b1 0.003348}}
+} ff_hot
+
+test current-most-last {the most band-1 current is found when it comes last} {
+    core_op::most_current {ss_cold {itail_b1 0.003348} ff_hot {itail_b1 0.003707}}
+} ff_hot
+
+test current-plan-missing {a plan without the current row fails} {
+    error_of {core_op::current_limit {ibias 0.0001} 5e-6}
+} {the plan gives no number for core_current_max}
+
+test current-plan-garbled {a current row that is not a plain number fails} {
+    error_of {core_op::current_limit {core_current_max 4m ibias 0.0001} 5e-6}
+} {the plan gives no number for core_current_max}
+
+test current-plan-none-left {a row that the reference and divider use up fails} {
+    error_of {core_op::current_limit {core_current_max 0.0001 ibias 0.0001} 5e-6}
+} {the plan leaves no tail current: core_current_max 0.0001 A less ibias and the divider}
 
 puts "core_op.test: corners and options"
 
@@ -419,6 +520,76 @@ test run-typical {the typical corner runs on the netlisted schematic and writes 
         [llength [regexp -all -inline -line {^\| tt \| tt \| 27 \|.*\|$} $table]]
 } {0 1 1}
 
+# Read a file of set lines into a dict
+proc read_set_lines {path} {
+    set reader [interp create -safe]
+    $reader invokehidden source $path
+    set sizes [dict create]
+    foreach name [$reader eval {info vars}] {
+        if {![string match tcl_* $name]} {
+            dict set sizes $name [$reader eval [list set $name]]
+        }
+    }
+    interp delete $reader
+    return $sizes
+}
+
+# Write and netlist a core with three tail steps, and run the bench on it at tt
+proc steps_run {} {
+    if {[info exists ::steps_result]} {
+        return $::steps_result
+    }
+    set sizes [dict merge [read_set_lines [file join $::root tests cases size_vco sizes_small.tcl]] \
+        [read_set_lines [file join $::cases core_steps.tcl]]]
+    set folder [file join $::rundir steps]
+    ::decor::xschem::write_cells $sizes [file join $folder xschem]
+    exec sh [file join $::root xschem netlist.sh] [file join $folder xschem lo4band_core.sch] $folder sim
+    set ::steps_result [run_bench -netlist [file join $folder sim lo4band_core.spice] \
+        -limits [file join $::cases limits_one_corner.toml] -out [file join $folder run]]
+    puts [lindex $::steps_result 1]
+    return $::steps_result
+}
+
+test run-steps {a core with three steps runs, each band below the one before, each step's gate at ibias} {
+    lassign [steps_run] status output
+    regexp {tt bands 1/2/3/4: Idd ([0-9.]+)/([0-9.]+)/([0-9.]+)/([0-9.]+) mA.*step gates ([0-9.]+) mV off ibias} $output -> b1 b2 b3 b4 gate
+    list $status [regexp {tail steps 1, 2, 3,} $output] [expr {$b1 > $b2 && $b2 > $b3 && $b3 > $b4}] [expr {$gate < 1.0}]
+} {0 1 1 1}
+
+# Hand calculation: with the steps off, the tail current falls with the width
+# on, 96 of 152 fingers, to within the mirror's small change of ratio.
+test run-steps-hand {band 4's tail current over band 1's is the width ratio 96/152 within 3 %} {
+    lassign [steps_run] status output
+    regexp {tt bands 1/2/3/4: Idd ([0-9.]+)/[0-9.]+/[0-9.]+/([0-9.]+) mA} $output -> b1 b4
+    set measured [expr {($b4 - 0.1) / ($b1 - 0.1)}]
+    set hand [expr {96.0 / 152.0}]
+    expr {abs($measured / $hand - 1.0) < 0.03}
+} 1
+
+test run-steps-table {the bands table gives every band's current and the band-1 verdict} {
+    steps_run
+    set handle [open [file join $rundir steps run bands.md] r]
+    set table [read $handle]
+    close $handle
+    set row [lindex [regexp -all -inline -line {^\| tt \| [0-9.]+ \| [0-9.]+ \| [0-9.]+ \| [0-9.]+ \|.*\|$} $table] 0]
+    set cells [lmap cell [lrange [split $row |] 1 end-1] {string trim $cell}]
+    list [regexp -line {^# lo4band core current in each band$} $table] [llength $cells] [lindex $cells end]
+} {1 17 holds}
+
+test run-current-fails {a band-1 current past the plan's row fails the run after writing its table} {
+    set netlist_dir [file join $rundir netlist]
+    lassign [run_bench -netlist [file join $netlist_dir sim lo4band_core.spice] -plan [file join $cases plan_low_current.tcl] \
+        -limits [file join $cases limits_one_corner.toml] -out [file join $rundir low_current]] status output
+    list $status [regexp {core_op: FAIL band 1's tail current [0-9.]+ mA at tt passes 2.895 mA} $output] \
+        [file exists [file join $rundir low_current table.md]] [file exists [file join $rundir low_current bands.md]]
+} {1 1 1 1}
+
+test run-missing-plan {a missing plan fails with one line before any run} {
+    lassign [run_bench -plan [file join $cases nothere.tcl] -out [file join $rundir no_plan]] status output
+    list $status [llength [split [string trim $output] \n]] [string match "core_op: FAIL plan * does not exist or cannot be read" $output] \
+        [file exists [file join $rundir no_plan]]
+} {1 1 1 0}
+
 test run-extracted {the typical corner runs on a small extracted netlist and prints n/a for the probes} {
     lassign [run_bench -extracted -netlist [file join $cases core_extracted.spice] \
         -limits [file join $cases limits_one_corner.toml] -out [file join $rundir extracted]] status output
@@ -427,7 +598,7 @@ test run-extracted {the typical corner runs on a small extracted netlist and pri
     close $handle
     set row [lindex [regexp -all -inline -line {^\| tt \| tt \| 27 \|.*\|$} $table] 0]
     set cells [lmap cell [lrange [split $row |] 1 end-1] {string trim $cell}]
-    list $status [regexp {core_op: headroom not judged} $output] [regexp {\| (holds|fails) \||\((holds|fails)\)} "$output$table"] \
+    list $status [regexp {core_op: headroom not judged} $output] [regexp {least headroom margin|mV \((holds|fails)\), G} $output] \
         [llength [lsearch -all $cells n/a]] [lindex $cells 16] \
         [string is double -strict [lindex $cells 3]] [string is double -strict [lindex $cells 25]]
 } {0 1 0 12 {not judged} 1 1}

@@ -28,27 +28,28 @@ proc read_file {path} {
 
 puts "netlist.test: lo4band_core"
 
-test core-lvs {the LVS netlist holds the core's subcircuit and its nine kit devices} {
+test core-lvs {the LVS netlist holds the core's subcircuit and its twenty-seven kit devices} {
     lassign [run_netlist lo4band_core [file join $rundir lvs]] status output
     set text [read_file [file join $rundir lvs lo4band_core.spice]]
     list $status \
-        [regexp -line {^\.subckt lo4band_core vdd vss ibias outp outn$} $text] \
+        [regexp -line {^\.subckt lo4band_core vdd vss ibias outp outn t1 t2 t3$} $text] \
         [llength [regexp -all -inline -line {^X\S+ .* sky130_fd_pr__\S+ L=\S+ W=\S+ nf=\S+ m=1$} $text]] \
         [regexp {ad=} $text]
-} {0 1 9 0}
+} {0 1 27 0}
 
 test core-sim {the simulation netlist carries the junction areas} {
     lassign [run_netlist lo4band_core [file join $rundir sim_run] sim] status output
     set text [read_file [file join $rundir sim_run sim lo4band_core.spice]]
-    list $status [regexp -line {^\.subckt lo4band_core vdd vss ibias outp outn$} $text] \
+    list $status [regexp -line {^\.subckt lo4band_core vdd vss ibias outp outn t1 t2 t3$} $text] \
         [llength [regexp -all -inline -line {^X\S+ .* ad=} $text]]
-} {0 1 9}
+} {0 1 27}
 
 # The dimensions are those of the committed core, which decor size vco wrote
+# with every tail step at 0, so that only the line inverters are new.
 test core-devices {each device has the sized terminals and dimensions} {
     set text [read_file [file join $rundir lvs lo4band_core.spice]]
     lmap line [lsort [regexp -all -inline -line {^XM\S+ .*$} $text]] {lrange $line 0 8}
-} {{XMN1 outp outn vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=140 nf=28} {XMN2 outn outp vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=140 nf=28} {XMP1 outp outn tail tail sky130_fd_pr__pfet_01v8_lvt L=0.35 W=140 nf=28} {XMP2 outn outp tail tail sky130_fd_pr__pfet_01v8_lvt L=0.35 W=140 nf=28} {XMR ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=80 nf=4} {XMT1 tail ibias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=760 nf=38} {XMT2 tail ibias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=760 nf=38} {XMT3 tail ibias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=760 nf=38} {XMT4 tail ibias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=760 nf=38}}
+} {{XMIN1 t1b t1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1} {XMIN2 t2b t2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1} {XMIN3 t3b t3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1} {XMIP1 t1b t1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1} {XMIP2 t2b t2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1} {XMIP3 t3b t3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1} {XMN1 outp outn vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=140 nf=28} {XMN2 outn outp vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=140 nf=28} {XMNS1 g1 t1 ibias vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1} {XMNS2 g2 t2 ibias vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1} {XMNS3 g3 t3 ibias vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1} {XMP1 outp outn tail tail sky130_fd_pr__pfet_01v8_lvt L=0.35 W=140 nf=28} {XMP2 outn outp tail tail sky130_fd_pr__pfet_01v8_lvt L=0.35 W=140 nf=28} {XMPS1 g1 t1b ibias vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1} {XMPS2 g2 t2b ibias vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1} {XMPS3 g3 t3b ibias vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1} {XMR ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=80 nf=4} {XMT1 tail ibias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=520 nf=26} {XMT2 tail ibias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=520 nf=26} {XMT3 tail ibias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=520 nf=26} {XMT4 tail ibias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=520 nf=26} {XMTS1 tail g1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=160 nf=8} {XMTS2 tail g2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=320 nf=16} {XMTS3 tail g3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=480 nf=24} {XMUS1 g1 t1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1} {XMUS2 g2 t2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1} {XMUS3 g3 t3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1}}
 
 puts "netlist.test: refused inputs"
 

@@ -12,6 +12,10 @@ set scratch [file join $root build tests size_vco]
 file delete -force $scratch
 file mkdir $scratch
 
+# Keep the test plans' describing-function tables between runs, since they take minutes
+set tables [file join $root build tests size_vco_describing]
+file mkdir $tables
+
 # Run a command and return its error line, or ok
 proc outcome {script} {
     if {[catch {uplevel 1 $script} message options]} {
@@ -216,7 +220,9 @@ proc sizes_body {path} {
 # Sizing lo4band
 puts "size_vco.test: sizing lo4band"
 set lo4band_out [file join $scratch lo4band]
-set lo4band_outcome [size plans/lo4band.tcl $lo4band_out -pending signoff/pending]
+# Share the build's describing-function tables, which make build made with the same options
+set lo4band_options [list -pending signoff/pending -parasitics plans/lo4band_parasitics.tcl -describing build/lo4band/describing]
+set lo4band_outcome [size plans/lo4band.tcl $lo4band_out {*}$lo4band_options]
 
 test solve-lo4band {lo4band's plan writes its outputs with every edge row holding or open, and names the binding edge} -body {
     set handle [open [file join $lo4band_out budget.md]]
@@ -258,7 +264,7 @@ test solve-first-lines {every file the sizing writes says in its first line that
 
 test solve-reversed {bands given in another order give the same sizes} -body {
     set out [file join $scratch reversed]
-    set outcome [size $cases/plan_reversed.tcl $out -pending signoff/pending]
+    set outcome [size $cases/plan_reversed.tcl $out {*}$lo4band_options]
     list $outcome [expr {[sizes_body [file join $out sizes.tcl]] eq [sizes_body [file join $lo4band_out sizes.tcl]]}]
 } -result {ok 1}
 
@@ -310,19 +316,19 @@ proc branch_mims {out} {
 
 test solve-additive {a plan with additive band windows places every edge with three branches} -body {
     set out [file join $scratch additive]
-    set outcome [size $cases/plan_additive.tcl $out -pending signoff/pending]
+    set outcome [size $cases/plan_additive.tcl $out -pending signoff/pending -describing [file join $tables additive]]
     list $outcome [edge_states $out] [llength [branch_mims $out]]
 } -result {ok {1 1 1 1 1 1 1 1} 6}
 
 test solve-not-additive {lo4band's bands, whose windows are not additive, place every edge at tt} -body {
     set out [file join $scratch tt]
-    set outcome [size $cases/plan_tt.tcl $out -pending signoff/pending]
+    set outcome [size $cases/plan_tt.tcl $out -pending signoff/pending -describing [file join $tables tt]]
     list $outcome [edge_states $out]
 } -result {ok {1 1 1 1 1 1 1 1}}
 
 test solve-unmet-rows {rows that fail and are not open fail the sizing, naming them with their best figures} -body {
     set out [file join $scratch unmet]
-    set outcome [size $cases/plan_tt_unmet.tcl $out]
+    set outcome [size $cases/plan_tt_unmet.tcl $out -describing [file join $tables tt]]
     list [string match "*no design meets every row; best found fails*swing * V at tt band * (at least 1.500 V*" $outcome] \
         [file exists [file join $out sizes.tcl]]
 } -result {1 0}
@@ -331,7 +337,7 @@ test solve-open-rows {rows open in signoff/pending are reported and let the sizi
     set handle [open [file join $lo4band_out budget.md]]
     set budget [read $handle]
     close $handle
-    list $lo4band_outcome [regexp {\| swing \|[^\n]*\| fails, open in signoff/pending \|} $budget]
+    list $lo4band_outcome [regexp {\| b1_low_edge \|[^\n]*\| fails, open in signoff/pending \|} $budget]
 } -result {ok 1}
 
 # Second methods
@@ -386,8 +392,11 @@ test second-core-bench {the core's tail current, capacitance and negative conduc
     set bench [table_rows [file join $folder op table.md]]
     set plan [::decor::vco::read_plan plans/lo4band.tcl]
     set devices [::decor::devices::load $device_file]
+    # The bench runs band 1, with every tail step on
+    set tail [expr {[dict get $sizes core_tail_fingers] + [dict get $sizes core_tail_step1]
+        + [dict get $sizes core_tail_step2] + [dict get $sizes core_tail_step3]}]
     set core [dict create nmos_fingers [dict get $sizes core_nmos_fingers] pmos_fingers [dict get $sizes core_pmos_fingers] \
-        tail_fingers [dict get $sizes core_tail_fingers] ref_fingers [dict get $sizes core_ref_fingers] \
+        tail_fingers $tail ref_fingers [dict get $sizes core_ref_fingers] \
         mirror_l [dict get $sizes core_mirror_l]]
     set misses {}
     foreach corner [dict keys $bench] {

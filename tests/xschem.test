@@ -1,6 +1,7 @@
 # xschem writer tests
 #
-# The cells are written from tests/cases/size_vco/sizes_small.tcl into
+# The cells are written from tests/cases/size_vco/sizes_small.tcl, with tail
+# steps 1 and 3 on and step 2 at 0, into
 # build/tests/xschem and netlisted by xschem/netlist.sh in both forms. The
 # netlists are read back for device counts, connections and the pins of each
 # .subckt. The core written from plans/core_first_cut.tcl is compared with the
@@ -177,8 +178,10 @@ proc refuse {sizes} {
     return [list $code [dict get $options -errorcode] $lines [file exists $folder] $message]
 }
 
-set small [read_sizes [file join $cases sizes_small.tcl]]
-set first_cut [dict merge $small [read_sizes [file join $root plans core_first_cut.tcl]]]
+set steps {core_tail_step1 8 core_tail_step2 0 core_tail_step3 16}
+set small [dict merge [read_sizes [file join $cases sizes_small.tcl]] $steps]
+set first_cut [dict merge $small [read_sizes [file join $root plans core_first_cut.tcl]] \
+    {core_tail_step1 0 core_tail_step2 0 core_tail_step3 0}]
 set folder [file join $rundir small]
 set net [file join $folder netlist]
 
@@ -220,14 +223,38 @@ test netlist-all {xschem reads every schematic back and netlists it in both form
 
 puts "xschem.test: cells"
 
-test core-cell {the core holds the pair, the tail and the diode on its five pins} {
+test core-cell {the core holds the pair, the tail, the diode, the tail steps and the line inverters on its eight pins} {
     set netlist [read_netlist [netlist_path $net lvs lo4band_core]]
     set mt3 [find $netlist lo4band_core XMT3]
     set mp2 [find $netlist lo4band_core XMP2]
     list [dict get $netlist cells lo4band_core pins] [counts $netlist lo4band_core] \
         [dict get $mt3 nodes] [parameter $mt3 W] [parameter $mt3 nf] \
         [dict get $mp2 nodes] [parameter $mp2 W] [parameter $mp2 nf] [parameter $mp2 L]
-} {{vdd vss ibias outp outn} {nfet_01v8_lvt 2 pfet_01v8 5 pfet_01v8_lvt 2} {tail ibias vdd vdd} 20 2 {outn outp tail tail} 30 6 0.35}
+} {{vdd vss ibias outp outn t1 t2 t3} {nfet_01v8 5 nfet_01v8_lvt 2 pfet_01v8 14 pfet_01v8_lvt 2} {tail ibias vdd vdd} 20 2 {outn outp tail tail} 30 6 0.35}
+
+test core-steps {each step's segment has its own gate line, joined to ibias while its line is high and pulled to vdd while it is low} {
+    set netlist [read_netlist [netlist_path $net lvs lo4band_core]]
+    set names [lmap device [devices $netlist lo4band_core] {dict get $device name}]
+    set result [list [lsearch -all -inline -regexp $names {^XM(TS|PS|NS|US)2}]]
+    foreach name {XMTS1 XMTS3 XMPS3 XMNS3 XMUS3 XMIP2 XMIN2} {
+        set device [find $netlist lo4band_core $name]
+        lappend result [dict get $device nodes] [dict get $device model] [parameter $device W] [parameter $device nf]
+    }
+    set result
+} {{} {tail g1 vdd vdd} pfet_01v8 80 8 {tail g3 vdd vdd} pfet_01v8 160 16 {g3 t3b ibias vdd} pfet_01v8 1 1 {g3 t3 ibias vss} nfet_01v8 0.5 1 {g3 t3 vdd vdd} pfet_01v8 1 1 {t2b t2 vdd vdd} pfet_01v8 1 1 {t2b t2 vss vss} nfet_01v8 0.5 1}
+
+test core-step-split {a step of up to 1000 um is one device, and a wider one is split into four} {
+    set result {}
+    foreach fingers {96 104} {
+        set folder [file join $rundir split$fingers]
+        ::decor::xschem::write_cells [dict replace $small core_tail_step1 $fingers] $folder
+        lassign [run_netlist [file join $folder lo4band_core.sch] [file join $folder netlist] lvs] status output
+        set netlist [read_netlist [netlist_path [file join $folder netlist] lvs lo4band_core]]
+        set segments [lsearch -all -inline -regexp [lmap device [devices $netlist lo4band_core] {dict get $device name}] {^XMTS1}]
+        lappend result $status $segments [parameter [find $netlist lo4band_core [lindex $segments 0]] W]
+    }
+    set result
+} {0 XMTS1 960 0 {XMTS1_1 XMTS1_2 XMTS1_3 XMTS1_4} 260}
 
 test varactor-fingers {a varactor passes its fingers as VM alone in simulation and as m in LVS} {
     set sim [read_text [netlist_path $net sim lo4band_varactor]]
@@ -251,10 +278,10 @@ test varactor-cell {the varactor pair couples each gate through MIM and biases i
         [dict get $cv nodes] [parameter $cv W] [parameter $cv L] [dict get $cg nodes] $chain
 } {{outp outn vtune vbias vss} {cap_mim_m3_1 4 cap_var_lvt 6 res_xhigh_po 6} {gn vtune vss} 5 0.18 {outp gp} {{gp gp1} vss 0.35 40 {gp1 gp2} vss 0.35 40 {gp2 vbias} vss 0.35 40}}
 
-test bank-cell {the bank holds three branches, their switches, drivers and the decoder on seven pins} {
+test bank-cell {the bank holds three branches, their switches, drivers and the decoder on ten pins, the lines t1 to t3 among them} {
     set netlist [read_netlist [netlist_path $net lvs lo4band_bank]]
     list [dict get $netlist cells lo4band_bank pins] [counts $netlist lo4band_bank]
-} {{outp outn vbias b0 b1 vdd vss} {cap_mim_m3_1 12 nfet_01v8 14 pfet_01v8 11 res_xhigh_po 6}}
+} {{outp outn vbias b0 b1 vdd vss t1 t2 t3} {cap_mim_m3_1 12 nfet_01v8 14 pfet_01v8 11 res_xhigh_po 6}}
 
 test bank-switches {each switch sits between its branch's halves with an inverter on its node bias} {
     set netlist [read_netlist [netlist_path $net lvs lo4band_bank]]
@@ -300,7 +327,7 @@ test top-cell {lo4band places each cell once, the divider chains and the decoupl
         list [dict get $device name] [dict get $device nodes] [dict get $device model] [dict get $device parameters]
     }]
     list [dict get $top pins] [counts $netlist lo4band] $calls
-} {{vdd vss ibias vtune b0 b1 outp outn} {cap_mim_m3_1 2 lo4band_bank 1 lo4band_core 1 lo4band_spiral 1 lo4band_varactor 1 res_xhigh_po 9} {{XCORE {vdd vss ibias outp outn} lo4band_core {}} {XSPIRAL {outp outn} lo4band_spiral {}} {XVARACTOR {outp outn vtune vbias vss} lo4band_varactor {}} {XBANK {outp outn vbias b0 b1 vdd vss} lo4band_bank {}}}}
+} {{vdd vss ibias vtune b0 b1 outp outn} {cap_mim_m3_1 2 lo4band_bank 1 lo4band_core 1 lo4band_spiral 1 lo4band_varactor 1 res_xhigh_po 9} {{XCORE {vdd vss ibias outp outn t1 t2 t3} lo4band_core {}} {XSPIRAL {outp outn} lo4band_spiral {}} {XVARACTOR {outp outn vtune vbias vss} lo4band_varactor {}} {XBANK {outp outn vbias b0 b1 vdd vss t1 t2 t3} lo4band_bank {}}}}
 
 test divider-chains {the divider runs from vdd through four units to vbias and five to vss} {
     set netlist [read_netlist [netlist_path $net lvs lo4band]]
@@ -389,7 +416,7 @@ test sim-junctions {every MOSFET of the simulation form carries the kit symbol's
         }
     }
     list $count $missing
-} {34 {}}
+} {48 {}}
 
 puts "xschem.test: testbench symbol"
 
@@ -420,7 +447,9 @@ test dut-bench {lo4band_dut netlists as one X line, with no .subckt lo4band, in 
 puts "xschem.test: core against the committed schematic"
 
 # The hand-drawn first-cut core, kept from before DECOR wrote the core
-test core-first-cut {the core written from the first cut netlists to the hand-drawn core's device lines} {
+# The written core with every step at 0 adds the lines t1 to t3 and their six
+# inverter devices to the hand-drawn core's pins and device lines.
+test core-first-cut {the core written from the first cut netlists to the hand-drawn core's device lines and the line inverters} {
     set written [file join $rundir first_cut]
     ::decor::xschem::write_cells $first_cut $written
     set result {}
@@ -429,13 +458,17 @@ test core-first-cut {the core written from the first cut netlists to the hand-dr
         lassign [run_netlist [file join $root tests cases xschem lo4band_core.sch] [file join $rundir committed] $mode] committed output
         set mine [read_netlist [netlist_path [file join $written netlist] $mode lo4band_core]]
         set theirs [read_netlist [netlist_path [file join $rundir committed] $mode lo4band_core]]
+        set mine_lines [dict get $mine cells lo4band_core lines]
+        set extra [lmap line $mine_lines {
+            if {$line in [dict get $theirs cells lo4band_core lines]} continue
+            lindex $line 0
+        }]
         lappend result $mode $status $committed \
-            [expr {[dict get $mine cells lo4band_core pins] eq [dict get $theirs cells lo4band_core pins]}] \
-            [llength [dict get $mine cells lo4band_core lines]] \
-            [expr {[lsort [dict get $mine cells lo4band_core lines]] eq [lsort [dict get $theirs cells lo4band_core lines]]}]
+            [expr {[dict get $mine cells lo4band_core pins] eq "[dict get $theirs cells lo4band_core pins] t1 t2 t3"}] \
+            [llength $mine_lines] [expr {[llength $mine_lines] - [llength $extra]}] [lsort $extra]
     }
     set result
-} {lvs 0 0 1 9 1 sim 0 0 1 9 1}
+} {lvs 0 0 1 15 9 {XMIN1 XMIN2 XMIN3 XMIP1 XMIP2 XMIP3} sim 0 0 1 15 9 {XMIN1 XMIN2 XMIN3 XMIP1 XMIP2 XMIP3}}
 
 puts "xschem.test: refused sizes"
 
@@ -451,7 +484,7 @@ test missing-keys {each missing key fails with one line naming it and writes not
         }
     }
     list [expr {[dict size $small] - [llength $ignored_keys]}] $result
-} {57 {}}
+} {60 {}}
 
 test ignored-keys {the spiral's geometry keys are not needed by the writer} {
     set folder [file join $rundir no_geometry]
@@ -466,6 +499,7 @@ test malformed-sizes {malformed sizes fail with one line naming the key and writ
         bank1_mim_units -1  decap_units 0  varactor_units {}  gate_resistor_units 0
         core_nmos_l 0  core_nmos_l -0.15  core_nmos_l 0.15u  core_nmos_l abc  core_nmos_l Inf  core_nmos_l 1e400
         bias_resistor_w {}  core_tail_fingers 150  core_tail_fingers 2
+        core_tail_step1 -8  core_tail_step1 12  core_tail_step2 8.0  core_tail_step3 abc  core_tail_step3 408
         spiral_model {}  spiral_model {build/my ladder/lo4band_spiral_ladder.spice}
         spiral_model lo4band_spiral.spice  spiral_model {[exec ls]/lo4band_spiral_ladder.spice}
     } {
@@ -479,7 +513,8 @@ test malformed-sizes {malformed sizes fail with one line naming the key and writ
 
 test least-sizes {the least accepted values just inside each limit write the cells} {
     set sizes $small
-    foreach {key value} {core_nmos_fingers 1 bank1_mim_units 1 gate_resistor_units 1 decap_units 1 core_tail_fingers 4 core_nmos_l 0.001 varactor_w 1e-3} {
+    foreach {key value} {core_nmos_fingers 1 bank1_mim_units 1 gate_resistor_units 1 decap_units 1 core_tail_fingers 4 core_nmos_l 0.001 varactor_w 1e-3
+                         core_tail_step1 0 core_tail_step2 8 core_tail_step3 400} {
         dict set sizes $key $value
     }
     llength [::decor::xschem::write_cells $sizes [file join $rundir least]]

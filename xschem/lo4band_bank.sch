@@ -8,7 +8,7 @@ E {}
 T {lo4band bank} -400 -380 0 0 0.6 0.6 {}
 T {Three thermometer MIM branches. Branch tk is switched by decoder line tk (t1 = b0 or b1, t2 = b1,
 t3 = b0 and b1), and its driver holds both switch nodes at vbias while the switch is off and at vss while it is on.
-Written by DECOR from the sizes.} -400 -330 0 0 0.3 0.3 {}
+The lines t1 to t3 also leave the cell for the core's tail steps. Written by DECOR from the sizes.} -400 -330 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -160 0 0 {name=p1 lab=outp}
 C {iopin.sym} -400 -120 0 0 {name=p2 lab=outn}
 C {ipin.sym} -400 -80 0 0 {name=p3 lab=vbias}
@@ -16,6 +16,9 @@ C {ipin.sym} -400 -40 0 0 {name=p4 lab=b0}
 C {ipin.sym} -400 0 0 0 {name=p5 lab=b1}
 C {iopin.sym} -400 40 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -400 80 0 0 {name=p7 lab=vss}
+C {opin.sym} -400 120 0 0 {name=p8 lab=t1}
+C {opin.sym} -400 160 0 0 {name=p9 lab=t2}
+C {opin.sym} -400 200 0 0 {name=p10 lab=t3}
 T {decoder} -60 -170 0 0 0.5 0.5 {}
 T {t1 = b0 or b1} -60 -110 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MNORP1
@@ -359,13 +362,13 @@ N 980 700 1100 700 {lab=vss}
 C {lab_pin.sym} 1100 700 0 1 {name=l64 sig_type=std_logic lab=vss}
 T {branch t1} -60 930 0 0 0.5 0.5 {}
 T {MIM, outp} -60 990 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1100 0 0 {name=CM1_1P model=cap_mim_m3_1 W=14.08 L=14.08 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1100 0 0 {name=CM1_1P model=cap_mim_m3_1 W=15.38 L=15.38 MF=1 spiceprefix=X}
 N 0 1070 0 1050 {lab=outp}
 C {lab_pin.sym} 0 1050 0 1 {name=l65 sig_type=std_logic lab=outp}
 N 0 1130 0 1150 {lab=a1p}
 C {lab_pin.sym} 0 1150 0 1 {name=l66 sig_type=std_logic lab=a1p}
 T {MIM, outn} 260 990 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 320 1100 0 0 {name=CM1_1N model=cap_mim_m3_1 W=14.08 L=14.08 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 320 1100 0 0 {name=CM1_1N model=cap_mim_m3_1 W=15.38 L=15.38 MF=1 spiceprefix=X}
 N 320 1070 320 1050 {lab=outn}
 C {lab_pin.sym} 320 1050 0 1 {name=l67 sig_type=std_logic lab=outn}
 N 320 1130 320 1150 {lab=a1n}
@@ -451,13 +454,13 @@ N 980 1240 1100 1240 {lab=vss}
 C {lab_pin.sym} 1100 1240 0 1 {name=l86 sig_type=std_logic lab=vss}
 T {branch t2} -60 1610 0 0 0.5 0.5 {}
 T {MIM, outp} -60 1670 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1780 0 0 {name=CM2_1P model=cap_mim_m3_1 W=21.76 L=21.76 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1780 0 0 {name=CM2_1P model=cap_mim_m3_1 W=22.32 L=22.32 MF=1 spiceprefix=X}
 N 0 1750 0 1730 {lab=outp}
 C {lab_pin.sym} 0 1730 0 1 {name=l87 sig_type=std_logic lab=outp}
 N 0 1810 0 1830 {lab=a2p}
 C {lab_pin.sym} 0 1830 0 1 {name=l88 sig_type=std_logic lab=a2p}
 T {MIM, outn} 260 1670 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 320 1780 0 0 {name=CM2_1N model=cap_mim_m3_1 W=21.76 L=21.76 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 320 1780 0 0 {name=CM2_1N model=cap_mim_m3_1 W=22.32 L=22.32 MF=1 spiceprefix=X}
 N 320 1750 320 1730 {lab=outn}
 C {lab_pin.sym} 320 1730 0 1 {name=l89 sig_type=std_logic lab=outn}
 N 320 1810 320 1830 {lab=a2n}
@@ -543,13 +546,13 @@ N 980 1920 1100 1920 {lab=vss}
 C {lab_pin.sym} 1100 1920 0 1 {name=l108 sig_type=std_logic lab=vss}
 T {branch t3} -60 2290 0 0 0.5 0.5 {}
 T {MIM, outp} -60 2350 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2460 0 0 {name=CM3_1P model=cap_mim_m3_1 W=24.9 L=24.9 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2460 0 0 {name=CM3_1P model=cap_mim_m3_1 W=25.65 L=25.65 MF=1 spiceprefix=X}
 N 0 2430 0 2410 {lab=outp}
 C {lab_pin.sym} 0 2410 0 1 {name=l109 sig_type=std_logic lab=outp}
 N 0 2490 0 2510 {lab=a3p}
 C {lab_pin.sym} 0 2510 0 1 {name=l110 sig_type=std_logic lab=a3p}
 T {MIM, outn} 260 2350 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 320 2460 0 0 {name=CM3_1N model=cap_mim_m3_1 W=24.9 L=24.9 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 320 2460 0 0 {name=CM3_1N model=cap_mim_m3_1 W=25.65 L=25.65 MF=1 spiceprefix=X}
 N 320 2430 320 2410 {lab=outn}
 C {lab_pin.sym} 320 2410 0 1 {name=l111 sig_type=std_logic lab=outn}
 N 320 2490 320 2510 {lab=a3n}

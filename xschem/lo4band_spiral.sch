@@ -11,7 +11,7 @@ extracts as one res_generic_m5. Simulations use the ladder model instead. Writte
 C {iopin.sym} -400 -160 0 0 {name=p1 lab=p}
 C {iopin.sym} -400 -120 0 0 {name=p2 lab=n}
 T {marker} -60 -110 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_generic_m5.sym} 0 0 0 0 {name=RMARKER W=15 L=15 model=res_generic_m5 mult=1}
+C {sky130_fd_pr/res_generic_m5.sym} 0 0 0 0 {name=RMARKER W=20 L=20 model=res_generic_m5 mult=1}
 N 0 -30 0 -50 {lab=p}
 C {lab_pin.sym} 0 -50 0 1 {name=l1 sig_type=std_logic lab=p}
 N 0 30 0 50 {lab=n}

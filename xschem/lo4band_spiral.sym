@@ -5,7 +5,7 @@ K {type=subcircuit
 format="@name @pinlist lo4band_spiral_ladder temp=\{spiral_temp\} freq=\{spiral_freq\}"
 lvs_format="@name @pinlist @symname"
 spice_sym_def="tcleval([expr \{$lvs_netlist ? \{.subckt lo4band_spiral p n
-RMARKER p n sky130_fd_pr__res_generic_m5 W=15 L=15 m=1
+RMARKER p n sky130_fd_pr__res_generic_m5 W=20 L=20 m=1
 .ends\} : \{.include lo4band_spiral_ladder.spice\}\}])"
 template="name=x1"
 }

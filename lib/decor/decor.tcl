@@ -3,7 +3,7 @@
 namespace eval ::decor {
     variable library [file dirname [file normalize [info script]]]
     variable root [file dirname [file dirname $library]]
-    variable commands {tank fom spiral size noise cace}
+    variable commands {tank fom spiral size calibrate noise cace}
     namespace export decor
 }
 
@@ -118,6 +118,9 @@ proc ::decor::decor {args} {
                     fail "size takes vco or cp, not '$what'"
                 }
             }
+        }
+        calibrate {
+            return [calibrate::command {*}$arguments]
         }
         noise {
             fail "noise is not written yet (signoff/pending: unbuilt:decor:noise)"

@@ -38,6 +38,8 @@ namespace eval ::decor::vco {
     variable branches_on {11 {1 2 3} 10 {1 2} 01 {1} 00 {}}
 
     # Search grids of the solve
+    # The large-signal stage ranks this many of the best spirals again.
+    variable large_signal_spirals 6
     variable nmos_fingers {24 28 32 36}
     variable pmos_fingers {24 28 32 36 40}
     variable mirror_lengths {0.5 1.0}
@@ -87,195 +89,6 @@ namespace eval ::decor::vco {
 
     # Switch-node resistors
     variable node_resistance 100e3
-}
-
-# Read a plan file
-#
-# The file may hold comments and `set name value` lines only. It is checked
-# line by line before any of it is evaluated, and then read in a safe
-# interpreter that has nothing but set.
-proc ::decor::vco::read_plan {path} {
-    variable plan_keys
-    if {$path eq ""} {
-        ::decor::fail "size vco: -plan is empty"
-    }
-    if {![file isfile $path] || ![file readable $path]} {
-        ::decor::fail "size vco: plan $path does not exist or cannot be read"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-
-    # Collect whole commands, with the line each starts on
-    set commands {}
-    set buffer ""
-    set number 0
-    set first 0
-    foreach line [split $text \n] {
-        incr number
-        if {$buffer eq ""} {
-            set trimmed [string trim $line]
-            if {$trimmed eq "" || [string index $trimmed 0] eq "#"} {
-                continue
-            }
-            set first $number
-            set buffer $line
-        } else {
-            append buffer \n $line
-        }
-        if {[info complete $buffer\n]} {
-            lappend commands $first $buffer
-            set buffer ""
-        }
-    }
-    if {$buffer ne ""} {
-        ::decor::fail "size vco: plan $path line $first does not end (an open brace or quote)"
-    }
-
-    # Check every command before anything runs
-    set seen [dict create]
-    foreach {line command} $commands {
-        if {[regexp {[\[\$\\;]} $command]} {
-            ::decor::fail "size vco: plan $path line $line holds a substitution or a second command; a plan holds set lines only"
-        }
-        if {[catch {llength $command} words] || $words != 3 || [lindex $command 0] ne "set"} {
-            ::decor::fail "size vco: plan $path line $line is not a 'set name value' line"
-        }
-        set name [lindex $command 1]
-        if {![dict exists $plan_keys $name]} {
-            ::decor::fail "size vco: plan $path line $line sets an unknown key '$name' (known: [join [dict keys $plan_keys] {, }])"
-        }
-        if {[dict exists $seen $name]} {
-            ::decor::fail "size vco: plan $path line $line sets $name a second time"
-        }
-        dict set seen $name $line
-    }
-
-    # Evaluate in a safe interpreter with set alone
-    set reader [interp create -safe]
-    foreach command [$reader eval {info commands}] {
-        if {$command ne "set" && $command ne "rename"} {
-            $reader hide $command
-        }
-    }
-    $reader eval {rename rename {}}
-    foreach {line command} $commands {
-        if {[catch {$reader eval $command} message]} {
-            interp delete $reader
-            ::decor::fail "size vco: plan $path line $line: $message"
-        }
-    }
-    set raw [dict create]
-    foreach name [dict keys $plan_keys] {
-        if {![dict exists $seen $name]} {
-            interp delete $reader
-            ::decor::fail "size vco: plan $path has no $name"
-        }
-        dict set raw $name [$reader eval [list set $name]]
-    }
-    interp delete $reader
-    return [check_plan $raw $path $seen]
-}
-
-# Turn the plan's text values into numbers and check them
-proc ::decor::vco::check_plan {raw path lines} {
-    variable plan_keys
-    set plan [dict create path $path]
-    dict for {name rule} $plan_keys {
-        lassign $rule kind scale
-        set text [dict get $raw $name]
-        set what "size vco: plan $path line [dict get $lines $name]: $name"
-        switch -- $kind {
-            number {
-                dict set plan $name [::decor::units::parse $text $what $scale]
-            }
-            frequencies {
-                dict set plan $name [::decor::units::parse_list $text $what $scale]
-            }
-            corners {
-                dict set plan $name [read_corners $text $what]
-            }
-        }
-    }
-
-    # Sort the bands and check them as pairs
-    set edges [dict get $plan bands]
-    set what "size vco: plan $path line [dict get $lines bands]: bands"
-    if {[llength $edges] != 8} {
-        ::decor::fail "$what holds [llength $edges] edges; lo4band's codes place four bands, so give eight"
-    }
-    set pairs {}
-    foreach {low high} $edges {
-        if {$low <= 0 || $high <= $low} {
-            ::decor::fail "$what has a band from [::decor::units::format $low Hz] to [::decor::units::format $high Hz]; give each band as a positive low edge then a higher high edge"
-        }
-        lappend pairs [list $low $high]
-    }
-    set pairs [lsort -real -index 0 $pairs]
-    for {set index 1} {$index < 4} {incr index} {
-        set below [lindex $pairs [expr {$index - 1}] 1]
-        set low [lindex $pairs $index 0]
-        if {$low < $below} {
-            ::decor::fail "$what has overlapping bands at [::decor::units::format $low Hz]"
-        }
-    }
-    dict set plan bands $pairs
-
-    # Check the ranges that the solve depends on
-    foreach {name least most} {
-        edge_margin 0 100e6  spread 0 0.2  vtune_lo 0 1.8  vtune_hi 0 1.8  vdd 1.0 1.98
-        core_current_max 1e-4 0.1  swing_min 0 2  loop_gain_min 1 20  area_max 1e-9 1e-5
-        ibias 1e-6 1e-3  headroom_guard 0 0.5  core_wiring 0 1e-12  load_max 0 1e-12
-        tank_wiring 0 1e-12  bias 0.5 1.5  gate_resistance 10e3 10e6  varactor_l 0.18e-6 1e-6
-        switch_l 0.15e-6 1e-6  spiral_l_min 0.5e-9 20e-9  spiral_l_max 0.5e-9 20e-9
-        spiral_outer_max 100e-6 600e-6  spiral_space 1.6e-6 20e-6
-    } {
-        set value [dict get $plan $name]
-        if {$value < $least || $value > $most} {
-            ::decor::fail "size vco: plan $path line [dict get $lines $name]: $name [::decor::units::format $value {}] lies outside [::decor::units::format $least {}] to [::decor::units::format $most {}]"
-        }
-    }
-    if {[dict get $plan vtune_hi] <= [dict get $plan vtune_lo]} {
-        ::decor::fail "size vco: plan $path: vtune_hi must lie above vtune_lo"
-    }
-    if {[dict get $plan spiral_l_max] < [dict get $plan spiral_l_min]} {
-        ::decor::fail "size vco: plan $path: spiral_l_max lies below spiral_l_min"
-    }
-    return $plan
-}
-
-# Read corners given as process and temperature pairs
-#
-# Names follow the locked limits: the process alone at 27 C, with _cold
-# below it and _hot above it.
-proc ::decor::vco::read_corners {text what} {
-    if {[catch {llength $text} count] || $count == 0 || $count % 2} {
-        ::decor::fail "$what must hold process and temperature pairs"
-    }
-    set corners {}
-    set names {}
-    foreach {process temp} $text {
-        if {$process ni {tt ss ff}} {
-            ::decor::fail "$what has process '$process'; DECOR characterises tt, ss and ff"
-        }
-        set temp [::decor::units::parse $temp "$what temperature of $process"]
-        if {$temp < -55 || $temp > 175} {
-            ::decor::fail "$what has $temp C, outside -55 C to 175 C"
-        }
-        if {$temp == 27} {
-            set name $process
-        } elseif {$temp < 27} {
-            set name ${process}_cold
-        } else {
-            set name ${process}_hot
-        }
-        if {$name in $names} {
-            ::decor::fail "$what names corner $name twice"
-        }
-        lappend names $name
-        lappend corners [list $name $process $temp]
-    }
-    return $corners
 }
 
 # Least cost under lower bounds
@@ -738,17 +551,23 @@ proc ::decor::vco::pair_unit {context corner end scale amplitude freq} {
     return [list $c_side [expr {$gv * $ratio * $ratio}] [expr {$amplitude / 2.0 * $ratio}] $ratio]
 }
 
+# Varactor pair's side capacitance per um at a differential amplitude
+proc ::decor::vco::varactor_unit {context corner end amplitude freq} {
+    if {[dict exists $context describing]} {
+        return [lindex [describing_varactor $context $corner $end [expr {$amplitude / 2.0}] $freq] 0]
+    }
+    return [lindex [pair_unit $context $corner $end 1.0 $amplitude $freq] 0]
+}
+
 # Switch node of an off branch: its own capacitance to AC ground per side
 #
 # The MIM's bottom plate sits on the switch node. What couples straight
 # across the switch counts twice, since the two nodes move in antiphase.
 proc ::decor::vco::off_node {context corner mim_c fingers} {
     variable switch_junction_share
-    variable switch_across
-    variable switch_gate_line
     set switch [dict get $context $corner switch]
     set finger [expr {$switch_junction_share * [dict get $switch cdb_off] + [dict get $switch cgd_off]
-        + 2.0 * ([dict get $switch cds_off] + $switch_across) + $switch_gate_line}]
+        + 2.0 * ([dict get $switch cds_off] + [dict get $context switch_across]) + [dict get $context switch_gate_line]}]
     return [expr {$fingers * $finger + $mim_c * [dict get $context bottom_fraction] + [dict get $context node_wiring]}]
 }
 
@@ -769,18 +588,42 @@ proc ::decor::vco::tank {context design corner code end mim_corner amplitude fre
     set q_mim [dict get $mim q]
 
     # Fixed part
-    set c_core [expr {[dict get $point c_pair] + [dict get $context core_wiring]}]
+    # With describing functions the core's capacitance and conductance are
+    # those at the amplitude, at the band's own tail. Without them the core
+    # is its small-signal self, and its conductance is the pair's gm less gds.
+    if {[dict exists $context describing]} {
+        lassign [describing_core $context $corner [tail_of $context $design $code] [expr {$amplitude / 2.0}] $freq $code] \
+            g_core c_pair idd
+    } else {
+        set g_core [expr {[dict get $point gds] - [dict get $point gm]}]
+        set c_pair [dict get $point c_pair]
+        set idd [dict get $point idd]
+    }
+    set c_core [expr {$c_pair + [dict get $context core_wiring]}]
     set c_fixed [expr {$c_core + [dict get $spiral c_diff] + [dict get $context tank_wiring]}]
     set r_spiral [spiral_resistance $spiral [dict get $context $corner temp] $freq]
     set l [dict get $spiral l]
     set g_spiral [expr {$r_spiral / pow($omega * $l, 2)}]
 
     # Always-on varactor pair
-    lassign [pair_unit $context $corner $end $scale $amplitude $freq] c_unit g_unit gate ratio
+    # The tables hold typical MIM, so a MIM corner moves them by the
+    # quasi-static share that the corner's coupling gives.
+    if {[dict exists $context describing]} {
+        lassign [describing_varactor $context $corner $end [expr {$amplitude / 2.0}] $freq] c_unit g_unit gate
+        if {$scale != 1.0} {
+            lassign [pair_unit $context $corner $end $scale $amplitude $freq] c_shifted
+            lassign [pair_unit $context $corner $end 1.0 $amplitude $freq] c_typical
+            set c_unit [expr {$c_unit * $c_shifted / $c_typical}]
+        }
+        set ratio [expr {$amplitude > 0 ? $gate / ($amplitude / 2.0) : 0.0}]
+        set g_resistor 0.0
+    } else {
+        lassign [pair_unit $context $corner $end $scale $amplitude $freq] c_unit g_unit gate ratio
+        set g_resistor [expr {$ratio * $ratio / [dict get $context gate_resistance]}]
+    }
     set w0 [dict get $design w0]
     set c_varactor [expr {$w0 * $c_unit / 2.0}]
     set c_coupling [expr {[dict get $context coupling] * $scale * $w0}]
-    set g_resistor [expr {$ratio * $ratio / [dict get $context gate_resistance]}]
     set g_varactor [expr {($w0 * $g_unit + $g_resistor) / 2.0 + $omega * $c_coupling / $q_mim / 2.0}]
 
     # Branches
@@ -790,8 +633,9 @@ proc ::decor::vco::tank {context design corner code end mim_corner amplitude fre
     set g_branches 0.0
     set g_switches 0.0
     set parts [dict create]
+    set beside [expr {1.0 + [dict get $context mim_side_fraction]}]
     foreach k $branches {
-        set mim_c [expr {[dict get $design m$k] * $scale}]
+        set mim_c [expr {[dict get $design m$k] * $scale * $beside}]
         set fingers [dict get $design s$k]
         if {$k in $on} {
             set ron [expr {[dict get $switch ron] / $fingers}]
@@ -824,7 +668,7 @@ proc ::decor::vco::tank {context design corner code end mim_corner amplitude fre
     return [dict create c $c_total g $g_total c_core $c_core c_spiral [dict get $spiral c_diff] \
         c_varactor $c_varactor c_branches $c_branches c_off $c_off c_on [expr {$c_branches - $c_off}] \
         c_fixed [expr {$c_total - $c_varactor}] g_spiral $g_spiral g_varactor $g_varactor \
-        g_branches $g_branches g_switches $g_switches gate $gate parts $parts]
+        g_branches $g_branches g_switches $g_switches gate $gate parts $parts g_core $g_core idd $idd]
 }
 
 # Spiral series resistance at a temperature and frequency
@@ -886,17 +730,31 @@ proc ::decor::vco::evaluate {context design} {
                 set amplitude [amplitude_of $design $corner $code $end [dict get $plan swing_min]]
                 set extra [expr {$end eq "hi" ? $load : 0.0}]
                 set freq [expr {$end eq "lo" ? $f_low : $f_high}]
-                for {set step 0} {$step < 3} {incr step} {
-                    set state [tank $context $design $corner $code $end typ $amplitude $freq]
-                    set freq [frequency $l [expr {[dict get $state c] + $extra}]]
+                if {[dict exists $context describing]} {
+                    # Take the amplitude from the amplitude loop
+                    set point [operating $context $design $corner $code $end $extra $freq]
+                    set state [dict get $point state]
+                    set freq [dict get $point freq]
+                    set swing [expr {2.0 * [dict get $point side]}]
+                    set amplitude $swing
+                    set loop [dict get $point loop]
+                    set rp [expr {1.0 / [dict get $state g]}]
+                    set found [dict get $point found]
+                    set why [dict get $point why]
+                } else {
+                    for {set step 0} {$step < 3} {incr step} {
+                        set state [tank $context $design $corner $code $end typ $amplitude $freq]
+                        set freq [frequency $l [expr {[dict get $state c] + $extra}]]
+                    }
+                    # Take the swing as 4/pi x Itail x Rp with the pair's gds on the tank
+                    # It runs low where the pair switches fully (band 1) and high
+                    # where the pair limits in voltage (band 4).
+                    set rp [expr {1.0 / ([dict get $state g] + $gds)}]
+                    set swing [expr {4.0 / $pi * $current * $rp}]
+                    set loop [expr {($gm - $gds) / [dict get $state g]}]
+                    set found 1
+                    set why {}
                 }
-                # Take the swing as 4/pi x Itail x Rp with the pair's gds on the tank
-                # It runs low where the pair switches fully (band 1) and high
-                # where the pair limits in voltage (band 4); see the schematic
-                # check in the guide.
-                set rp [expr {1.0 / ([dict get $state g] + $gds)}]
-                set swing [expr {4.0 / $pi * $current * $rp}]
-                set loop [expr {($gm - $gds) / [dict get $state g]}]
                 if {$end eq "lo"} {
                     set edge [frequency $l [expr {[dict get $state c] * (1.0 - $spread)}]]
                 } else {
@@ -922,7 +780,8 @@ proc ::decor::vco::evaluate {context design} {
                     }
                 }
                 dict set figures $corner $code $end [dict create freq $freq edge $edge swing $swing \
-                    loop $loop rp $rp state $state off_node $off_node cap_edges $cap_edges]
+                    loop $loop rp $rp state $state off_node $off_node cap_edges $cap_edges found $found why $why \
+                    tail [tail_of $context $design $code]]
             }
         }
     }
@@ -1090,10 +949,11 @@ proc ::decor::vco::solve_rows {context design guard {only {}}} {
                 set freq [expr {$end eq "lo" ? $f_low - $margin : $f_high + $margin}]
                 set state [tank $context $design $corner $code $end typ $amplitude $freq]
                 set constant [expr {[dict get $state c] - [dict get $state c_varactor] - [dict get $state c_on]}]
-                lassign [pair_unit $context $corner $end 1.0 $amplitude $freq] c_w0
+                set c_w0 [varactor_unit $context $corner $end $amplitude $freq]
                 set coefficients [list [expr {$c_w0 / 2.0 * 1e12}]]
+                set beside [expr {1.0 + [dict get $context mim_side_fraction]}]
                 foreach k $branches {
-                    lappend coefficients [expr {$k in $on ? 0.5 : 0.0}]
+                    lappend coefficients [expr {$k in $on ? 0.5 * $beside : 0.0}]
                 }
                 set needed [expr {[capacitance $l $freq] * 1e12}]
                 if {$end eq "lo"} {
@@ -1216,13 +1076,19 @@ proc ::decor::vco::solve_design {context switches {steps 4} {start {}}} {
         }
         dict set design shortfall [lindex $values 4]
         set design [drawn $context $design]
+        # Choose the tail steps, then hold them for the last two solves
+        # The amplitudes follow the steps, so the capacitance solve needs two
+        # passes on fixed steps to settle its edges.
+        if {[dict exists $context describing] && ![dict exists $context single_step] && $step < $steps - 2} {
+            dict set design tail [choose_steps $context $design]
+        }
         set result [evaluate $context $design]
 
         # Carry each state's swing into the next solve
         dict for {corner by_code} [dict get $result figures] {
             dict for {code by_end} $by_code {
                 dict for {end entry} $by_end {
-                    dict set design amplitude $corner $code $end [expr {min([dict get $entry swing], 1.6)}]
+                    dict set design amplitude $corner $code $end [expr {min([dict get $entry swing], 2.0)}]
                 }
             }
         }
@@ -1278,7 +1144,9 @@ proc ::decor::vco::drawn {context design} {
     lassign [varactor_units [dict get $design w0]] units fingers each
     dict set shapes varactor [list $units $fingers $each]
     dict set design w0 [expr {$units * $fingers * $each}]
-    dict set shapes varactor_cap [mim_units $mim [expr {max($coupling * [dict get $design w0], 1e-15)}]]
+    # Draw the coupling MIM less what its strap adds beside it
+    set drawn_coupling [expr {$coupling / (1.0 + [dict get $context coupling_side_fraction])}]
+    dict set shapes varactor_cap [mim_units $mim [expr {max($drawn_coupling * [dict get $design w0], 1e-15)}]]
 
     foreach k $branches {
         lassign [mim_units $mim [expr {max([dict get $design m$k], 5e-15)}]] units side
@@ -1366,22 +1234,59 @@ proc ::decor::vco::spiral_candidates {plan} {
     return $candidates
 }
 
+# Parasitic coefficients of the drawn cells
+#
+# A table that decor calibrate fitted to the extracted cells stands in for
+# the built-in figures, which were fitted by hand to the same cells. Both
+# MIM side fractions are zero without a table.
+proc ::decor::vco::parasitic {plan name devices} {
+    variable varactor_gate_wiring
+    variable switch_across
+    variable switch_gate_line
+    variable node_wiring
+    variable bank_tank_wiring
+    if {[dict exists $plan parasitics $name]} {
+        return [dict get $plan parasitics $name]
+    }
+    switch -- $name {
+        bottom_fraction {
+            set first [lindex [dict get $plan corners] 0 0]
+            return [bottom_fraction [mim_figures $devices $first]]
+        }
+        mim_side_fraction - coupling_side_fraction {
+            return 0.0
+        }
+        default {
+            return [set $name]
+        }
+    }
+}
+
 # Everything the solve needs for one spiral and core
 proc ::decor::vco::context {plan devices tables spiral candidate} {
     variable pair_finger_w
     variable mirror_finger_w
     variable varactor_finger_w
     variable varactor_terminal
-    variable varactor_gate_wiring
-    variable node_wiring
     variable node_resistance
-    variable bank_tank_wiring
     set corners [lmap corner [dict get $plan corners] {lindex $corner 0}]
     set first [lindex $corners 0]
-    set context [dict create plan $plan corners $corners spiral $spiral \
-        core_wiring [dict get $plan core_wiring] tank_wiring [dict get $plan tank_wiring] \
-        gate_resistance [dict get $plan gate_resistance] node_wiring $node_wiring \
-        node_resistance $node_resistance bank_tank_wiring $bank_tank_wiring]
+    set context [dict create plan $plan corners $corners spiral $spiral devices $devices \
+        tank_wiring [dict get $plan tank_wiring] gate_resistance [dict get $plan gate_resistance] \
+        node_resistance $node_resistance]
+    foreach name {varactor_gate_wiring switch_across switch_gate_line node_wiring bank_tank_wiring
+                  bottom_fraction mim_side_fraction coupling_side_fraction} {
+        dict set context $name [parasitic $plan $name $devices]
+    }
+
+    # Take the core's wiring per pair finger when the table gives it
+    set core [dict get $candidate core]
+    if {[dict exists $plan parasitics core_wiring_finger]} {
+        dict set context core_wiring [expr {[dict get $plan parasitics core_wiring_finger]
+            * ([dict get $core nmos_fingers] + [dict get $core pmos_fingers])}]
+    } else {
+        dict set context core_wiring [dict get $plan core_wiring]
+    }
     foreach corner [dict get $plan corners] {
         lassign $corner name process temp
         dict set context $name temp $temp
@@ -1390,12 +1295,11 @@ proc ::decor::vco::context {plan devices tables spiral candidate} {
         dict set context $name mim [mim_figures $devices $name]
         dict set context $name switch [switch_figures $devices $name]
     }
-    dict set context bottom_fraction [bottom_fraction [dict get $context $first mim]]
 
     dict set context coupling_ratio [dict get $tables coupling_ratio]
     dict set context coupling [expr {[dict get $tables coupling_ratio] * [dict get $tables $first cmin]}]
     dict set context gate_parasitic [expr {[dict get $context coupling] * [dict get $context bottom_fraction]
-        + ($varactor_terminal + $varactor_gate_wiring) / $varactor_finger_w}]
+        + ($varactor_terminal + [dict get $context varactor_gate_wiring]) / $varactor_finger_w}]
 
     # Estimate the core's drawn area from its gate rows
     set core [dict get $candidate core]
@@ -1434,7 +1338,8 @@ proc ::decor::vco::choose_coupling {plan devices tables} {
     variable varactor_finger_w
     set corners [lmap corner [dict get $plan corners] {lindex $corner 0}]
     set first [lindex $corners 0]
-    set fraction [bottom_fraction [mim_figures $devices $first]]
+    set fraction [parasitic $plan bottom_fraction $devices]
+    set gate_wiring [parasitic $plan varactor_gate_wiring $devices]
     set amplitude [dict get $plan swing_min]
     set low_freq [lindex [dict get $plan bands] 0 0]
     set high_freq [lindex [dict get $plan bands] end 1]
@@ -1443,7 +1348,7 @@ proc ::decor::vco::choose_coupling {plan devices tables} {
     foreach ratio $coupling_ratios {
         set coupling [expr {$ratio * [dict get $tables $first cmin]}]
         set context [dict create coupling $coupling \
-            gate_parasitic [expr {$coupling * $fraction + ($varactor_terminal + $varactor_gate_wiring) / $varactor_finger_w}]]
+            gate_parasitic [expr {$coupling * $fraction + ($varactor_terminal + $gate_wiring) / $varactor_finger_w}]]
         set most_low 1e9
         set most_high 0.0
         foreach corner $corners {
@@ -1466,8 +1371,9 @@ proc ::decor::vco::choose_coupling {plan devices tables} {
 #
 # The spirals are first ranked with one reference core, then the best few
 # are tried with every core, and the best few of those with other switches.
-proc ::decor::vco::search {plan devices progress} {
+proc ::decor::vco::search {plan devices progress {describing_folder {}}} {
     variable branches
+    variable large_signal_spirals
     set temps [lmap corner [dict get $plan corners] {lindex $corner 2}]
     set tables [dict create]
     foreach corner [dict get $plan corners] {
@@ -1537,13 +1443,48 @@ proc ::decor::vco::search {plan devices progress} {
             }
         }
         if {$best eq "" || $value > [lindex $best 0]} {
-            set best [list $value $context $outcome]
+            set best [list $value $context $outcome $candidate]
         }
     }
-    lassign $best value context outcome
+    lassign $best value context outcome candidate
     dict set outcome coupling_rows $coupling_rows
     if {![dict get $outcome feasible]} {
         return $outcome
+    }
+
+    # Size again on large-signal figures
+    # The tables are built for the chosen core and coupling only, so the
+    # search above ranks on small-signal figures and this stage places the
+    # bands where the amplitude puts them.
+    if {$describing_folder ne ""} {
+        set context [with_describing $context $describing_folder $progress]
+        set switches [lmap k $branches {dict get $outcome design s$k}]
+        set start [dict get $outcome design]
+        set outcome [solve_design $context $switches 5 $start]
+        set value [score $outcome]
+
+        # Rank the best spirals again with the same core and tables
+        # Neither table depends on the spiral, so this costs no simulation.
+        set chosen [dict get $context spiral geometry]
+        foreach entry [lrange $ranked 0 [expr {$large_signal_spirals - 1}]] {
+            set spiral [dict get $spirals [lindex $entry 1]]
+            if {[dict get $spiral geometry] eq $chosen} {
+                continue
+            }
+            set trial [context $plan $devices $tables $spiral $candidate]
+            foreach key {describing describing_seconds describing_reused} {
+                dict set trial $key [dict get $context $key]
+            }
+            set next [solve_design $trial $switches 5 $start]
+            if {[score $next] > $value} {
+                set value [score $next]
+                set outcome $next
+            }
+        }
+        set context [dict get $outcome context]
+        dict set outcome coupling_rows $coupling_rows
+        {*}$progress [format "large-signal solve on %s, least margin %.4f on %s" [spiral_name [dict get $context spiral]] \
+            [dict get $outcome result margin] [dict get $outcome result binding]]
     }
 
     # Name a band that no varactor can cover, alone or inside the area
@@ -1598,8 +1539,12 @@ proc ::decor::vco::spiral_name {spiral} {
 
 # Run decor size vco
 proc ::decor::vco::command {args} {
-    set options [::decor::options "size vco" {plan {} out {} devices {{}} pending {{}}} $args]
+    set options [::decor::options "size vco" {plan {} out {} devices {{}} pending {{}} describing {{}} parasitics {{}}} $args]
     set plan [read_plan [dict get $options plan]]
+    if {[dict get $options parasitics] ne ""} {
+        dict set plan parasitics [::decor::calibrate::load [dict get $options parasitics]]
+        dict set plan parasitics_path [dict get $options parasitics]
+    }
     set out [dict get $options out]
     if {$out eq ""} {
         ::decor::fail "size vco: -out is empty"
@@ -1619,7 +1564,11 @@ proc ::decor::vco::command {args} {
     }
 
     # Solve
-    set outcome [search $plan $devices $progress]
+    set describing [dict get $options describing]
+    if {$describing eq ""} {
+        set describing [file join $out describing]
+    }
+    set outcome [search $plan $devices $progress $describing]
     if {![dict get $outcome feasible]} {
         if {[dict exists $outcome reason]} {
             ::decor::fail "size vco: [dict get $outcome reason]"
@@ -1639,6 +1588,15 @@ proc ::decor::vco::command {args} {
     set result [dict get $outcome result]
     set sizes [sizes $context $design $devices]
 
+    # Fail on a state that the amplitude loop cannot place
+    set none [no_fixed_point $result]
+    if {[llength $none]} {
+        lassign [lindex $none 0] corner band end why
+        set text [expr {$why eq "start" ? "the core's conductance stays below the tank's loss at the least amplitude, so it does not start" \
+            : "the core's conductance still passes the tank's loss at the table's largest amplitude"}]
+        ::decor::fail "size vco: band $band at $corner, vtune_$end has no amplitude fixed point: $text"
+    }
+
     # Name the rows that fail
     set failing {}
     set excused {}
@@ -1651,7 +1609,11 @@ proc ::decor::vco::command {args} {
             }
         }
     }
-    set report [budget_text $plan $context $design $result $sizes $excused $failing]
+    # Predict the schematic at the corners its check runs
+    set schematic [schematic_context $context [file join $describing schematic] {tt ss_cold ff_hot}]
+    set schematic_result [evaluate $schematic $design]
+
+    set report [budget_text $plan $context $design $result $sizes $excused $failing $schematic_result]
     if {[llength $failing]} {
         puts $report
         set best {}
@@ -1662,7 +1624,7 @@ proc ::decor::vco::command {args} {
     }
 
     # Write the outputs
-    write_outputs $out $plan $context $design $sizes $report $result
+    write_outputs $out $plan $context $design $sizes $report $result $schematic_result
     puts $report
     {*}$progress "wrote $out"
     return $result
@@ -1759,7 +1721,16 @@ proc ::decor::vco::sizes {context design devices} {
     dict set sizes core_pmos_fingers [dict get $core pmos_fingers]
     dict set sizes core_pmos_finger_w $pair_finger_w
     dict set sizes core_pmos_l 0.35
-    dict set sizes core_tail_fingers [dict get $core tail_fingers]
+    # Take band 4's tail as the base and each thermometer line's segment above it
+    # t1 adds band 3's step, t2 band 2's and t3 band 1's.
+    set base [tail_of $context $design 00]
+    dict set sizes core_tail_fingers $base
+    set below $base
+    foreach k {1 2 3} code {01 10 11} {
+        set fingers [tail_of $context $design $code]
+        dict set sizes core_tail_step$k [expr {$fingers - $below}]
+        set below $fingers
+    }
     dict set sizes core_ref_fingers [dict get $core ref_fingers]
     dict set sizes core_mirror_finger_w $mirror_finger_w
     dict set sizes core_mirror_l [dict get $core mirror_l]
@@ -1876,370 +1847,4 @@ proc ::decor::vco::bias_network {plan devices mim} {
 # Current of the bias divider
 proc ::decor::vco::divider_current {plan devices} {
     return 5e-6
-}
-
-# Budget report, the same text printed and written to budget.md
-proc ::decor::vco::budget_text {plan context design result sizes excused failing} {
-    variable codes
-    variable branches
-    set lines {}
-    lappend lines "<!-- DECOR wrote this file (decor size vco -plan [dict get $plan path]); do not edit -->"
-    lappend lines "# lo4band budget" ""
-    lappend lines "This is the budget that \`decor size vco\` found for the plan [dict get $plan path]. Capacitances are differential. Band edges are taken in the direction that hurts each edge. Swing is 4/pi x Itail x Rp, and loop gain is (gm - gds) / Gtank, both at the schematic's capacitances and with the core's wiring taken from the plan." ""
-
-    lassign [edge_terms $context] spread
-    set shortfall [dict get $design shortfall]
-    if {$shortfall > 1e-6} {
-        lappend lines [format "No design tried places every band edge with the plan's %g %% spread. The design below has the most margin on its worst row. Its solve let each edge's capacitance miss by up to %.2f %%, shared evenly over the edges that bind, and the rows that fail are named below." \
-            [expr {$spread * 100}] [expr {$shortfall * 100}]] ""
-    } else {
-        lappend lines [format "The band edges below hold the plan's %g %% spread at typical MIM. The MIM capacitance corners are reported in their own table and gate nothing, because fixed band bits cannot hold them (design review, finding 28)." \
-            [expr {$spread * 100}]] ""
-    }
-
-    # Design
-    set spiral [dict get $context spiral]
-    set core [dict get $context core]
-    lappend lines "## Design" ""
-    lappend lines "| part | size |" "|---|---|"
-    lappend lines "| spiral | [spiral_name $spiral], plate [format %.1f [expr {[dict get $spiral c_plate] * 1e15}]] fF, across the tank [format %.1f [expr {[dict get $spiral c_diff] * 1e15}]] fF |"
-    lappend lines [format "| core | NMOS %d x 5 um, PMOS %d x 5 um, tail %d x 20 um over %d x 20 um at L %.2f um |" \
-        [dict get $core nmos_fingers] [dict get $core pmos_fingers] [dict get $core tail_fingers] [dict get $core ref_fingers] [dict get $core mirror_l]]
-    lappend lines [format "| varactor pair | %d x %d fingers of %.2f um per side, coupled by %d x %.2f um MIM (%g times the finger's Cmin), gate resistor %d x %.2f um |" \
-        [dict get $sizes varactor_units] [dict get $sizes varactor_vm] [dict get $sizes varactor_w] \
-        [dict get $sizes varactor_cap_units] [dict get $sizes varactor_cap_w] [dict get $context coupling_ratio] \
-        [dict get $sizes gate_resistor_units] [dict get $sizes gate_resistor_l]]
-    foreach k $branches {
-        lappend lines [format "| branch t%d | MIM %d x %.2f um (%.1f fF), switch %d x 5 um, per side |" $k \
-            [dict get $sizes bank${k}_mim_units] [dict get $sizes bank${k}_mim_w] [expr {[dict get $design m$k] * 1e15}] \
-            [dict get $sizes bank${k}_switch_fingers]]
-    }
-    lappend lines ""
-
-    # Rows
-    lappend lines "## Rows" ""
-    lappend lines "| row | limit | worst | where | margin | state |" "|---|---|---|---|---|---|"
-    dict for {name row} [dict get $result rows] {
-        dict with row {}
-        set sign [expr {$sense eq "max" ? "at most" : "at least"}]
-        if {[dict exists $row stretch]} {
-            set state [expr {$margin >= 0 ? "holds (stretch)" : "misses (stretch)"}]
-        } elseif {$margin >= 0} {
-            set state holds
-        } elseif {$name in $excused} {
-            set state "fails, open in signoff/pending"
-        } else {
-            set state fails
-        }
-        lappend lines [format "| %s | %s %s | %s | %s | %+.1f %% | %s |" $name $sign [show $name $limit] [show $name $value] $where [expr {$margin * 100}] $state]
-    }
-    set binding [dict get $result binding]
-    lappend lines "" "The binding row is $binding at [dict get $result rows $binding where], with [format %+.1f [expr {[dict get $result margin] * 100}]] % of margin." ""
-
-    # Per band and corner
-    lappend lines "## Per band and corner" ""
-    lappend lines "| band | corner | lowest fmin (MHz) | highest fmax (MHz) | swing lo/hi (V) | loop gain lo/hi | Idd (mA) | headroom (mV) | binding |"
-    lappend lines "|---|---|---|---|---|---|---|---|---|"
-    set figures [dict get $result figures]
-    foreach code $codes {
-        set band [band_of $code]
-        foreach corner [dict get $context corners] {
-            set lo [dict get $figures $corner $code lo]
-            set hi [dict get $figures $corner $code hi]
-            set point [dict get $context $corner core]
-            lappend lines [format "| %d | %s | %.1f | %.1f | %.3f / %.3f | %.2f / %.2f | %.3f | %.0f | %s |" $band $corner \
-                [expr {[dict get $lo edge] / 1e6}] [expr {[dict get $hi edge] / 1e6}] \
-                [dict get $lo swing] [dict get $hi swing] [dict get $lo loop] [dict get $hi loop] \
-                [expr {[dict get $point idd] * 1e3}] [expr {[dict get $point headroom] * 1e3}] \
-                [binding_here $plan $context $result $band $corner]]
-        }
-    }
-    lappend lines ""
-
-    # Nominal frequencies at tt, the figures the schematic check compares
-    set tt [typical_corner $context]
-    lappend lines "## Predicted frequencies at $tt" ""
-    lappend lines "These are the frequencies without spread, at typical MIM, with no load at vtune_lo and 40 fF per output at vtune_hi." ""
-    lappend lines "| band | code | f at vtune_lo (MHz) | f at vtune_hi (MHz) | C at vtune_lo (pF) | C at vtune_hi (pF) |" "|---|---|---|---|---|---|"
-    foreach code $codes {
-        set lo [dict get $figures $tt $code lo]
-        set hi [dict get $figures $tt $code hi]
-        lappend lines [format "| %d | %s | %.1f | %.1f | %.4f | %.4f |" [band_of $code] $code \
-            [expr {[dict get $lo freq] / 1e6}] [expr {[dict get $hi freq] / 1e6}] \
-            [expr {[dict get $lo state c] * 1e12}] [expr {[dict get $hi state c] * 1e12}]]
-    }
-    lappend lines ""
-
-    lappend lines {*}[fixed_text $plan $context $design $result]
-    lappend lines {*}[mim_corner_text $plan $context $result]
-
-    # Capacitance and loss budgets
-    lappend lines "## Band 4 capacitance at $tt, vtune_hi" ""
-    set state [dict get $figures $tt 00 hi state]
-    lappend lines "| part | C (fF) |" "|---|---|"
-    lappend lines [format "| core with %.0f fF of wiring | %.1f |" [expr {[dict get $plan core_wiring] * 1e15}] [expr {[dict get $state c_core] * 1e15}]]
-    lappend lines [format "| spiral | %.1f |" [expr {[dict get $state c_spiral] * 1e15}]]
-    lappend lines [format "| tank wiring | %.1f |" [expr {[dict get $plan tank_wiring] * 1e15}]]
-    lappend lines [format "| varactor pair | %.1f |" [expr {[dict get $state c_varactor] * 1e15}]]
-    lappend lines [format "| branches off, with the bank's tank bars | %.1f |" [expr {[dict get $state c_branches] * 1e15}]]
-    lappend lines [format "| load, 40 fF per output | %.1f |" [expr {[dict get $plan load_max] / 2.0 * 1e15}]]
-    lappend lines [format "| total | %.1f |" [expr {([dict get $state c] + [dict get $plan load_max] / 2.0) * 1e15}]]
-    lappend lines ""
-    set worst [dict get $result rows swing where]
-    lassign $worst corner - band end
-    set code [lindex $codes [expr {$band - 1}]]
-    set end [string range $end 6 end]
-    set entry [dict get $figures $corner $code $end]
-    set state [dict get $entry state]
-    set point [dict get $context $corner core]
-    lappend lines "## Loss where the swing is least ($worst)" ""
-    lappend lines "| part | G (mS) |" "|---|---|"
-    lappend lines [format "| spiral | %.3f |" [expr {[dict get $state g_spiral] * 1e3}]]
-    lappend lines [format "| always-on varactor | %.3f |" [expr {[dict get $state g_varactor] * 1e3}]]
-    lappend lines [format "| branches, of which switches %.3f | %.3f |" [expr {[dict get $state g_switches] * 1e3}] [expr {[dict get $state g_branches] * 1e3}]]
-    lappend lines [format "| pair output conductance | %.3f |" [expr {[dict get $point gds] * 1e3}]]
-    lappend lines [format "| Rp | %.1f ohm |" [dict get $entry rp]]
-    lappend lines [format "| tail current | %.3f mA |" [expr {[dict get $point current] * 1e3}]]
-    lappend lines ""
-    if {[llength $excused]} {
-        lappend lines "Rows that fail and stand open in signoff/pending: [join $excused {, }]." ""
-    }
-    if {[llength $failing]} {
-        lappend lines "Rows that fail: [join $failing {, }]." ""
-    }
-    return [join $lines \n]
-}
-
-# Fixed capacitance of each band against what the varactor pair leaves
-#
-# For a band's upper edge, X is everything but the varactor pair with the
-# load, and the bound is the capacitance of the edge less the pair at that
-# corner. For the lower edge the bound is a least value. The worst corner
-# is the one with the least margin.
-proc ::decor::vco::fixed_text {plan context design result} {
-    variable codes
-    lassign [edge_terms $context] spread
-    set margin [dict get $plan edge_margin]
-    set load [expr {[dict get $plan load_max] / 2.0}]
-    set l [dict get $context spiral l]
-    set figures [dict get $result figures]
-    set lines [list "## Fixed capacitance per band" ""]
-    lappend lines "X is the tank's capacitance less the varactor pair at the edge's own tuning end: core, wiring, spiral, the load at vtune_hi, and the branches on and off. Each bound is what the edge's capacitance with the plan's spread leaves once the pair is taken out at the same corner. The upper edge needs X at most its bound and the lower edge at least its bound." ""
-    lappend lines "| band | edge | worst corner | X (pF) | pair (pF) | bound (pF) | margin (fF) |" "|---|---|---|---|---|---|---|"
-    foreach code $codes {
-        set band [band_of $code]
-        lassign [lindex [dict get $plan bands] [expr {$band - 1}]] f_low f_high
-        foreach end {hi lo} {
-            set least {}
-            foreach corner [dict get $context corners] {
-                set state [dict get $figures $corner $code $end state]
-                set pair [dict get $state c_varactor]
-                if {$end eq "hi"} {
-                    set x [expr {[dict get $state c_fixed] + $load}]
-                    set bound [expr {[capacitance $l [expr {$f_high + $margin}]] / (1.0 + $spread) - $pair}]
-                    set spare [expr {$bound - $x}]
-                } else {
-                    set x [dict get $state c_fixed]
-                    set bound [expr {[capacitance $l [expr {$f_low - $margin}]] / (1.0 - $spread) - $pair}]
-                    set spare [expr {$x - $bound}]
-                }
-                if {$least eq "" || $spare < [lindex $least 0]} {
-                    set least [list $spare $corner $x $pair $bound]
-                }
-            }
-            lassign $least spare corner x pair bound
-            lappend lines [format "| %d | %s | %s | %.4f | %.4f | %s %.4f | %+.1f |" $band [expr {$end eq "hi" ? "upper" : "lower"}] \
-                $corner [expr {$x * 1e12}] [expr {$pair * 1e12}] [expr {$end eq "hi" ? "at most" : "at least"}] \
-                [expr {$bound * 1e12}] [expr {$spare * 1e15}]]
-        }
-    }
-    lappend lines ""
-
-    # Band 4's X by part at its worst corner
-    set worst {}
-    foreach corner [dict get $context corners] {
-        set state [dict get $figures $corner 00 hi state]
-        set x [expr {[dict get $state c_fixed] + $load}]
-        if {$worst eq "" || $x > [lindex $worst 0]} {
-            set worst [list $x $corner $state]
-        }
-    }
-    lassign $worst x corner state
-    lappend lines "Band 4's X at vtune_hi is largest at $corner, with these parts." ""
-    lappend lines "| part | C (fF) |" "|---|---|"
-    lappend lines [format "| core with %.0f fF of wiring | %.1f |" [expr {[dict get $plan core_wiring] * 1e15}] [expr {[dict get $state c_core] * 1e15}]]
-    lappend lines [format "| spiral | %.1f |" [expr {[dict get $state c_spiral] * 1e15}]]
-    lappend lines [format "| tank wiring | %.1f |" [expr {[dict get $plan tank_wiring] * 1e15}]]
-    lappend lines [format "| branches off, with the bank's tank bars | %.1f |" [expr {[dict get $state c_off] * 1e15}]]
-    lappend lines [format "| load, 40 fF per output | %.1f |" [expr {$load * 1e15}]]
-    lappend lines [format "| X | %.1f |" [expr {$x * 1e15}]]
-    lappend lines ""
-
-    # The architecture's bound on band 4's X for this L, r and guard
-    lassign [table_bound $plan $context $result] bound r slow fast
-    lappend lines [format "With L = %.3f nH, a pair ratio r = %.3f at tt, the slowest corner's Cmax at %.3f and the fastest corner's Cmin at %.3f of tt's, and g = %g %%, three thermometer branches allow X of at most %.4f pF in band 4 (the bound of the table in the plan's Budget after the tank cells, at each band's amplitude). Band 4's largest X is %.4f pF, a margin of %+.1f fF." \
-        [expr {$l * 1e9}] $r $slow $fast [expr {$spread * 100}] [expr {$bound * 1e12}] [expr {$x * 1e12}] [expr {($bound - $x) * 1e15}]] ""
-    return $lines
-}
-
-# Bound on band 4's X with three thermometer branches
-#
-# Band 1 must span its window between the slowest Cmax and the fastest Cmin,
-# so the pair's Cmin at tt is the band's step over (r k_slow - k_fast), and
-# band 4's top leaves its capacitance less k_fast times that Cmin for X.
-proc ::decor::vco::table_bound {plan context result} {
-    set figures [dict get $result figures]
-    set tt [typical_corner $context]
-    set spread [dict get $plan spread]
-    set margin [dict get $plan edge_margin]
-    set l [dict get $context spiral l]
-    set high_tt [dict get $figures $tt 00 hi state c_varactor]
-    set low_tt [dict get $figures $tt 11 lo state c_varactor]
-    set slow 1e9
-    set fast 0.0
-    foreach corner [dict get $context corners] {
-        set slow [expr {min($slow, [dict get $figures $corner 11 lo state c_varactor] / $low_tt)}]
-        set fast [expr {max($fast, [dict get $figures $corner 00 hi state c_varactor] / $high_tt)}]
-    }
-    set r [expr {$low_tt / $high_tt}]
-    lassign [lindex [dict get $plan bands] 0] f1_low f1_high
-    set f4_high [lindex [dict get $plan bands] 3 1]
-    set step [expr {[capacitance $l [expr {$f1_low - $margin}]] * (1.0 + $spread)
-        - [capacitance $l [expr {$f1_high + $margin}]] * (1.0 - $spread)}]
-    set cmin [expr {$step / ($r * $slow - $fast)}]
-    set bound [expr {[capacitance $l [expr {$f4_high + $margin}]] * (1.0 - $spread) - $fast * $cmin}]
-    return [list $bound $r $slow $fast]
-}
-
-# Band edges at the MIM capacitance corners, a report that gates nothing
-proc ::decor::vco::mim_corner_text {plan context result} {
-    variable codes
-    set margin [dict get $plan edge_margin]
-    set figures [dict get $result figures]
-    set lines [list "## Band edges at the MIM capacitance corners" ""]
-    lappend lines "Each edge is taken with the plan's spread at cap low and at cap high, at the corner where it is worst. This table gates nothing, because the kit's MIM corners move every branch together and fixed band bits cannot hold them (design review, finding 28). The crossings study lists the edges that miss." ""
-    lappend lines "| band | edge | limit (MHz) | cap low (MHz) | cap high (MHz) | worse margin (MHz) |" "|---|---|---|---|---|---|"
-    foreach code $codes {
-        set band [band_of $code]
-        lassign [lindex [dict get $plan bands] [expr {$band - 1}]] f_low f_high
-        foreach end {lo hi} {
-            set worst(low) {}
-            set worst(high) {}
-            foreach corner [dict get $context corners] {
-                dict for {mim_corner edge} [dict get $figures $corner $code $end cap_edges] {
-                    if {$worst($mim_corner) eq ""
-                        || ($end eq "lo" && $edge > $worst($mim_corner))
-                        || ($end eq "hi" && $edge < $worst($mim_corner))} {
-                        set worst($mim_corner) $edge
-                    }
-                }
-            }
-            if {$end eq "lo"} {
-                set limit [expr {$f_low - $margin}]
-                set spare [expr {$limit - max($worst(low), $worst(high))}]
-            } else {
-                set limit [expr {$f_high + $margin}]
-                set spare [expr {min($worst(low), $worst(high)) - $limit}]
-            }
-            lappend lines [format "| %d | %s | %s %.1f | %.1f | %.1f | %+.1f |" $band [expr {$end eq "lo" ? "lower" : "upper"}] \
-                [expr {$end eq "lo" ? "at most" : "at least"}] [expr {$limit / 1e6}] \
-                [expr {$worst(low) / 1e6}] [expr {$worst(high) / 1e6}] [expr {$spare / 1e6}]]
-        }
-    }
-    lappend lines ""
-    return $lines
-}
-
-# Row with the least margin that this band and corner decide
-proc ::decor::vco::binding_here {plan context result band corner} {
-    variable codes
-    set code [lindex $codes [expr {$band - 1}]]
-    set figures [dict get $result figures]
-    lassign [lindex [dict get $plan bands] [expr {$band - 1}]] f_low f_high
-    set margin [dict get $plan edge_margin]
-    set lo [dict get $figures $corner $code lo]
-    set hi [dict get $figures $corner $code hi]
-    set point [dict get $context $corner core]
-    set candidates [list \
-        b${band}_low_edge [expr {($f_low - $margin - [dict get $lo edge]) / ($f_low - $margin)}] \
-        b${band}_high_edge [expr {([dict get $hi edge] - $f_high - $margin) / ($f_high + $margin)}] \
-        swing [expr {(min([dict get $lo swing], [dict get $hi swing]) - [dict get $plan swing_min]) / [dict get $plan swing_min]}] \
-        loop_gain [expr {(min([dict get $lo loop], [dict get $hi loop]) - [dict get $plan loop_gain_min]) / [dict get $plan loop_gain_min]}] \
-        core_current [expr {([dict get $plan core_current_max] - [dict get $point idd]) / [dict get $plan core_current_max]}] \
-        headroom [expr {[dict get $point headroom] / [dict get $plan vdd]}]]
-    set name {}
-    set least 1e9
-    foreach {row value} $candidates {
-        if {$value < $least} {
-            set least $value
-            set name $row
-        }
-    }
-    return [format "%s %+.1f %%" $name [expr {$least * 100}]]
-}
-
-# Write sizes, budget, spiral model and schematics
-proc ::decor::vco::write_outputs {out plan context design sizes report result} {
-    set lines [list "# DECOR wrote this file (decor size vco -plan [dict get $plan path]); do not edit" ""]
-    dict for {key value} $sizes {
-        lappend lines [list set $key $value]
-    }
-    set geometry [dict get $context spiral geometry]
-    dict with geometry {}
-    set model [::decor::spiral::compute -turns $turns -outer ${outer}u -width ${width}u -space ${space}u \
-        -strap $strap -name lo4band_spiral_ladder]
-    file mkdir $out
-    ::decor::write_file [file join $out sizes.tcl] [join $lines \n]\n
-    ::decor::write_file [file join $out budget.md] $report\n
-    ::decor::write_file [file join $out lo4band_spiral_ladder.spice] [dict get $model netlist]
-    ::decor::write_file [file join $out predicted.tcl] [predicted_text $plan $context $result]
-    ::decor::xschem::write_cells $sizes [file join $out xschem]
-}
-
-# Corner tt at 27 C, or the first corner when the plan has none
-proc ::decor::vco::typical_corner {context} {
-    if {"tt" in [dict get $context corners]} {
-        return tt
-    }
-    return [lindex [dict get $context corners] 0]
-}
-
-# Frequencies at the typical corner for the schematic check
-proc ::decor::vco::predicted_text {plan context result} {
-    variable codes
-    set corner [typical_corner $context]
-    set figures [dict get $result figures]
-    set entries {}
-    foreach code $codes {
-        lappend entries [list [band_of $code] $code \
-            [format %.6g [dict get $figures $corner $code lo freq]] \
-            [format %.6g [dict get $figures $corner $code hi freq]]]
-    }
-    set lines [list "# DECOR wrote this file (decor size vco -plan [dict get $plan path]); do not edit" ""]
-    lappend lines [list set corner $corner]
-    lappend lines [list set vtune_lo [dict get $plan vtune_lo]]
-    lappend lines [list set vtune_hi [dict get $plan vtune_hi]]
-    lappend lines [list set load [format %.6g [dict get $plan load_max]]]
-    lappend lines [list set predicted $entries]
-
-    # Swing and tank capacitance at the same points, for a start near the final amplitude
-    set swings {}
-    set capacitances {}
-    foreach code $codes {
-        set lo [dict get $figures $corner $code lo]
-        set hi [dict get $figures $corner $code hi]
-        lappend swings [list [band_of $code] $code [format %.4g [dict get $lo swing]] [format %.4g [dict get $hi swing]]]
-        lappend capacitances [list [band_of $code] $code [format %.6g [dict get $lo state c]] \
-            [format %.6g [expr {[dict get $hi state c] + [dict get $plan load_max] / 2.0}]]]
-    }
-    lappend lines [list set swing $swings]
-    lappend lines [list set capacitance $capacitances]
-
-    # Off bank across the tank at band 4's top, per corner
-    set off {}
-    foreach name [dict get $context corners] {
-        lappend off $name [format %.6g [dict get $figures $name 00 hi state c_off]]
-    }
-    lappend lines [list set off_bank $off]
-    return [join $lines \n]\n
 }

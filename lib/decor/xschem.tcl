@@ -11,6 +11,7 @@ namespace eval ::decor::xschem {
         core_nmos_fingers count  core_nmos_finger_w um  core_nmos_l um
         core_pmos_fingers count  core_pmos_finger_w um  core_pmos_l um
         core_tail_fingers count  core_ref_fingers count
+        core_tail_step1 count_or_zero  core_tail_step2 count_or_zero  core_tail_step3 count_or_zero
         core_mirror_finger_w um  core_mirror_l um
         spiral_model model  spiral_marker_w um  spiral_marker_l um
         varactor_cap_units count  varactor_cap_w um  varactor_cap_l um
@@ -31,19 +32,28 @@ namespace eval ::decor::xschem {
     }
 
     # Tail instances of the core
-    # The models reject one pfet_01v8 of more than about 1000 um, so the tail is four devices.
+    # The models reject one pfet_01v8 of more than about 1000 um, so the tail is four devices,
+    # and a tail step wider than that is split the same way.
     variable tail_devices 4
+    variable device_width_most 1000.0
+
+    # Fingers of a tail step come in eights, half of them on each side of the reference in each mirror row
+    variable step_grain 8
 
     variable ladder_file lo4band_spiral_ladder.spice
 
     # Ports of the cells in netlist order, as name, xschem pin type and side
     variable ports {
-        lo4band_core {vdd iopin top vss iopin bottom ibias ipin left outp opin right outn opin right}
+        lo4band_core {
+            vdd iopin top vss iopin bottom ibias ipin left outp opin right outn opin right
+            t1 ipin left t2 ipin left t3 ipin left
+        }
         lo4band_spiral {p iopin top n iopin bottom}
         lo4band_varactor {outp iopin right outn iopin right vtune ipin left vbias ipin left vss iopin bottom}
         lo4band_bank {
             outp iopin right outn iopin right vbias ipin left
             b0 ipin left b1 ipin left vdd iopin top vss iopin bottom
+            t1 opin right t2 opin right t3 opin right
         }
         lo4band {
             vdd iopin top vss iopin bottom ibias ipin left vtune ipin left
@@ -88,6 +98,8 @@ proc ::decor::xschem::number {value} {
 proc ::decor::xschem::read_sizes {sizes} {
     variable keys
     variable tail_devices
+    variable device_width_most
+    variable step_grain
     if {[catch {dict size $sizes}]} {
         ::decor::fail "xschem: the sizes are not a dict of key and value"
     }
@@ -99,7 +111,30 @@ proc ::decor::xschem::read_sizes {sizes} {
     if {$tail % $tail_devices} {
         ::decor::fail "xschem: size core_tail_fingers is $tail, not a multiple of $tail_devices (the tail is $tail_devices equal devices)"
     }
+    foreach k {1 2 3} {
+        set step [dict get $checked core_tail_step$k]
+        if {$step % $step_grain} {
+            ::decor::fail "xschem: size core_tail_step$k is $step, not 0 or a multiple of $step_grain (half of each step's units sit on each side of the reference)"
+        }
+        set devices [step_devices $step [dict get $checked core_mirror_finger_w]]
+        if {$step > 0 && $step * [dict get $checked core_mirror_finger_w] / $devices > $device_width_most} {
+            ::decor::fail "xschem: size core_tail_step$k is $step, which passes [format %g $device_width_most] um in each of $tail_devices devices"
+        }
+    }
     return $checked
+}
+
+# Number of instances of one tail step
+#
+# A step stays one device until it would pass the models' width, and is then
+# split into as many devices as the tail.
+proc ::decor::xschem::step_devices {fingers finger_w} {
+    variable tail_devices
+    variable device_width_most
+    if {$fingers * $finger_w > $device_width_most} {
+        return $tail_devices
+    }
+    return 1
 }
 
 # Check one size
@@ -396,12 +431,20 @@ proc ::decor::xschem::cell {cell x y name nets title} {
 }
 
 # Draw lo4band_core
+#
+# Tail step k adds its fingers to the tail while thermometer line tk is high.
+# Its gate line gk is switched, not its drain, because a switch in series
+# with the tail would take Vsd that the headroom at ss_cold does not leave.
+# A transmission gate joins gk to the mirror's gate line ibias while tk is
+# high, and MUSk holds gk at vdd while tk is low. The pass switch has an NMOS
+# beside its PMOS, because ibias sits at 0.58 V at ss_cold, where a PMOS with
+# its gate at vss and its body on vdd is off and leaves gk far above ibias.
 proc ::decor::xschem::core_sheet {sizes} {
     variable column_pitch
     variable row_pitch
     variable tail_devices
     dict with sizes {}
-    begin "lo4band core" "Complementary cross-coupled pair on a mirrored PMOS tail. MR and MT1 to MT$tail_devices set the tail current.\nThe PMOS pair's n-well is tied to tail. Written by DECOR from the sizes."
+    begin "lo4band core" "Complementary cross-coupled pair on a mirrored PMOS tail. MR and MT1 to MT$tail_devices set the tail current in every band,\nand tail step k (MTSk) adds to it while line tk is high. The PMOS pair's n-well is tied to tail. Written by DECOR from the sizes."
     ports lo4band_core
 
     # Mirror diode
@@ -417,6 +460,37 @@ proc ::decor::xschem::core_sheet {sizes} {
     for {set index 1} {$index <= $tail_devices} {incr index} {
         mos pfet_01v8 $x [expr {($index - 1) * $row_pitch}] MT$index \
             [expr {$fingers * $core_mirror_finger_w}] $core_mirror_l $fingers {D tail G ibias S vdd B vdd}
+    }
+
+    # Tail steps with their gate switches
+    foreach k {1 2 3} {
+        set step [set core_tail_step$k]
+        if {$step == 0} {
+            continue
+        }
+        incr x $column_pitch
+        heading $x 0 "tail step $k"
+        set devices [step_devices $step $core_mirror_finger_w]
+        set fingers [expr {$step / $devices}]
+        set y 0
+        for {set index 1} {$index <= $devices} {incr index} {
+            set name [expr {$devices == 1 ? "MTS$k" : "MTS${k}_$index"}]
+            mos pfet_01v8 $x $y $name [expr {$fingers * $core_mirror_finger_w}] $core_mirror_l $fingers \
+                [list D tail G g$k S vdd B vdd]
+            incr y $row_pitch
+        }
+        mos pfet_01v8 $x $y MPS$k $logic_pmos_w $logic_l 1 [list D g$k G t${k}b S ibias B vdd]
+        mos nfet_01v8 $x [expr {$y + $row_pitch}] MNS$k $logic_nmos_w $logic_l 1 [list D g$k G t$k S ibias B vss]
+        mos pfet_01v8 $x [expr {$y + 2 * $row_pitch}] MUS$k $logic_pmos_w $logic_l 1 [list D g$k G t$k S vdd B vdd]
+    }
+
+    # Line inverters, one for every line so that the ports stay the same
+    incr x $column_pitch
+    heading $x 0 "line inverters"
+    foreach k {1 2 3} {
+        set row [expr {($k - 1) * 2 * $row_pitch}]
+        mos pfet_01v8 $x $row MIP$k $logic_pmos_w $logic_l 1 [list D t${k}b G t$k S vdd B vdd]
+        mos nfet_01v8 $x [expr {$row + $row_pitch}] MIN$k $logic_nmos_w $logic_l 1 [list D t${k}b G t$k S vss B vss]
     }
 
     # PMOS pair
@@ -495,12 +569,13 @@ proc ::decor::xschem::spiral_sheet {sizes} {
 # PMOS source is vbias, so the switch nodes sit at vbias while the switch is
 # off and at vss while it is on. The driver PMOS has its body on vbias, in a
 # well of its own, because with its body on vdd its threshold at ss_cold
-# passes the 1.0 V of Vsg that it has.
+# passes the 1.0 V of Vsg that it has. The lines are outputs of the cell as
+# well, because the core's tail steps follow them.
 proc ::decor::xschem::bank_sheet {sizes} {
     variable column_pitch
     variable row_pitch
     dict with sizes {}
-    begin "lo4band bank" "Three thermometer MIM branches. Branch tk is switched by decoder line tk (t1 = b0 or b1, t2 = b1,\nt3 = b0 and b1), and its driver holds both switch nodes at vbias while the switch is off and at vss while it is on.\nWritten by DECOR from the sizes."
+    begin "lo4band bank" "Three thermometer MIM branches. Branch tk is switched by decoder line tk (t1 = b0 or b1, t2 = b1,\nt3 = b0 and b1), and its driver holds both switch nodes at vbias while the switch is off and at vss while it is on.\nThe lines t1 to t3 also leave the cell for the core's tail steps. Written by DECOR from the sizes."
     ports lo4band_bank
 
     # Decoder
@@ -577,13 +652,13 @@ proc ::decor::xschem::top_sheet {sizes} {
     # Core and tank
     set x 0
     set pitch [expr {2 * $column_pitch}]
-    cell lo4band_core $x 0 XCORE {vdd vdd vss vss ibias ibias outp outp outn outn} core
+    cell lo4band_core $x 0 XCORE {vdd vdd vss vss ibias ibias outp outp outn outn t1 t1 t2 t2 t3 t3} core
     incr x $pitch
     cell lo4band_spiral $x 0 XSPIRAL {p outp n outn} spiral
     incr x $pitch
     cell lo4band_varactor $x 0 XVARACTOR {outp outp outn outn vtune vtune vbias vbias vss vss} "varactor pair"
     incr x $pitch
-    cell lo4band_bank $x 0 XBANK {outp outp outn outn vbias vbias b0 b0 b1 b1 vdd vdd vss vss} "switched bank"
+    cell lo4band_bank $x 0 XBANK {outp outp outn outn vbias vbias b0 b0 b1 b1 vdd vdd vss vss t1 t1 t2 t2 t3 t3} "switched bank"
 
     # Divider, vdd to vbias
     incr x $pitch

@@ -1,6 +1,6 @@
 * bank_off case: the bank in the flat form of Magic's extraction, cut to a few devices and parasitics
 .subckt lo4band_bank outp outn vbias b0 b1 vdd
-+ vss
++ vss t1 t2 t3
 X0 a1p t1 a1n vss sky130_fd_pr__nfet_01v8 ad=0.725 pd=5.58 as=0.725 ps=5.58 w=5 l=0.15
 X1 a1n t1 a1p vss sky130_fd_pr__nfet_01v8 ad=0.725 pd=5.58 as=0.725 ps=5.58 w=5 l=0.15
 X2 a2p t2 a2n vss sky130_fd_pr__nfet_01v8 ad=0.725 pd=5.58 as=0.725 ps=5.58 w=5 l=0.15

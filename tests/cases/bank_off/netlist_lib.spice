@@ -1,7 +1,7 @@
 ** bank_off case: a netlist that loads the kit
 .lib /opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice tt
-.subckt lo4band_bank outp outn vbias b0 b1 vdd vss
-*.PININFO outp:B outn:B vbias:I b0:I b1:I vdd:B vss:B
+.subckt lo4band_bank outp outn vbias b0 b1 vdd vss t1 t2 t3
+*.PININFO outp:B outn:B vbias:I b0:I b1:I vdd:B vss:B t1:O t2:O t3:O
 XCM1_1P outp a1p sky130_fd_pr__cap_mim_m3_1 W=18.24 L=18.24 MF=1 m=1
 XCM1_1N outn a1n sky130_fd_pr__cap_mim_m3_1 W=18.24 L=18.24 MF=1 m=1
 XMS1 a1p t1 a1n vss sky130_fd_pr__nfet_01v8 L=0.15 W=120 nf=24 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'  ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1

@@ -2,15 +2,15 @@
 .subckt lo4band vdd vss ibias vtune b0 b1 outp outn
 *.PININFO vdd:B vss:B ibias:I vtune:I b0:I b1:I outp:O outn:O
 XSPIRAL outp outn lo4band_spiral_ladder temp={spiral_temp} freq={spiral_freq}
-XBANK outp outn vbias b0 b1 vdd vss lo4band_bank
+XBANK outp outn vbias b0 b1 vdd vss t1 t2 t3 lo4band_bank
 XRT1 vbias vdd vss sky130_fd_pr__res_xhigh_po W=0.35 L=21.8 mult=1 m=1
 XRB1 vss vbias vss sky130_fd_pr__res_xhigh_po W=0.35 L=27.25 mult=1 m=1
 .ends
 
 .include lo4band_spiral_ladder.spice
 
-.subckt lo4band_bank outp outn vbias b0 b1 vdd vss
-*.PININFO outp:B outn:B vbias:I b0:I b1:I vdd:B vss:B
+.subckt lo4band_bank outp outn vbias b0 b1 vdd vss t1 t2 t3
+*.PININFO outp:B outn:B vbias:I b0:I b1:I vdd:B vss:B t1:O t2:O t3:O
 XMLN1 t1 t1b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 mult=1 m=1
 XMLN2 t2x t2b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 mult=1 m=1
 XMLN3 t3 t3b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 mult=1 m=1

@@ -1,5 +1,5 @@
 * core_op test case: extracted form with a device model that no kit has
-.subckt lo4band_core vdd vss ibias outp outn
+.subckt lo4band_core vdd vss ibias outp outn t1 t2 t3
 X0 outp outn vss vss nokit__nfet ad=0.725 pd=5.29 as=0.725 ps=5.29 w=5 l=0.15
 X1 vss outp outn vss nokit__nfet ad=0.725 pd=5.29 as=0.725 ps=5.29 w=5 l=0.15
 X2 outp outn tail tail sky130_fd_pr__pfet_01v8_lvt ad=0.725 pd=5.29 as=0.725 ps=5.29 w=5 l=0.35

@@ -2,9 +2,10 @@
 # Set lines only, in um. They are the sizes that decor size vco gave
 # lo4band with three thermometer MIM branches and the always-on varactor pair,
 # rounded, so that every band oscillates. They are not kept in step with the
-# plan, and the check's tests do not depend on them meeting it. The ladder is
-# included from beside the netlist as decor size vco writes it, and
-# make_inputs.tcl writes it for the spiral given here.
+# plan, and the check's tests do not depend on them meeting it. The tail
+# takes no step with the thermometer lines, so every band runs on all of it.
+# The ladder is included from beside the netlist as decor size vco writes it,
+# and make_inputs.tcl writes it for the spiral given here.
 
 # Core
 set core_nmos_fingers 28
@@ -15,6 +16,9 @@ set core_pmos_finger_w 5.0
 set core_pmos_l 0.35
 set core_tail_fingers 152
 set core_ref_fingers 4
+set core_tail_step1 0
+set core_tail_step2 0
+set core_tail_step3 0
 set core_mirror_finger_w 20.0
 set core_mirror_l 0.5
 

@@ -6,7 +6,7 @@ The tables below belong to the first cut, with both pairs at 32 fingers of 5 um 
 
 ## The core
 
-`lo4band_core` is a complementary cross-coupled pair on a mirrored PMOS tail. MN1 and MN2 are nfet_01v8_lvt at L = 0.15 um. MP1 and MP2 are pfet_01v8_lvt at 0.35 um, the shortest length the models cover. The PMOS pair's n-well is tied to its common source `tail`, so the pair sees no body effect. MR is the diode of the mirror, and MT1 to MT4 carry the tail current. The models reject a single pfet_01v8 instance of more than about 1000 um total width, so the tail is drawn as four repeated instances.
+`lo4band_core` is a complementary cross-coupled pair on a mirrored PMOS tail. MN1 and MN2 are nfet_01v8_lvt at L = 0.15 um. MP1 and MP2 are pfet_01v8_lvt at 0.35 um, the shortest length the models cover. The PMOS pair's n-well is tied to its common source `tail`, so the pair sees no body effect. MR is the diode of the mirror, and MT1 to MT4 carry the tail current that flows in every band. The models reject a single pfet_01v8 instance of more than about 1000 um total width, so the tail is drawn as four repeated instances. Tail steps can add to that current in the upper bands, and each thermometer line has an inverter in the core for them (see "Tail steps"). The table below is the first cut, which has no steps.
 
 | instance | device | D | G | S | B | W (um) | L (um) | nf |
 |---|---|---|---|---|---|---|---|---|
@@ -23,8 +23,9 @@ The tables below belong to the first cut, with both pairs at 32 fingers of 5 um 
 | vss | ground | NMOS sources and bodies |
 | ibias | input | diode node of the mirror. The bench draws 100 uA out of it |
 | outp, outn | output | tank nodes |
+| t1, t2, t3 | input | thermometer lines from the bank's decoder, 0 V or 1.8 V. Each switches one tail step on while it is high |
 
-The schematic is `xschem/lo4band_core.sch` and its symbol `xschem/lo4band_core.sym`, with the pins in the order vdd, vss, ibias, outp, outn.
+The schematic is `xschem/lo4band_core.sch` and its symbol `xschem/lo4band_core.sym`, with the pins in the order vdd, vss, ibias, outp, outn, t1, t2, t3.
 
 ## Netlisting and the .op bench
 
@@ -33,12 +34,12 @@ You netlist the core in two forms. The LVS form is what netgen compares with the
 ```
 xschem/netlist.sh lo4band_core build/lo4band        # LVS form, build/lo4band/lo4band_core.spice
 xschem/netlist.sh lo4band_core build/lo4band sim    # simulation form, build/lo4band/sim/lo4band_core.spice
-tclsh benches/core_op.tcl                           # build/core_op/table.md
+tclsh benches/core_op.tcl                           # build/core_op/table.md and bands.md
 ```
 
 The netlist script uses the project's `xschem/xschemrc`, creates `~/.xschem` when HOME is empty, and exits non-zero when xschem writes no netlist, no `.subckt` of the cell, a missing symbol or no device at all.
 
-The bench reads the corners from `signoff/lo4band.limits.toml` and writes one deck per corner under `build/core_op/CORNER/`. Each deck loads the kit's `sky130.lib.spice` with the corner's section, sets vdd and the temperature, draws 100 uA out of ibias, and holds outp and outn together at DC through a 1 H inductor, so the core finds its own common mode. An AC current source between outp and outn then gives the core's differential admittance Y = I / (v(outp) - v(outn)) at 1.6 GHz and 2.5 GHz. The inductor adds only about 0.1 nS of susceptance there. The bench runs the corners as separate ngspice processes, two at once, each with one thread. It fails with one line and a non-zero exit on any ngspice error, a failed run or a missing figure. With `-extracted` it runs on the layout's extracted netlist instead, as the section "Extracted core" describes.
+The bench reads the corners from `signoff/lo4band.limits.toml` and writes one deck per corner under `build/core_op/CORNER/`. Each deck loads the kit's `sky130.lib.spice` with the corner's section, sets vdd and the temperature, draws the plan's reference current (100 uA) out of ibias, and holds outp and outn together at DC through a 1 H inductor, so the core finds its own common mode. Lines t1 to t3 start at vdd, which is band 1 with every tail step on. An AC current source between outp and outn then gives the core's differential admittance Y = I / (v(outp) - v(outn)) at 1.6 GHz and 2.5 GHz. The inductor adds only about 0.1 nS of susceptance there. The deck then sets the lines of bands 2, 3 and 4 in turn and takes an .op in each, so `bands.md` gives the supply current of all four codes at every corner. The bench runs the corners as separate ngspice processes, two at once, each with one thread. It fails with one line and a non-zero exit on any ngspice error, a failed run or a missing figure. It also fails, after writing both tables, when band 1's tail current passes the plan's core_current_max less the reference and the bias divider's 5 uA, which is 3.895 mA for the lo4band plan. `-plan` names another plan. With `-extracted` it runs on the layout's extracted netlist instead, as the section "Extracted core" describes.
 
 | figure | how the bench gets it |
 |---|---|
@@ -46,6 +47,9 @@ The bench reads the corners from `signoff/lo4band.limits.toml` and writes one de
 | tail current | vdd current less the 100 uA reference |
 | Vgs,n, Vsg,p, Vsd,tail | node voltages v(outp), v(x1.tail) and vdd |
 | vdsat of the tail | `@m.x1.xmt1.msky130_fd_pr__pfet_01v8[vdsat]`, as a magnitude |
+| Idd and Itail in each band | vdd current of each band's .op, and that less the reference |
+| ratio against drawn | Itail/Iref over the ratio of the mirror widths that are on to the diode's width, both read from the netlist by drain and gate net |
+| step gates | largest offset of a step's gate line gk from ibias in band 1 |
 | headroom needed and margin | Vgs,n + Vsg,p + vdsat + 50 mV, and Vsd,tail - (vdsat + 50 mV) |
 | G and C | real part of Y, and imaginary part of Y over omega |
 
@@ -205,6 +209,96 @@ The three paths are of the same size, so no single route accounts for the overru
 
 The extracted core also has 1.4 % to 1.8 % more negative conductance than the schematic at every corner, for example -13.89 mS against -13.69 mS at tt_hot, with the wiring capacitors in or out. The cause has not been traced. At 125 C it raises -Re(Y) x 201 ohm to 2.79 at tt_hot, 2.80 at ss_hot and 2.74 at ff_hot.
 
+## Tail steps
+
+The tail can step its current with the thermometer lines, so that every band runs near the same swing and band 4, where the capacitance budget is tightest, runs on less current and so on less large-signal capacitance (DECOR architecture, section The block). The sizes give the tail that is on in every band, band 4's tail, as `core_tail_fingers`. `core_tail_step1`, `core_tail_step2` and `core_tail_step3` are the fingers that lines t1, t2 and t3 add. Each step is 0 or a multiple of 8 fingers, because half of its units sit on each side of the reference in each of the two mirror rows.
+
+| code (b1, b0) | band | tail fingers on |
+|---|---|---|
+| 00 | 4 | core_tail_fingers |
+| 01 | 3 | core_tail_fingers + core_tail_step1 |
+| 10 | 2 | band 3's + core_tail_step2 |
+| 11 | 1 | band 2's + core_tail_step3 |
+
+### Circuit
+
+Each step switches the gate of its segment and not its drain. A switch in series with the tail would take Vsd that the tail does not have, since the pair leaves it only 0.213 V at ss_cold (Design review of the lo4band plan, finding 20). Step k adds the devices below. Every device but the segment takes the plan's logic sizes, since no switch carries DC current. A step of 0 leaves out all of them but the line's inverter, so the core keeps its ports whatever the sizes.
+
+| instance | device | D | G | S | B | W | L | nf |
+|---|---|---|---|---|---|---|---|---|
+| MTSk | pfet_01v8 | tail | gk | vdd | vdd | step fingers x core_mirror_finger_w | core_mirror_l | step fingers |
+| MPSk | pfet_01v8 | gk | tkb | ibias | vdd | logic_pmos_w | logic_l | 1 |
+| MNSk | nfet_01v8 | gk | tk | ibias | vss | logic_nmos_w | logic_l | 1 |
+| MUSk | pfet_01v8 | gk | tk | vdd | vdd | logic_pmos_w | logic_l | 1 |
+| MIPk | pfet_01v8 | tkb | tk | vdd | vdd | logic_pmos_w | logic_l | 1 |
+| MINk | nfet_01v8 | tkb | tk | vss | vss | logic_nmos_w | logic_l | 1 |
+
+While tk is high, MPSk and MNSk join gk to ibias, the diode's gate, and the segment mirrors the reference as the tail does. While tk is low, MUSk holds gk at vdd and the segment carries no current. A segment that would pass 1000 um is split into four instances, MTSk_1 to MTSk_4, as the tail is. The bank's decoder drives the lines. They leave the bank as outputs on its right and enter the core on its left, and the top sheet joins them by name.
+
+The pass switch is a transmission gate and not a PMOS alone. ibias sits at 0.58 V at ss_cold and 0.89 V at ff_hot. A PMOS with its gate at 0 V and its body on vdd has only that much Vsg against a threshold that the body effect raises, so at the cold corners it hardly conducts. A one-off transient showed it on the stepped core's simulation netlist, with t1 and t2 high, outp and outn tied through 1 ohm, and t3 raised at 20 ns and lowered at 500 ns. It ran at the seven corners once as drawn and once with MNS1 to MNS3 taken out, from decks in `build/tailsteps/exp` that the project does not keep. Without the NMOS, step 3 did not turn on within 480 ns at tt_cold, ss_cold and ff_cold, and at tt it reached 3.32 mA of its 3.62 mA. With the transmission gate the supply current settled within 1 % of its step 52 ns to 81 ns after t3 rose and 12 ns to 18 ns after it fell, at every corner. At DC the PMOS alone leaves gk 3.7 mV above ibias at ss_cold. With the transmission gate the bench's "step gates" column reads at most 0.17 mV, at ff_hot, where the off pull-ups leak most.
+
+### Layout
+
+`layout/core.tcl` reads the three steps and the logic sizes with the other core keys, and refuses a step that is not 0 or a multiple of 8. Each mirror row is now a line of pieces on their own diffusions, 1 um apart. The centre piece holds the tail that is on in every band with the reference in its middle, as the whole row did before. Each step has one piece on each side of it, step 1 nearest the centre, so every step shares the reference's centroid. The source and drain buses run across the gaps on met2, and the tail spine and the ties to the ring are as before. Each piece's gate bars in both rows go to a met3 spine over the piece, so that gk stays apart from ibias. The bias spine stands near the centre piece's right end, and each step's spine is placed clear of it and of the tail spine.
+
+The spines run up past the mirror's ring and climb on met4 to a band of met3 tracks, one for each of ibias, the step lines, t1b to t3b and t1 to t3. Above the tracks a small logic row holds the NMOS (the inverters and the pass NMOS) in a p-tap ring on the left, and the PMOS in an n-tap ring and n-well of their own on the right. Every device terminal drops to its track on met2. The PMOS ring is tied to the mirror's ring, which is vdd, on met1. vss comes up from the NMOS pair's ring on a met4 line that runs outside the mirror's n-well, 11 um from the outp spine with every step at 0 and 15 um with three steps. Ports t1, t2, t3 and ibias sit on the left ends of their tracks, on met3.
+
+The pairs, the tank spines and the outp and outn wiring are drawn as before, so their length does not change. In `layout/bank.tcl` lines t1 to t3 continue on met3 from the decoder's tracks to the bank's right edge, below the rows, and are ports there.
+
+| sizes | core area (um2) |
+|---|---|
+| tail 152 with no steps, the layout before this change | 4647 |
+| tail 152, every step at 0 | 5732 |
+| tail 120, steps 16, 0 and 16 | 6301 |
+| tail 96, steps 16, 16 and 24 | 6593 |
+
+The logic row and its tracks take about 1100 um2. With three steps the gaps between the pieces widen the mirror by about 8 um.
+
+### Runs
+
+These runs use a copy of `build/lo4band/sizes.tcl` with `core_tail_fingers 96` and steps of 16, 16 and 24, in `build/tailsteps/sizes.tcl`, so that band 1 has today's 152 fingers. The solve does not choose the steps yet, and until it does, the committed schematics under `xschem/` hold every step at 0. The cells were written by `::decor::xschem::write_cells` from that file's set lines, into `build/tailsteps/xschem`, and then run through the commands below.
+
+```
+for cell in lo4band_core lo4band_bank; do sh xschem/netlist.sh build/tailsteps/xschem/$cell.sch build/tailsteps; done
+sh xschem/netlist.sh build/tailsteps/xschem/lo4band_core.sch build/tailsteps sim
+CORE_SIZES=build/tailsteps/sizes.tcl CORE_OUT=build/tailsteps/layout magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl < /dev/null
+BANK_SIZES=build/tailsteps/sizes.tcl BANK_OUT=build/tailsteps/layout magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/bank.tcl < /dev/null
+$PYTHON_EXE checks/structure.py --check rings build/tailsteps/layout/lo4band_core.gds
+signoff run build/proto/tailsteps.toml --only drc,lvs,pex
+tclsh benches/core_op.tcl -netlist build/tailsteps/sim/lo4band_core.spice -out build/tailsteps/core_op
+mkdir -p build/tailsteps/extracted && cp build/signoff/lo4band/netlists/lo4band_core.spice build/tailsteps/extracted/
+tclsh benches/core_op.tcl -extracted -netlist build/tailsteps/extracted/lo4band_core.spice -out build/tailsteps/core_op_extracted
+```
+
+`build/proto/tailsteps.toml` is `signoff/lo4band.toml` with its lo4band_core and lo4band_bank cells pointed at `build/tailsteps`, and the other cells and the faults left out. It keeps the name lo4band, so that the open list applies. The core with every step at 0, and a tail of 120 with steps of 16, 0 and 16, were drawn and checked the same way. `make structure` passed on all four cells drawn from the stepped sizes, with CORE_SIZES, BANK_SIZES, VARACTOR_SIZES and SPIRAL_SIZES and their OUT folders pointed at a copy of them.
+
+| check | tail 96, steps 16, 16, 24 | every step at 0 | steps 16, 0, 16 |
+|---|---|---|---|
+| LVS, lo4band_core | 27 devices and 8 ports match | 15 devices and 8 ports match | 23 devices and 8 ports match |
+| LVS, lo4band_bank | 37 devices and 10 ports match | not run | not run |
+| DRC, the kit's KLayout deck and Magic's full rules | no violation in either cell | no violation | no violation |
+| guard rings | PASS | PASS | PASS |
+
+### Results
+
+The schematic's supply current in each band, from `tclsh benches/core_op.tcl -netlist build/tailsteps/sim/lo4band_core.spice -out build/tailsteps/core_op`, is below. Band 1 runs today's current, within 7 uA of the same core with no steps at every corner. Band 1's tail current stays under its 3.895 mA limit by 0.21 mA at ff_hot, the corner with the most.
+
+| corner | Idd band 1 (mA) | band 2 (mA) | band 3 (mA) | band 4 (mA) | Itail/Iref band 1 | band 4 | against drawn band 1 | band 4 | Vsd,tail band 1 (V) | band 4 (V) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 3.622 | 3.084 | 2.723 | 2.359 | 35.2 | 22.6 | -7.3 % | -5.9 % | 0.395 | 0.502 |
+| tt_cold | 3.516 | 2.996 | 2.646 | 2.293 | 34.2 | 21.9 | -10.1 % | -8.6 % | 0.310 | 0.401 |
+| tt_hot | 3.738 | 3.183 | 2.809 | 2.433 | 36.4 | 23.3 | -4.3 % | -2.8 % | 0.512 | 0.641 |
+| ss_cold | 3.414 | 2.926 | 2.590 | 2.248 | 33.1 | 21.5 | -12.8 % | -10.5 % | 0.187 | 0.273 |
+| ss_hot | 3.682 | 3.139 | 2.772 | 2.402 | 35.8 | 23.0 | -5.7 % | -4.1 % | 0.393 | 0.520 |
+| ff_cold | 3.580 | 3.047 | 2.689 | 2.329 | 34.8 | 22.3 | -8.4 % | -7.1 % | 0.435 | 0.529 |
+| ff_hot | 3.784 | 3.221 | 2.842 | 2.461 | 36.8 | 23.6 | -3.1 % | -1.6 % | 0.629 | 0.759 |
+
+The extracted core, from the last command above, gives the same currents within 5 uA and the same ratios within 0.2 points. As a hand check, band 4's tail current over band 1's at tt is 2.259 / 3.522 = 0.641, against the width ratio 96 / 152 = 0.632. They differ by 1.5 %, because band 4's tail sits at 0.1 V more Vsd and so loses less to channel-length modulation. `tests/core_op.test` holds this ratio within 3 %.
+
+The plan asks the mirror to hold its ratio within 2 % in every state. The bench reports the ratio against the drawn widths in each band and does not judge it. The plain mirror misses it in every band, at -1.6 % to -12.8 %, and at one corner the figure moves by up to 2.3 points between band 1 and band 4 (ss_cold). A longer tail channel or a replica diode, as the plan gives, is what settles it.
+
+The steps add no measurable capacitance to the tank. At 1.6 GHz the extracted core with steps measures 0.03 fF to 0.06 fF more differential capacitance than the previous core at every corner, for example 0.4503 pF against 0.4502 pF at tt, and the same negative conductance within 0.02 mS. The bench's sum of the wiring across outp and outn is 68.2 fF against 68.1 fF. The previous core is the layout that `layout/core.tcl` drew from today's sizes before this change, extracted by `signoff run build/proto/tailsteps_old.toml --only lvs,pex` (that cell alone, against `build/lo4band/lo4band_core.spice`) and run through the bench as it stood before this change. Both are taken in band 1. No bench yet takes the core's capacitance in the lower bands, where its smaller current is meant to lower it.
+
 ## Open points
 
 | item | state | what settles it |
@@ -215,3 +309,6 @@ The extracted core also has 1.4 % to 1.8 % more negative conductance than the sc
 | loop gain at 125 C | 2.71 to 2.76 in the row's form, under the 3.05 that finding 7 asks for | the startup bench with the real tank |
 | equal gm | not met, gm,p / gm,n = 0.30 to 0.35 | the pnoise bench |
 | core capacitance after layout | 0.498 pF to 0.518 pF extracted, 48 fF to 68 fF over the 0.45 pF top of the core budget. The wiring adds about 78 fF | shorter or wider-spaced outp and outn routes in the core's layout, or a band-4 solve that carries the extracted figure |
+| mirror ratio in every band | the plan's 2 % is not judged. The ratio against drawn is -1.6 % to -12.8 % and moves by up to 2.3 points between bands | a longer tail channel or a replica diode held at the tail's Vsd |
+| tail steps | drawn, and LVS- and DRC-clean on test sizes. The solve writes every step as 0 | the solve's choice of steps, and the osc and startup benches in every band |
+| core capacitance in bands 2 to 4 | not measured | an admittance run in each band |

@@ -187,75 +187,89 @@ The gate bias moves the edges by about 0.2 %, the guard by about 0.6 % per 1 %, 
 
 ## The schematic check
 
-`make size-check` runs `tclsh benches/size_check.tcl -misses tests/known_misses.txt`. It netlists the DECOR-written lo4band with the spiral's ladder and simulates it at tt and 27 C at eight points, each band at vtune_lo with no load and at vtune_hi with 40 fF on each output. It compares the frequency of each point with `predicted.tcl` and fails when one lies 3 % or more from it, unless `tests/known_misses.txt` lists that point. It also reports the swing against the solve's, without judging it. Give `-out DIR` to write somewhere other than `build/size_check`, and `-only b1_lo,b4_hi` to run some points alone.
+`make size-check` runs `tclsh benches/size_check.tcl -misses tests/known_misses.txt`. It netlists the DECOR-written lo4band with the spiral's ladder and simulates it at the eight points of the typical corner, tt at 27 C, and then at each binding point that `predicted.tcl` names, at that point's own corner. A point passes when its frequency lies within 2 % of the solve's prediction and its swing, the differential peak, within 10 % of the solve's. The check fails on any point outside either limit unless `tests/known_misses.txt` lists it, and it names every listed point that now passes so that you can drop its line. Give `-out DIR` to write somewhere other than `build/size_check`, and `-only b1_lo,ss_cold_b1_lo` to run some points alone.
+
+| point | corner | tuning and load |
+|---|---|---|
+| b1_lo, b2_lo, b3_lo, b4_lo | tt at 27 C | vtune_lo, no load |
+| b1_hi, b2_hi, b3_hi, b4_hi | tt at 27 C | vtune_hi, 40 fF on each output |
+| CORNER_bN_END, such as ss_cold_b1_lo | the entry's corner of the locked limits, at 1.8 V | as for its end |
+
+### The predictions it reads
+
+`decor size vco` writes `predicted.tcl` as `set` lines, and the check reads them as lists without evaluating them.
+
+| key | value |
+|---|---|
+| corner | tt, the corner of the eight points |
+| vtune_lo, vtune_hi, load | the tuning ends in V and the load on each output in F |
+| predicted | {band code f_lo f_hi} for each band, in Hz |
+| swing | {band code swing_lo swing_hi}, the differential peak in V |
+| capacitance | {band code c_lo c_hi}, the differential tank capacitance in F, with the load at vtune_hi |
+| binding | {corner band code end frequency swing capacitance} for each binding point, in Hz, V and F |
+
+The binding points are where the band edges bind, the lower edge with the least margin at ss_cold and the upper edge with the least at ff_hot. Each runs on its corner's process section of the kit, taken through DECOR's section lines, at its corner's temperature. The check fails with one line when a key is missing, a band is given twice or not at all, a code is not its band's, or a value is not a plain positive number. A swing above twice the supply or a capacitance above 100 pF fails as well, since it is in the wrong unit, and so does a binding entry at the typical corner or at a corner that the locked limits do not name.
+
+Until the solve that writes the binding key is in every build, the check runs without it when the file has none, and says so in its output and in its table. Set `binding_required` in the check to 1 once it is. A file without the key then fails, and the test `size_check-predicted-no-binding`, which `tests/known_misses.txt` lists until then, passes.
 
 ### How a point is run
 
-The varactor gates sit behind large coupling MIMs and are biased through about 1 Mohm, so each gate settles in several microseconds, far longer than any run. A gate therefore keeps the charge that the start gives it, and the start must give it the charge of the steady state. The check runs each point twice, one ngspice thread each and two runs at once, at a fixed 2 ps step. A 5 ps step would move the frequency by about 7 MHz.
+Every run uses one ngspice thread in its own folder, at a fixed 2 ps step, with at most two runs at once. A 5 ps step would move the frequency by about 7 MHz. Each point takes three runs, and more only when a node behind the tank's MIMs misses its limit. Run lengths are counts of predicted periods, so a point that runs 10 % slow still holds the periods that its measurement needs.
 
-| run | length | start | what it gives |
-|---|---|---|---|
-| probe | 4 ns | the operating point, then a 20 ps differential current impulse into outp | the mean of every node behind a MIM on the tank, of its bias, and of the mirror gate ibias, over the last 3 periods |
-| measured | 10 ns | the same impulse, with each such node held during the operating point at its operating-point voltage moved by the probe's offset from its bias, the other way, and each bias held at its operating point | frequency, swing and Idd over the last 5 periods, and the settling checks |
+| run | what it does | what it gives |
+|---|---|---|
+| op | the operating point, and again with vtune 10 mV higher | every node voltage and inductor current, and each varactor's capacitance |
+| probe | a transient of 4.5 predicted periods from the start below | the mean of each varactor gate, switch node and bias, and of the mirror gate ibias, over the last 3 periods |
+| measure | a transient of 11 predicted periods, with each of those nodes started the other way by its probe offset | frequency, swing and Idd over the last 3 periods, and the checks below |
+| rerun1, rerun2 | the measured run again with its own offsets also taken off, while a gate or switch node misses its limit | the same |
 
-The impulse's charge is the predicted differential capacitance times the predicted differential swing, both from `predicted.tcl`, so the tank starts near its final amplitude while every coupling MIM keeps its operating-point charge. That charge is not what the steady state wants. The swing moves the tank's common mode and the varactor's capacitance is not linear, so with the operating-point charge the gates settle 5 mV to 100 mV below their bias and the on-branch switch nodes up to 90 mV below theirs (the probe offsets in the table below). The probe measures those offsets, and the measured run starts each node that much the other way. The mirror gate ibias settles through its diode in about 8 ns after the tail's step at the start, so the check takes its probe offset off it in the same way, with its operating point as its bias.
+Each transient starts with `uic` at a rising zero crossing of v(outp) - v(outn). Every node starts at its operating point, with outp and outn at their mean. Every inductor of the spiral's ladder carries the peak current of the predicted swing at the predicted frequency, I = V / (2 pi f L), flowing from outn to outp. The check reads the ladder file that the netlist includes and follows its series path from one port to the other, and it fails if the path branches, since every inductor must then carry the same current. L is the inductance of that path with every coupling counted, 4.056 nH for lo4band's spiral against the 4.007 nH of Wheeler's L in the ladder's header. An inductor that points back along the path takes the current, and its couplings, with the opposite sign. The ladder's inner nodes start at the operating point, and the drop across its resistances forms in the first picoseconds.
 
-The check finds the nodes behind the tank's MIMs in the netlist. Each is the far end of a cap_mim_m3_1 whose other end is outp or outn, and its bias is the node at the end of its chain of resistors. In lo4band these are the two varactor gates, biased from vbias, and the six switch nodes, biased from their branch's driver.
+Every node that sits behind a MIM on the tank starts at its own bias. In lo4band these are the two varactor gates, biased from vbias through about 1 Mohm, and the six switch nodes, biased from their branch's driver. The check finds each as the far end of a cap_mim_m3_1 whose other end is outp or outn, and takes its bias from the end of its chain of resistors. Their time constants run from tens of nanoseconds to microseconds, so each node keeps over any run the charge that the start gives it. With the operating point's charge, the swing leaves the gates 8 mV to 105 mV below their bias and the switch nodes up to 96 mV below theirs (What it found for lo4band, below). The measured run therefore starts each node that much the other way. The MIM's inner nodes move with it, and each varactor on a moved gate gains the charge that its capacitance from the op run gives for the move.
 
-A measured run passes its settling checks when its swing moved less than 1 % and its frequency less than 0.1 % between the last five periods and the five before, when every varactor gate's mean over the measured periods lies less than 20 mV from its bias's, and when every switch node's lies less than 50 mV from its bias's. A run that fails any of them fails the check, whether or not the point is listed.
+Two details of the start matter if you change the check. ngspice models the kit varactor's charge as the current of an inductor inside the instance. That inductor starts at the operating point's charge, or the first step would move the varactor's whole charge onto its gate. And `.ic` cannot name BSIM4's body nodes, whose names hold #, so the check leaves them out and each device starts them from its terminals. A log that warns of an initial condition on a node that does not exist fails the run.
 
-The check fails with one line when `predicted.tcl` lacks a key, gives a band twice or not at all, gives a code that is not the band's, or gives a value that is not a plain positive number. A swing above twice the supply or a capacitance above 100 pF fails as well, since it is in the wrong unit.
+The mirror gate ibias settles through its diode in several nanoseconds after the oscillation steps the tail's current. The measured run starts it moved by its probe offset from its operating point, the other way.
+
+A measured run passes when every varactor gate's mean over the measured periods lies less than 20 mV from its bias's and every switch node's less than 50 mV. While a node misses, the check repeats the run, at most twice, and then fails. The run must also have settled, with its swing moved less than 1 % and its frequency less than 0.1 % between the measured periods and the three before. A run that fails either check fails the whole check, whether or not the point is listed.
 
 ### What it found for lo4band
 
-These figures come from `make size-check` in a clean clone of the project run through `.ci/run` on 2 cores, on the sizes that `make sizes` wrote with the three MIM branches and the fitted off-branch model. Seven of the eight points lie within 3 % of the prediction. Band 4 at vtune_hi lies 3.29 % below it, and `tests/known_misses.txt` lists it, so the check reports it without failing.
+These figures come from `taskset -c 0,1 tclsh benches/size_check.tcl -misses tests/known_misses.txt` on the sizes that `make sizes` wrote with the solve of 93ebfdd, whose `predicted.tcl` holds no binding key. That run therefore covered the eight points at tt and no binding point. It took 51.9 s on 2 cores of this project's machine, shared with other work.
 
-| band | end | predicted (MHz) | simulated (MHz) | difference | predicted swing (V) | swing (V) | swing difference | Idd (mA) |
-|---|---|---|---|---|---|---|---|---|
-| 1 | vtune_lo | 1584.2 | 1587.0 | +0.18 % | 0.972 | 1.215 | +25.1 % | 3.704 |
-| 1 | vtune_hi | 1694.5 | 1689.9 | -0.27 % | 1.075 | 1.315 | +22.3 % | 3.680 |
-| 2 | vtune_lo | 1810.6 | 1805.5 | -0.28 % | 1.112 | 1.307 | +17.5 % | 3.679 |
-| 2 | vtune_hi | 1973.4 | 1949.1 | -1.23 % | 1.274 | 1.434 | +12.6 % | 3.640 |
-| 3 | vtune_lo | 2063.4 | 2050.7 | -0.62 % | 1.250 | 1.375 | +10.0 % | 3.656 |
-| 3 | vtune_hi | 2299.4 | 2247.3 | -2.27 % | 1.492 | 1.534 | +2.8 % | 3.592 |
-| 4 | vtune_lo | 2210.4 | 2188.7 | -0.98 % | 1.338 | 1.411 | +5.4 % | 3.641 |
-| 4 | vtune_hi | 2495.7 | 2413.7 | -3.29 % | 1.646 | 1.596 | -3.0 % | 3.557 |
+| point | predicted (MHz) | simulated (MHz) | difference | predicted swing (V) | swing (V) | swing difference | Idd (mA) | gate mean (mV) | switch-node mean (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| b1_lo | 1584.2 | 1586.9 | +0.17 % | 0.972 | 1.214 | +25.0 % | 3.703 | +3.0 | -5.6 |
+| b1_hi | 1694.5 | 1690.0 | -0.27 % | 1.075 | 1.312 | +22.1 % | 3.677 | +3.8 | -1.4 |
+| b2_lo | 1810.6 | 1805.2 | -0.30 % | 1.112 | 1.306 | +17.4 % | 3.677 | +3.1 | -10.9 |
+| b2_hi | 1973.4 | 1949.2 | -1.23 % | 1.274 | 1.431 | +12.3 % | 3.634 | +4.8 | -4.4 |
+| b3_lo | 2063.4 | 2050.1 | -0.64 % | 1.250 | 1.374 | +9.9 % | 3.653 | +2.6 | -7.8 |
+| b3_hi | 2299.4 | 2247.3 | -2.27 % | 1.492 | 1.531 | +2.6 % | 3.585 | +6.6 | +4.8 |
+| b4_lo | 2210.4 | 2188.0 | -1.01 % | 1.338 | 1.410 | +5.4 % | 3.639 | +2.5 | -5.9 |
+| b4_hi | 2495.7 | 2414.0 | -3.27 % | 1.646 | 1.593 | -3.2 % | 3.547 | +8.0 | +7.3 |
 
-| band | end | probe gate offset (mV) | probe switch-node offset (mV) | gate offset (mV) | switch-node offset (mV) |
+Each mean is the largest offset of its kind from the node's bias. No point needed a rerun. The probe, started with the operating point's charge, left the gates between 7.8 mV (b4_hi) and 105.0 mV (b1_lo) below their bias and the switch nodes between 4.3 mV and 96.4 mV below theirs.
+
+Six of the eight points miss, and `tests/known_misses.txt` lists each with its figure. The swings of bands 1 and 2 lie 12 % to 25 % above the solve's, which takes 4/pi x I x Rp with the small-signal Rp (Design review of the lo4band plan, finding 24). Band 3's and band 4's upper edges lie 2.27 % and 3.27 % below the solve's, where the swing is largest (finding 23). The solve that takes describing functions and the amplitude loop changes every prediction, so run the check again once it lands and update the listed misses to what it prints.
+
+At tt the schematic's upper edges of bands 1, 2 and 4 lie at 1690.0 MHz, 1949.2 MHz and 2414.0 MHz, below the rows' 1715 MHz, 1995 MHz and 2515 MHz, and band 1's lower edge lies 1.9 MHz past its 1585 MHz row. The band-edge rows stand open in `signoff/pending` until the osc bench measures them on the extracted block.
+
+### Against the impulse start
+
+The check used to start each point from its operating point with a 20 ps differential current impulse whose charge was the predicted capacitance times the predicted swing, after a 4 ns probe, and measured 5 periods after a 10 ns run. The table compares that bench, as committed at 93ebfdd and run the same way on the same sizes, with the present one.
+
+| point | impulse start (MHz) | zero-crossing start (MHz) | difference | swing, impulse (V) | swing, zero crossing (V) |
 |---|---|---|---|---|---|
-| 1 | vtune_lo | -99.8 | -91.8 | -1.4 | -9.1 |
-| 1 | vtune_hi | -84.4 | -76.4 | -3.6 | -6.4 |
-| 2 | vtune_lo | -77.3 | -68.1 | -1.7 | -12.6 |
-| 2 | vtune_hi | -49.8 | -44.0 | -2.9 | -7.5 |
-| 3 | vtune_lo | -59.0 | -50.5 | -1.5 | -9.5 |
-| 3 | vtune_hi | -20.0 | -16.6 | -0.2 | -1.7 |
-| 4 | vtune_lo | -49.0 | -37.4 | -1.0 | -7.4 |
-| 4 | vtune_hi | -2.2 | +2.5 | +2.3 | +2.4 |
+| b1_lo | 1587.0 | 1586.9 | -0.01 % | 1.215 | 1.214 |
+| b1_hi | 1689.9 | 1690.0 | +0.01 % | 1.315 | 1.312 |
+| b2_lo | 1805.5 | 1805.2 | -0.02 % | 1.307 | 1.306 |
+| b2_hi | 1949.1 | 1949.2 | +0.01 % | 1.434 | 1.431 |
+| b3_lo | 2050.7 | 2050.1 | -0.03 % | 1.375 | 1.374 |
+| b3_hi | 2247.3 | 2247.3 | 0.00 % | 1.534 | 1.531 |
+| b4_lo | 2188.7 | 2188.0 | -0.03 % | 1.411 | 1.410 |
+| b4_hi | 2413.7 | 2414.0 | +0.01 % | 1.596 | 1.593 |
 
-Each offset is the largest of its kind at that point. The probe's are what a start with the operating-point charge leaves, and the measured run's are what the check judges.
-
-The schematic's swing lies 12 % to 25 % above the solve's in bands 1 and 2, 10 % at band 3's vtune_lo and within 6 % elsewhere. The architecture expects the schematic check to hold the swing within 10 %. This check reports the swing only, so four points outside 10 % fail nothing here.
-
-At tt the schematic's upper edges of bands 1, 2 and 4 lie at 1689.9 MHz, 1949.1 MHz and 2413.7 MHz, below the rows' 1715 MHz, 1995 MHz and 2515 MHz, and band 1's lower edge lies 2.0 MHz past its 1585 MHz row. The band-edge rows stand open in `signoff/pending` until the osc bench measures them on the extracted block.
-
-### Against the earlier start
-
-The check used to run each point once for 25 ns from a 1 mA, 100 ps differential kick, with the kit's models read through a `.lib` line. The table compares that bench, as committed at fb4b4c5, with the present one at every point. It ran with `-sizes` on a copy of the same sizes whose `predicted.tcl` had its swing, capacitance and off_bank lines taken out, since that bench knew no such keys.
-
-| band | end | 25 ns from the kick (MHz) | present (MHz) | difference | swing, kick (V) | swing, present (V) | difference |
-|---|---|---|---|---|---|---|---|
-| 1 | vtune_lo | 1593.9 | 1582.6 | -0.71 % | 1.211 | 1.211 | 0.0 % |
-| 1 | vtune_hi | 1696.0 | 1693.3 | -0.16 % | 1.328 | 1.318 | -0.8 % |
-| 2 | vtune_lo | 1806.9 | 1794.2 | -0.70 % | 1.296 | 1.298 | +0.2 % |
-| 2 | vtune_hi | 1951.3 | 1947.3 | -0.20 % | 1.442 | 1.433 | -0.6 % |
-| 3 | vtune_lo | 2048.2 | 2033.8 | -0.70 % | 1.361 | 1.363 | +0.1 % |
-| 3 | vtune_hi | 2245.4 | 2242.6 | -0.12 % | 1.537 | 1.533 | -0.3 % |
-| 4 | vtune_lo | 2171.7 | 2157.0 | -0.68 % | 1.390 | 1.393 | +0.2 % |
-| 4 | vtune_hi | 2393.7 | 2393.7 | 0.00 % | 1.586 | 1.585 | -0.1 % |
-
-The swings agree within 1 %. The frequencies agree within 0.2 % at vtune_hi and lie about 0.7 % lower at vtune_lo. The kick grows the oscillation in a few nanoseconds, also far faster than the gates' time constant, so it leaves the same operating-point charge as an uncorrected impulse, and the probe offsets above show what that charge leaves. At vtune_lo the gates then sit 50 mV to 100 mV below their bias, their gate-to-well voltage is that much lower, and the varactors hold less capacitance than they do in the steady state. The earlier bench therefore read the vtune_lo points about 0.7 % high, and band 1's lower edge about 11 MHz high.
-
-Run two at once on this project's 8-core machine, shared with other work, the earlier bench took 132.8 s for the eight points (`tclsh benches/size_check.tcl` at fb4b4c5, as above) and the present one 67.1 s (the command above). A point costs about 33 s of one core against about 17 s. The saving comes from two changes. The decks include the lines of the kit's tt section instead of a `.lib` line naming `sky130.lib.spice`. That loads in about 2 s instead of 13.7 s, and `print all` after an op gives the same operating point to seven digits both ways. And the transient is 14 ns in two runs instead of 25 ns in one. `.options klu` did not help. Band 1's deck at vtune_lo, run for 10 ns by `ngspice -b deck.spice` twice each way, took 8.3 s and 8.9 s of transient time with KLU against 8.8 s and 9.0 s with ngspice's default solver, so the decks keep the default.
+The two starts agree within 0.03 % in frequency and 0.3 % in swing, so each is a second method for the other. The impulse bench took 72.2 s on 2 cores for the eight points and the present one 51.9 s, measured one after the other. The zero-crossing start holds the amplitude from the first period, so every point settled within 2.3 ns and the runs can be shorter. The time that this saves pays for the binding points and for the op run that the start needs.
 
 ### Where the error grows
 
@@ -269,7 +283,7 @@ These figures were made on the sizes before the bank became three MIM branches a
 | 1.2 | 3.6 | 0.378 | 0.755 |
 | 1.5 | 2.2 | 0.437 | 0.851 |
 
-At band 4's swing of about 1.5 V that block presented about 0.11 pF more than its small-signal capacitance, and the core accounted for about 0.06 pF of it, so a solve on small-signal capacitance predicted high where the swing was large. Both present misses also lie at the largest swings, but no run has yet shown whether the same capacitance explains them.
+At band 4's swing of about 1.5 V that block presented about 0.11 pF more than its small-signal capacitance, and the core accounted for about 0.06 pF of it, so a solve on small-signal capacitance predicted high where the swing was large. The two frequency misses also lie at the largest swings, but no run has yet shown whether the same capacitance explains them.
 
 ## Second methods
 
