@@ -2,7 +2,7 @@
 
 DECOR sizes a switched-bank LC VCO on SKY130 1.8 V devices from a band plan. It returns sizes, xschem schematics, testbenches and a CACE datasheet, and you call it from tclsh or from the xschem console. Its product is lo4band, a four-band LO core from 1.6 GHz to 2.5 GHz that is laid out whole in Magic Tcl and signed off. The 50 uA charge pump cp50 is the second proof.
 
-This release holds the four cells of lo4band that have their own layout, the core `lo4band_core`, the always-on varactor pair `lo4band_varactor`, the bank of three thermometer MIM branches `lo4band_bank` and the met5 spiral `lo4band_spiral`, each drawn in Magic Tcl and run through DRC, LVS and extraction. It also holds the DECOR commands `decor tank`, `decor fom`, `decor spiral` and `decor size vco`. `decor size vco` sizes the whole block from its band plan and writes the schematics of its cells. The whole block's layout follows. What is still open is listed in `signoff/pending`.
+This release holds the four cells of lo4band that have their own layout, the core `lo4band_core`, the always-on varactor pair `lo4band_varactor`, the bank of three thermometer MIM branches `lo4band_bank` and the met5 spiral `lo4band_spiral`, each drawn in Magic Tcl and run through DRC, LVS and extraction. It also holds the DECOR commands `decor tank`, `decor fom`, `decor spiral`, `decor size vco` and `decor calibrate`. `decor size vco` sizes the whole block from its band plan on describing functions of its core and varactor pair, with the parasitics that `decor calibrate` fits to the extracted cells, and writes the schematics of its cells. The whole block's layout follows. What is still open is listed in `signoff/pending`.
 
 ## What you need
 
@@ -33,10 +33,11 @@ Other targets are useful while you work.
 
 | target | what it does |
 |---|---|
-| `make sizes` | runs `bin/decor size vco` on the plan into `build/lo4band` |
+| `make sizes` | runs `bin/decor size vco` on the plan and the parasitic table into `build/lo4band`, building the describing-function tables under `build/lo4band/describing` or reusing them |
 | `make schematics` | fails when a file under `xschem/` differs from the one DECOR just wrote |
 | `make update-schematics` | copies DECOR's schematics over the committed ones |
-| `make size-check` | runs `benches/size_check.tcl`, the sized block's oscillation at tt in every band against the solve's frequencies |
+| `make size-check` | runs `benches/size_check.tcl`, the sized block's oscillation at tt in every band and at the two binding points, against the solve's frequencies within 2 % and swings within 10 % |
+| `make calibrate-check` | extracts the core, varactor pair and bank, fits the parasitic table again and fails when a coefficient lies more than 5 % from `plans/lo4band_parasitics.tcl` |
 | `make layout` | redraws the core, varactor, bank and spiral GDS under `build/lo4band/layout/` and prints Magic's DRC count of each. The other targets redraw a cell only when its script or the sizes changed |
 | `make netlist` | writes the LVS netlists of the four cells from `xschem/`, and the core's simulation netlist |
 | `make structure` | runs `checks/structure.py`: the tap rings of the core and the bank, the bank's dummies and the spiral's marker |
@@ -47,6 +48,7 @@ Other targets are useful while you work.
 | `make core-op` | runs `benches/core_op.tcl`, the core's .op and differential admittance at seven corners |
 | `make core-op-extracted` | extracts the core with `signoff extract` and runs the same bench on it |
 | `make study` | runs `study/review2/run.sh`, the short decks and hand arithmetic of the second review, and `study/size_vco/run.sh`, the sized block's large-signal admittance |
+| `make levers` | runs `study/levers/levers.tcl`, each lever of the architecture's budget tried in the large-signal solve, in about 20 minutes. It is not part of CI |
 | `make test-tank` | runs the reference paper's `decor tank` call and the units, tank and fom tests |
 | `make pending` | prints the open list |
 
@@ -59,14 +61,15 @@ DECOR is a Tcl package in `lib/decor/`. You can call it from a shell as `bin/dec
 | `decor tank -L 2.3n -bands {...} -branches 2` | the reference paper's resonator arithmetic, with a step table (eq. 1) and a per-code table | written |
 | `decor fom -pn DBC -f0 HZ -offset HZ -power W` or `-fom DB` | the figure of merit in both sign forms, or the power that a published one implies | written |
 | `decor spiral -turns N -outer UM -width UM -space UM` | the met5 spiral's figures and its ladder model | written |
-| `decor size vco -plan plans/lo4band.tcl -out build/lo4band` | sizes, budget, spiral model and the xschem schematics of lo4band from the band plan | written |
+| `decor size vco -plan plans/lo4band.tcl -parasitics plans/lo4band_parasitics.tcl -out build/lo4band` | sizes, budget, spiral model and the xschem schematics of lo4band from the band plan | written |
+| `decor calibrate build/extracted -out plans/lo4band_parasitics.tcl` | the per-node parasitic coefficients that the solve reads, fitted to the extracted cells and written as a generated file that names its generator and inputs | written |
 | `decor noise`, `decor cace`, `decor size cp` | phase noise, datasheet and charge pump | not written yet, each stops naming its row in `signoff/pending` |
 
-DECOR's options take case-sensitive SI prefixes (f p n u m k M G, and meg). So `-offset 1M` is 1 MHz and `1m` is one thousandth. SPICE's rule that M means milli does not apply to DECOR's options, only inside decks. A bad option stops the command with one line and exit 1. The guide *DECOR user guide* gives the options and the paper's figures, the guide *decor spiral* gives the spiral model, and the guide *decor size vco* gives the sizing, its budget for lo4band and the schematic check.
+DECOR's options take case-sensitive SI prefixes (f p n u m k M G, and meg). So `-offset 1M` is 1 MHz and `1m` is one thousandth. SPICE's rule that M means milli does not apply to DECOR's options, only inside decks. A bad option stops the command with one line and exit 1. The guide *DECOR user guide* gives the options and the paper's figures, the guide *decor spiral* gives the spiral model, and the guide *decor size vco* gives the sizing, the describing functions, the amplitude loop, the tail steps, the parasitic table, its budget for lo4band, the lever study and the schematic check.
 
 ## The core
 
-`lo4band_core` is an NMOS pair MN1/MN2 (nfet_01v8_lvt, L = 0.15 um) and a PMOS pair MP1/MP2 (pfet_01v8_lvt, L = 0.35 um) on a PMOS tail that mirrors the reference current. The PMOS pair's n-well is tied to its common source. `decor size vco` sets the widths and the mirror ratio, and writes the schematic `xschem/lo4band_core.sch`. The hand sizing of the first cut and its operating point at every corner are in `doc/core_sizing.md`.
+`lo4band_core` is an NMOS pair MN1/MN2 (nfet_01v8_lvt, L = 0.15 um) and a PMOS pair MP1/MP2 (pfet_01v8_lvt, L = 0.35 um) on a PMOS tail that mirrors the reference current. The PMOS pair's n-well is tied to its common source. The tail is a base that runs in every band and three steps that the thermometer lines t1, t2 and t3 switch on by their gates, so each band runs on its own current. `decor size vco` sets the widths, the mirror ratio and the steps, and writes the schematic `xschem/lo4band_core.sch`. The hand sizing of the first cut and its operating point at every corner are in `doc/core_sizing.md`.
 
 | port | direction | function |
 |---|---|---|
@@ -74,6 +77,7 @@ DECOR's options take case-sensitive SI prefixes (f p n u m k M G, and meg). So `
 | vss | ground | substrate and NMOS sources |
 | ibias | input | reference current, 100 uA drawn out of the pin |
 | outp, outn | output | tank nodes |
+| t1, t2, t3 | input | thermometer lines from the bank's decoder, each turning on one tail step |
 
 `layout/core.tcl` draws the core in Magic from the sizes in `build/lo4band/sizes.tcl`. Each pair is one row of interdigitated fingers in an A B B A pattern, so both devices share one centroid. The NMOS pair sits in a closed p-tap ring tied to vss, the PMOS pair in a closed n-tap ring tied to its common source, and the tail mirror in its own n-well with a ring tied to vdd. `checks/structure.py` confirms that every transistor lies inside a closed tap ring of its own type, tied on met1.
 
