@@ -294,3 +294,8 @@ Drawing and extracting the varactor, bank and spiral cells found these. The guid
      - Moves bands 1 to 3 in benches on the extraction
      - The gate bars are counted on the gate node in the solve, which then chose a coupling of 18 times the finger's Cmin. The capacitance beside the MIM is not in the solve, since it is Magic's and the parasitic table that ``decor calibrate`` is to fit from the extracted cells is its place.
      - The band-edge rows on the extracted block (``lo4band:spec:b1_low_edge`` to ``lo4band:spec:b3_high_edge``) and the extracted varactor cell (guide *lo4band varactor cell*).
+   * - T-7
+     - The describing-function tables of the sized core show it compressing well before the swing it runs at. At tt, on the whole tail at 2.45 GHz, its conductance is -16.11 mS at 5 mV a side, -13.36 mS at 0.1 V, -9.95 mS at 0.2 V and -1.61 mS at 0.8 V, and its capacitance 338 fF at 0.2 V and 497 fF at 0.8 V. The parasitic table that ``decor calibrate`` fitted puts 68 fF of core wiring across the tank where the plan assumed 40 fF. With both, and with the solve's swing at the amplitude loop's fixed point, band 1's lower edge at ss moves from 1628.8 MHz to 1646.2 MHz and band 4's upper edge at ff from 2450.8 MHz to 2427.9 MHz, and lo4band's bands no longer all place at tt alone (up to 0.2 % short).
+     - Misses the band-edge rows by more than the quasi-static solve showed
+     - The solve sizes on the tables and the table. Each band runs on its own tail step, and the schematic check now agrees with the solve within 1.6 % in frequency and 5 % in swing at all ten points, where it missed at six before. The capacitance beside each MIM (T-6) is in the solve through the table's side fractions. The levers of the plan's table were tried one at a time in the solve. The tail steps are drawn, and the rest buy too little or need a circuit that is not drawn yet (guide *decor size vco*, section Levers).
+     - ``make size-check`` at 2 % and 10 %, ``make calibrate-check`` at 5 %, ``make levers`` outside CI, and the band-edge rows on the extracted block. ``solve-not-additive`` in ``tests/size_vco.test`` is a listed miss.

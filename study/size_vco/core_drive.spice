@@ -6,7 +6,8 @@
 .param amp=0.05
 vdd vdd 0 1.8
 ib ibias 0 100u
-x1 vdd 0 ibias outp outn lo4band_core
+* every tail step on, as in band 1
+x1 vdd 0 ibias outp outn vdd vdd vdd lo4band_core
 vd outp outn sin(0 {amp} 2.5e9)
 .control
 set num_threads=1

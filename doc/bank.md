@@ -32,10 +32,11 @@ The layout puts one dummy MIM unit at each end of every row, with its plates tie
 | outp, outn | inout | tank nodes |
 | vbias | input | 1.0 V from the block's divider, the source and body of each driver's PMOS, so it biases the switch nodes of an off branch |
 | b0, b1 | input | band select, 0 V or 1.8 V, decoded on the cell into the lines t1, t2 and t3 |
+| t1, t2, t3 | output | the decoder's thermometer lines, which also turn on the core's tail steps |
 | vdd | supply | 1.8 V, the decoder's supply and the n-well of its PMOS |
 | vss | ground | bodies of the switches, sources and bodies of the NMOS, substrate of the resistors |
 
-The `.subckt` line lists the ports in the order outp outn vbias b0 b1 vdd vss.
+The `.subckt` line lists the ports in the order outp outn vbias b0 b1 vdd vss t1 t2 t3.
 
 ## The decoder and its operating point
 
@@ -72,7 +73,7 @@ The bench netlists `xschem/lo4band.sch` in its simulation form, as `sh xschem/ne
 | `-jobs N` | ngspice runs at once, 1 or 2, 2 unless given |
 | `-figures FILE` | judge a figures file that an earlier run wrote, without ngspice |
 
-A netlist that you give must hold `.subckt lo4band` on the ports vdd vss ibias vtune b0 b1 outp outn, one instance of lo4band_bank on the ports outp outn vbias b0 b1 vdd vss, and the spiral's ladder called with `temp={spiral_temp} freq={spiral_freq}`. The bench reads its relative includes from its own folder. It fails before any run when the netlist is missing or in LVS form, when it loads models with a `.lib` line, when it defines either cell twice or holds two banks, or when the bank lacks a node that the bench reads.
+A netlist that you give must hold `.subckt lo4band` on the ports vdd vss ibias vtune b0 b1 outp outn, one instance of lo4band_bank on the ports outp outn vbias b0 b1 vdd vss t1 t2 t3, and the spiral's ladder called with `temp={spiral_temp} freq={spiral_freq}`. The bench reads its relative includes from its own folder. It fails before any run when the netlist is missing or in LVS form, when it loads models with a `.lib` line, when it defines either cell twice or holds two banks, or when the bank lacks a node that the bench reads.
 
 ### What it runs
 
@@ -158,7 +159,7 @@ signoff extract signoff/lo4band.toml lo4band_bank
 tclsh benches/bank_off.tcl -netlist build/extracted/lo4band_bank.spice
 ```
 
-The bench takes either netlist. It finds the six switch nodes a1p, a1n, a2p, a2n, a3p and a3n by name, so the layout must label them, and it fails naming any node that the netlist lacks. It also fails when the `.subckt lo4band_bank` line has ports other than outp outn vbias b0 b1 vdd vss in that order (the former list with vtune among them fails too), when the bank is defined twice, or when the netlist loads models with a `.lib` line.
+The bench takes either netlist. It finds the six switch nodes a1p, a1n, a2p, a2n, a3p and a3n by name, so the layout must label them, and it fails naming any node that the netlist lacks. It also fails when the `.subckt lo4band_bank` line has ports other than outp outn vbias b0 b1 vdd vss t1 t2 t3 in that order (an earlier list fails too), when the bank is defined twice, or when the netlist loads models with a `.lib` line.
 
 | option | meaning |
 |---|---|
@@ -212,22 +213,22 @@ signoff extract signoff/lo4band.toml lo4band_bank
 tclsh benches/bank_off.tcl -netlist build/extracted/lo4band_bank.spice -predicted build/lo4band/predicted.tcl
 ```
 
-The extraction took about 1.4 s and the bench about 3 s, its two ngspice runs at once. Every check passes. The extracted off bank holds 128.78 fF against the 125.73 fF that the solve assumed at ff_hot, 2.4 % more, inside the 5 % of the check. The solve's model of the off branch was mended to reach this, and the first comparison, 36 % apart, is kept in section The off bank against the solve.
+The figures are those of the bank that the large-signal solve sized, with the off-branch coefficients of the parasitic table that `decor calibrate` fitted (guide *decor size vco*, section Parasitics from the extracted cells). The extraction took about 1.4 s and the bench about 3 s, its two ngspice runs at once. Every check passes. The extracted off bank holds 130.33 fF against the 127.37 fF that the solve assumed at ff_hot, 2.3 % more, inside the 5 % of the check. The solve's model of the off branch was mended to reach this, and the first comparison, 36 % apart, is kept in section The off bank against the solve.
 
 | node | start (V) | least (V) | mean (V) | peak (V) |
 |---|---|---|---|---|
-| a1p | 1.000 | 0.458 | 0.999 | 1.542 |
-| a1n | 1.000 | 0.462 | 1.002 | 1.543 |
-| a2p | 1.000 | 0.462 | 1.000 | 1.540 |
-| a2n | 1.000 | 0.464 | 1.001 | 1.540 |
-| a3p | 1.000 | 0.449 | 1.000 | 1.552 |
-| a3n | 1.000 | 0.451 | 1.001 | 1.552 |
+| a1p | 1.000 | 0.450 | 1.000 | 1.550 |
+| a1n | 1.000 | 0.453 | 1.001 | 1.550 |
+| a2p | 1.000 | 0.459 | 1.000 | 1.542 |
+| a2n | 1.000 | 0.461 | 1.001 | 1.542 |
+| a3p | 1.000 | 0.447 | 1.000 | 1.554 |
+| a3n | 1.000 | 0.448 | 1.001 | 1.555 |
 
 | C at 10 mV (fF) | C at 0.6 V (fF) | added (fF) | C by .ac (fF) | C in the solve (fF) | G at 10 mV (uS) | G at 0.6 V (uS) | G by .ac (uS) |
 |---|---|---|---|---|---|---|---|
-| 128.78 | 129.09 | +0.32 | 128.72 | 125.73 | 18.4 | 18.4 | 18.4 |
+| 130.33 | 130.66 | +0.33 | 130.28 | 127.37 | 18.7 | 18.7 | 18.7 |
 
-The least switch node is a3p at 0.449 V, 0.55 V above the limit. By hand, a3p carries the side's 0.6 V divided between its MIM and its own capacitance, 0.6 V x 1311 fF / (1311 fF + 114 fF) = 0.552 V with the capacitances of the breakdown below, which puts its trough at 0.448 V. The off bank adds 0.32 fF at 0.6 V a side, so the off switches do not conduct at the troughs. The 10 mV transient agrees with `.ac` within 0.04 %.
+The least switch node is a3p at 0.447 V, 0.55 V above the limit. By hand, a3p carries the side's 0.6 V divided between its MIM and its own capacitance, 0.6 V x 1311 fF / (1311 fF + 114 fF) = 0.552 V with the capacitances of the breakdown below, which puts its trough at 0.448 V. The off bank adds 0.33 fF at 0.6 V a side, so the off switches do not conduct at the troughs. The 10 mV transient agrees with `.ac` within 0.04 %.
 
 The same bench on the schematic, `tclsh benches/bank_off.tcl -netlist build/scratch_bank/sim/lo4band_bank.spice -out build/bank_off_schematic` after `sh xschem/netlist.sh lo4band_bank build/scratch_bank sim`, passes the same checks and fails the comparison with the solve.
 
@@ -339,10 +340,10 @@ Each driver PMOS has its body on vbias, the same net as its source. With its bod
 | outp, outn (ports 1, 2) | met5 | the heads of the tank bars above branch t3 |
 | vbias, b0, b1, vdd, vss (ports 3 to 7) | met3 | the left ends of their tracks |
 | t1b, t2b, t3b | met3 | the left ends of their tracks |
-| t1, t2, t3, nb1, nb2, nb3 | met4 | the axis lines just above the tracks |
+| t1, t2, t3 (ports 8 to 10), nb1, nb2, nb3 | met4 | the axis lines just above the tracks |
 | a1p to a3n | met3 | the tab of each switch-node plate |
 
-The port numbers follow the `.subckt` line, outp outn vbias b0 b1 vdd vss. The benches find the switch nodes by these labels.
+The port numbers follow the `.subckt` line, outp outn vbias b0 b1 vdd vss t1 t2 t3. The benches find the switch nodes by these labels.
 
 ### Checks and figures
 

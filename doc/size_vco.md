@@ -242,7 +242,7 @@ The core's capacitance at the amplitude is larger than its small-signal figure a
 
 The block takes the levers that the solve finds and that help without a new risk. The tail steps buy 4.1 MHz and 3.4 MHz and are drawn in the core. The coupling of 15 times Cmin and the 3.625 nH spiral are the solve's own choices, and the study shows that neither direction from them helps both edges. The guard stays at 2 %, because the architecture lowers it only on the measured error of the calibrated solve against the extracted block and the Monte Carlo spread, and the osc bench that measures them does not run yet. The tracking gate bias is worth 13.7 MHz and 5.8 MHz, but no replica is drawn in this change. The kit's cap_var_lvt carries no DC current, so a replica of the varactor itself must sense capacitance with a clocked or oscillating loop, and a DC replica built on another device's threshold tracks the varactor only as far as the kit's corners move the two together, which no run has shown. The lever stays open. The NMOS pair segments are worth under 2 MHz, less than the solve's own error against the schematic, and their switches' degeneration in bands 1 to 3 is not in that figure, so they are not drawn.
 
-Taken together the levers that help recover about 30 MHz at band 4's top and 20 MHz at band 1's bottom, against misses of 87 MHz and 61 MHz. The edge rows therefore stay open with the figures above. The architecture's next lever is a process trim of the bank, a further bit that a band calibration would set, which is to be reviewed against the specification before anything is built.
+Each lever was tried alone, and no run has tried them at once. Even if every gain in the table added up, they would recover about 30 MHz at band 4's top and 20 MHz at band 1's bottom, against misses of 87 MHz and 61 MHz. The edge rows therefore stay open with the figures above. The architecture's next lever is a process trim of the bank, a further bit that a band calibration would set, which is to be reviewed against the specification before anything is built.
 
 ### Band edges at the MIM corners
 
@@ -340,19 +340,19 @@ The check used to start each point from its operating point with a 20 ps differe
 
 The two starts agree within 0.03 % in frequency and 0.3 % in swing, so each is a second method for the other. The impulse bench took 72.2 s on 2 cores for the eight points and the present one 51.9 s, measured one after the other. The zero-crossing start holds the amplitude from the first period, so every point settled within 2.3 ns and the runs can be shorter. The time that this saves pays for the binding points and for the op run that the start needs.
 
-### Where the error grew
+### The core's and block's admittance under drive
 
-These figures were made on the sizes before the bank became three MIM branches, and they led to the describing-function tables. They were not run again since. `study/size_vco/run.sh` drives the sized core, and then the sized block without its spiral, with a sine across outp and outn at tt, and reads the fundamental's conductance and capacitance.
+`make study` runs `study/size_vco/run.sh`, which drives the sized core on every tail step, and then the sized block without its spiral in band 4 at vtune_hi, with a 2.5 GHz sine across outp and outn at tt, and reads the fundamental's conductance and capacitance. Its source sets only the differential voltage, so the common mode is the core's own. These figures come from that script on the present sizes.
 
-| amplitude (V) | core -G (mS) | core C (pF) | block without spiral, band 4, vtune_hi, C (pF) |
-|---|---|---|---|
-| 0.05 (0.02 for the block) | 15.9 | 0.380 | 0.738 |
-| 0.4 | 9.7 | 0.327 | |
-| 0.8 | 6.2 | 0.312 | 0.673 |
-| 1.2 | 3.6 | 0.378 | 0.755 |
-| 1.5 | 2.2 | 0.437 | 0.851 |
+| differential peak (V) | core -G (mS) | core C (pF) | block without spiral -G (mS) | block without spiral C (pF) |
+|---|---|---|---|---|
+| 0.05 (0.02 for the block) | 15.89 | 0.380 | 12.47 | 0.671 |
+| 0.4 | 9.69 | 0.326 | | |
+| 0.8 | 6.24 | 0.311 | 4.47 | 0.619 |
+| 1.2 | 3.65 | 0.379 | 2.22 | 0.704 |
+| 1.5 | 2.22 | 0.440 | 0.89 | 0.801 |
 
-At band 4's swing of about 1.5 V that block presented about 0.11 pF more than its small-signal capacitance, and the core accounted for about 0.06 pF of it, so a solve on small-signal capacitance predicted high where the swing was large. The solve on describing functions carries this capacitance, and its check above shows no such growth with the swing.
+This is a second method for the core's describing-function table, whose amplitude is half the differential peak. At 0.2 V a side the table gives -9.95 mS and 0.338 pF at 2.45 GHz, 2.7 % and 3.7 % above the drive, and at 0.4 V a side -6.35 mS and 0.334 pF, 1.7 % and 7.5 % above it. The conductances agree. The capacitances differ by more, which the frequency and the table's 0.5 pF on the common mode account for in part. No run has split the two.
 
 ## Second methods
 
@@ -361,6 +361,7 @@ At band 4's swing of about 1.5 V that block presented about 0.11 pF more than it
 | describing-function code | a linear 100 fF capacitor and a linear 1 kohm resistor put through the same deck, run and fundamental | within 0.01 % at 1.65 GHz and 2.45 GHz | `describing-linear` in `tests/describing.test` |
 | varactor table | the same finger's .ac capacitance in series with its coupling, at 5 mV and at 0.1 V a side | within 0.1 % at 5 mV and 3 % at 0.1 V | `tests/describing.test` |
 | core table | -(gm - gds) / 2 of the pairs at the .op, at 5 mV a side, and a 30 ns transient's Fourier analysis at 0.1 V a side | -16.11 mS against -16.12 mS at 5 mV; the same -13.36 mS at 0.1 V. At 0.1 V the table lies 17 % from the .op's figure, a listed miss, because the core has compressed there | `tests/describing.test`, `describing-core-op` listed |
+| core table at amplitude | `study/size_vco/run.sh`, the sized core under a differential sine (section above) | -G within 2.7 %, C within 7.5 % at 0.2 V and 0.4 V a side | `make study` |
 | amplitude fixed point | made-up tables with a known crossing, given in both orders of amplitude | exact | `fixed-point-*` in `tests/amplitude.test` |
 | parasitic table | hand sums of small written netlists, and an ngspice .ac of the extracted core's wiring capacitors alone | exact, and within 0.1 % of the core's node wiring | `tests/calibrate.test` |
 | core tail current, capacitance and -Re(Y) | `benches/core_op.tcl` on the sized core at the seven corners, band 1 | tail within 1.2 %, -Re(Y) within 4.7 %, small-signal capacitance from +4.3 % (ss_hot) to -7.6 % (ff_cold), inside the test's 3 %, 10 % and 8 % | `second-core-bench` in `tests/size_vco.test` |
