@@ -4,51 +4,56 @@ CI must end within 60 minutes on a 2-core machine (*DECOR architecture*, section
 
 ## How the figures were made
 
-`make test` runs its steps one after another and prints `make test: STEP took N s` after each, so CI's own log holds this table. The figures come from two clean clones of main, each with a copy of the shared folder beside it, run with PDK_ROOT, PYTHON_EXE and HOME unset as `env -u PDK_ROOT -u PYTHON_EXE CI=true taskset -c 0,1 bash .ci/run` and, at the same time on the other cores of the same 8-core machine, with `taskset -c 2-7`. Both ended with exit 0, `747 passed, 1 failed` (the one failure is the listed miss `magic_drc-uncontacted-tap`) and `SIGNOFF OPEN lo4band (not signed off): 4 passed; open: drc, spec`.
+`make test` runs its steps one after another and prints `make test: STEP took N s` after each, so CI's own log holds this table. The figures come from a clean clone of main with a copy of the shared folder beside it, run with PDK_ROOT and PYTHON_EXE unset as `env -u PDK_ROOT -u PYTHON_EXE CI=true taskset -c 0,1 bash .ci/run` on an 8-core machine with no other run of the project on cores 0 and 1. It ended with exit 0, `926 passed, 3 failed` (the three failures are the listed misses `describing-core-op`, `magic_drc-uncontacted-tap` and `solve-not-additive`) and `SIGNOFF OPEN lo4band (not signed off): 4 passed; open: drc, spec`.
 
 | run | wall time |
 |---|---|
-| `.ci/run` on 2 cores | 9 min 56 s |
-| `.ci/run` on 6 cores | 9 min 49 s |
-| `.ci/run` on 2 cores, a later clean clone of main alone on the machine, after the benches took their shared steps from `lib/decor/bench.tcl` | 9 min 11 s |
-
-The later run's steps took 34 s, 1 s, 217 s, 1 s, 3 s, 10 s, 4 s, 14 s, 19 s, 67 s, 144 s and 37 s, in the order of the table below.
+| `.ci/run` on 2 cores, with the large-signal solve, the tail steps and the parasitic table | 18 min 43 s |
+| `.ci/run` on 2 cores, the change before it | 9 min 11 s |
 
 ## Steps of make test
 
-| step | 2 cores (s) | 6 cores (s) | what runs |
+| step | now, 2 cores (s) | before, 2 cores (s) | what runs |
 |---|---|---|---|
-| build | 36 | 36 | `decor size vco` with the device characterisation at seven corners and the MIM corners, the schematics, the LVS netlists and the four cells drawn in Magic |
+| build | 283 | 34 | `decor size vco` with the device characterisation at seven corners and the MIM corners, the describing-function tables (201.9 s), the schematics, the LVS netlists and the four cells drawn in Magic |
 | spiral-extracted | 1 | 1 | `signoff extract` of the spiral alone |
-| test-tcl | 233 | 232 | `tests/all.tcl`, table below |
+| test-tcl | 499 | 217 | `tests/all.tcl`, table below |
 | structure | 1 | 1 | `checks/structure.py` on the core, bank and spiral |
-| magic-drc | 4 | 4 | Magic's full rules on the varactor pair |
+| magic-drc | 5 | 3 | Magic's full rules on the varactor pair |
 | bank-op | 10 | 10 | the decoder's operating point at seven corners |
-| bank-off | 3 | 3 | extraction of the bank and its off-state bench |
-| core-op | 14 | 14 | the core's operating point at seven corners |
-| core-op-extracted | 19 | 19 | the same on the extracted core |
-| size-check | 79 | 78 | the schematic check at eight points |
-| study | 155 | 160 | the second review's decks and the sized block's large-signal admittance |
-| signoff | 40 | 31 | `signoff run signoff/lo4band.toml`: DRC, LVS and extraction of four cells, the lock, and the two faults |
-| in all | 595 | 589 | |
+| bank-off | 5 | 4 | extraction of the bank and its off-state bench |
+| core-op | 15 | 14 | the core's operating point at seven corners, in all four tail states |
+| core-op-extracted | 23 | 19 | the same on the extracted core |
+| calibrate-check | 3 | | extraction of the core, varactor pair and bank, and the refit against the committed parasitic table |
+| size-check | 71 | 67 | the schematic check at eight points and two binding points |
+| study | 165 | 144 | the second review's decks, the sized block's large-signal admittance, and the schematic check again, which the target depends on |
+| signoff | 41 | 37 | `signoff run signoff/lo4band.toml`: DRC, LVS and extraction of four cells, the lock, and the two faults |
+| in all | 1122 | 551 | |
 
-The files of `tests/all.tcl`, each timed alone on 2 cores in the first clone after its CI run (`taskset -c 0,1 tclsh tests/all.tcl FILE`):
+The files of `tests/all.tcl` that this change added or made longer, each timed alone on 2 cores in the CI clone after its run (`taskset -c 0,1 tclsh tests/all.tcl FILE`, with the test plans' describing-function tables removed first so that they are built as in CI):
 
-| file | s | | file | s |
-|---|---|---|---|---|
-| size_vco.test | 90.6 | | spiral_layout.test | 12.1 |
-| size_check.test | 18.5 | | bank_op.test | 10.7 |
-| magic_drc.test | 16.0 | | structure.test | 8.1 |
-| tank_layout.test | 15.8 | | core_admittance.test | 6.6 |
-| core_op.test | 12.9 | | devices.test | 5.7 |
-| spiral.test | 12.3 | | layout.test | 4.1 |
-| bank_off.test | 2.6 | | the other six files | 2.1 together |
+| file | s | what takes the time |
+|---|---|---|
+| size_vco.test | 340.0 | seven plans sized, lo4band's reading the build's tables back, the additive plan building its 14 tables and the tt plans their 2 |
+| describing.test | 27.0 | small decks of linear parts, one varactor corner and one core corner |
+| size_check.test | 18.9 | one real point, band 4 at vtune_hi |
+| calibrate.test | 0.8 | |
+| amplitude.test | 0.05 | |
+
+The other files took about the times that section History gives.
 
 ## The part that more cores do not shorten
 
-Six cores finish within 7 s of two, so nearly all of the 9.8 minutes is serial. The steps run one at a time, and inside a step at most two ngspice runs go at once, one thread each. The longest single-threaded parts are the sizing solves of `tests/size_vco.test` (about 90 s, seven plans of which lo4band's own takes about 30 s), the study's ngspice decks (155 s, one after another), the eight transients of the schematic check (two at once, about 17 s of one core each) and the 36 s of `make build`, of which `decor size vco` takes about 30 s. A machine with more cores would need those steps run side by side to gain anything.
+The steps run one at a time, and inside a step at most two ngspice runs go at once, one thread each. The describing-function tables are the largest new part: fourteen decks for lo4band's plan in `make build`, and the same again for the additive test plan and two for the tt test plans in `tests/size_vco.test`, each corner's core deck taking 25 s to 35 s of one core. `make sizes` and the test of lo4band's own plan read the build's tables back, and a second run of any plan reuses its tables. The study's decks run one after another, and the study target runs the schematic check a second time. A machine with more cores would need the corners' decks run more than two at once to gain anything.
 
-## What changed
+## What is still to come
+
+The whole block's benches (osc, startup and pnoise at seven corners, the short Monte Carlo and five faults) are not built yet. The architecture gives `signoff run` on lo4band 40 minutes of the 60, at per-run budgets of 45 s, 30 s and 40 s. With CI at about 19 minutes before them, the build and tests take about 18 minutes where the architecture plans 5, so the block's benches have about 41 minutes. The describing-function tables of the two test plans (about 4 minutes) and the study's second schematic check (about 70 s) are the first candidates to make cheaper if the block's benches need the time.
+
+## History
+
+The earlier figures of the change before, on 2 cores: `size_vco.test` 90.6 s, `size_check.test` 18.5 s, `magic_drc.test` 16.0 s, `tank_layout.test` 15.8 s, `core_op.test` 12.9 s, `spiral.test` 12.3 s, `spiral_layout.test` 12.1 s, `bank_op.test` 10.7 s, `structure.test` 8.1 s, `core_admittance.test` 6.6 s, `devices.test` 5.7 s, `layout.test` 4.1 s, `bank_off.test` 2.6 s and the other six files 2.1 s together.
+
 
 On the earlier bank of switched varactors a clean clone took 51 min 53 s on 8 cores. The schematic check took 1,073 s of it and the extracted bank's off-state bench 496 s.
 
@@ -58,7 +63,3 @@ On the earlier bank of switched varactors a clean clone took 51 min 53 s on 8 co
 | bank-off | 496 s | 3 s | the bank holds no varactor, so its extraction holds about a hundred devices, 56 of them switch fingers, instead of 1,320 varactor fingers, and the bench measures two periods after one, whose figures a 20 ns run matches within 0.01 fF (guide *lo4band bank cell*, section The off-state bench) |
 
 No point, corner or row was dropped. The schematic check runs the same eight points with every check it had, and two more, the varactor gates' and switch nodes' means.
-
-## What is still to come
-
-The whole block's benches (osc, startup and pnoise at seven corners, the short Monte Carlo and five faults) are not built yet. The architecture gives `signoff run` on lo4band 40 minutes of the 60, at per-run budgets of 45 s, 30 s and 40 s, and those budgets are to be measured on the first extracted netlist of the whole block and recorded here. Today `signoff run` takes 40 s, so about 50 minutes of the budget are free for them.

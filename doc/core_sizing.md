@@ -256,7 +256,7 @@ The logic row and its tracks take about 1100 um2. With three steps the gaps betw
 
 ### Runs
 
-These runs use a copy of `build/lo4band/sizes.tcl` with `core_tail_fingers 96` and steps of 16, 16 and 24, in `build/tailsteps/sizes.tcl`, so that band 1 has today's 152 fingers. The solve does not choose the steps yet, and until it does, the committed schematics under `xschem/` hold every step at 0. The cells were written by `::decor::xschem::write_cells` from that file's set lines, into `build/tailsteps/xschem`, and then run through the commands below.
+These runs use a copy of `build/lo4band/sizes.tcl` with `core_tail_fingers 96` and steps of 16, 16 and 24, in `build/tailsteps/sizes.tcl`, so that band 1 has today's 152 fingers. They were made before the solve chose its steps. `decor size vco` now writes a tail of 104 fingers with steps of 8, 16 and 24, the same 152 in band 1, and the committed schematics under `xschem/` hold those. signoff's lvs and drc pass on that core in the clean-clone CI run of the guide *CI time budget*, with 27 devices, as on the trial sizes below. The cells were written by `::decor::xschem::write_cells` from that file's set lines, into `build/tailsteps/xschem`, and then run through the commands below.
 
 ```
 for cell in lo4band_core lo4band_bank; do sh xschem/netlist.sh build/tailsteps/xschem/$cell.sch build/tailsteps; done
