@@ -167,7 +167,7 @@ test-tank:
 	tclsh tests/all.tcl units.test tank.test fom.test
 
 # Each step is timed, so that CI's log gives the budget of doc/ci_budget.md.
-TEST_STEPS = build spiral-extracted test-tcl structure magic-drc bank-op bank-off core-op core-op-extracted calibrate-check size-check study signoff
+TEST_STEPS = build spiral-extracted calibrate-check test-tcl structure magic-drc bank-op bank-off core-op core-op-extracted size-check study signoff
 
 test:
 	@for step in $(TEST_STEPS); do \

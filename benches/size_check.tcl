@@ -62,9 +62,6 @@ namespace eval size_check {
     # Largest predicted capacitance that can be in farads
     variable capacitance_most 100e-12
 
-    # Require the binding points, which every solve writes
-    variable binding_required 1
-
     # Files of a run
     variable wave_columns {time vdiff idd}
     variable wave_file wave.data
@@ -177,12 +174,11 @@ proc size_check::parse_args {argv} {
 # load, predicted, swing, capacitance and binding. The per-band tables are
 # dicts of band to {code lo hi}: the frequency in Hz, the differential peak
 # swing in V and the differential tank capacitance in F, load included at
-# vtune_hi. binding is a list of point dicts, empty when the file has none.
+# vtune_hi. binding is a list of point dicts.
 proc size_check::read_predicted {path} {
     variable vdd
     variable corners
     variable capacitance_most
-    variable binding_required
     if {![file isfile $path] || ![file readable $path]} {
         fail "no predicted frequencies $path; run 'decor size vco' first"
     }
@@ -216,10 +212,9 @@ proc size_check::read_predicted {path} {
 
     # Check each line and take its value
     # off_bank is the bank_off bench's, so this check reads past it.
-    set keys {corner vtune_lo vtune_hi load predicted swing capacitance}
-    set optional {binding}
+    set keys {corner vtune_lo vtune_hi load predicted swing capacitance binding}
     set others {off_bank}
-    set known [concat $keys $optional $others]
+    set known [concat $keys $others]
     set values [dict create]
     foreach {line command} $commands {
         if {[regexp {[\[\$\\;]} $command]} {
@@ -236,9 +231,6 @@ proc size_check::read_predicted {path} {
             fail "$path line $line sets $name a second time"
         }
         dict set values $name [lindex $command 2]
-    }
-    if {$binding_required} {
-        lappend keys binding
     }
     foreach name $keys {
         if {![dict exists $values $name]} {
@@ -284,11 +276,7 @@ proc size_check::read_predicted {path} {
         {band code c_lo c_hi} capacitance F $capacitance_most $capacitance_reason]
 
     # Check the binding points
-    if {[dict exists $values binding]} {
-        dict set values binding [binding_table $path [dict get $values binding] $corner]
-    } else {
-        dict set values binding {}
-    }
+    dict set values binding [binding_table $path [dict get $values binding] $corner]
     return $values
 }
 

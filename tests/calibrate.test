@@ -309,27 +309,40 @@ test cli-check-fail {decor calibrate -check names the coefficient that misses} -
 
 puts "calibrate.test: the committed table against build/extracted"
 
-set missing {}
-foreach path [list build/extracted/lo4band_core.spice build/extracted/lo4band_varactor.spice \
-    build/extracted/lo4band_bank.spice build/lo4band/sizes.tcl] {
-    if {![file isfile $path]} {
-        lappend missing $path
+# Fail, naming the files, when the extraction is not there
+# make test runs make calibrate-check, which extracts the three cells, before this file.
+proc missing_inputs {} {
+    set missing {}
+    foreach path [list build/extracted/lo4band_core.spice build/extracted/lo4band_varactor.spice \
+        build/extracted/lo4band_bank.spice build/lo4band/sizes.tcl] {
+        if {![file isfile $path]} {
+            lappend missing $path
+        }
     }
+    if {[llength $missing]} {
+        return "missing [join $missing { and }] (run make calibrate-check)"
+    }
+    return ""
 }
-if {[llength $missing]} {
-    puts "calibrate.test: [join $missing { and }] missing, so the committed table is not held against the extraction in this file; make calibrate-check does that"
-} else {
-    test committed-table {the committed table agrees with a fresh fit of build/extracted} -body {
-        set rows [::decor::calibrate::compare [::decor::calibrate::load plans/lo4band_parasitics.tcl] \
-            [fit_of build/extracted build/lo4band/sizes.tcl]]
-        lmap row $rows {expr {[lindex $row 1] eq "pass" ? [continue] : $row}}
-    } -result {}
 
-    test committed-ngspice {an .ac run of the extracted core's cards gives its node wiring} -body {
-        set simulated [spice_node_load build/extracted/lo4band_core.spice spice_extracted]
-        set fitted [dict get [fit_of build/extracted build/lo4band/sizes.tcl] core_node_wiring]
-        expr {abs($simulated / $fitted - 1) < 1e-3 ? "agree" : "simulated $simulated F against $fitted F"}
-    } -result {agree}
-}
+test committed-table {the committed table agrees with a fresh fit of build/extracted} -body {
+    set missing [missing_inputs]
+    if {$missing ne ""} {
+        return $missing
+    }
+    set rows [::decor::calibrate::compare [::decor::calibrate::load plans/lo4band_parasitics.tcl] \
+        [fit_of build/extracted build/lo4band/sizes.tcl]]
+    lmap row $rows {expr {[lindex $row 1] eq "pass" ? [continue] : $row}}
+} -result {}
+
+test committed-ngspice {an .ac run of the extracted core's cards gives its node wiring} -body {
+    set missing [missing_inputs]
+    if {$missing ne ""} {
+        return $missing
+    }
+    set simulated [spice_node_load build/extracted/lo4band_core.spice spice_extracted]
+    set fitted [dict get [fit_of build/extracted build/lo4band/sizes.tcl] core_node_wiring]
+    expr {abs($simulated / $fitted - 1) < 1e-3 ? "agree" : "simulated $simulated F against $fitted F"}
+} -result {agree}
 
 cleanupTests

@@ -333,10 +333,12 @@ proc ::decor::vco::operating {context design corner code end extra freq} {
                 break
             }
         }
+        # A net that is not negative at the least amplitude does not start
         if {[llength $rows] < 2} {
-            lappend rows [list [expr {[lindex $rows 0 0] + 0.1}] [lindex $rows 0 1]]
+            set point {none start}
+        } else {
+            set point [fixed_point $rows]
         }
-        set point [fixed_point $rows]
         # Take the loop gain small-signal, as the start-up row reads it
         # The tables' least amplitude already compresses the core by about a
         # sixth, so the pair's gm less gds at the band's own tail is used.
@@ -413,7 +415,6 @@ proc ::decor::vco::choose_steps {context design} {
 
 # Whether one band holds the swing target and loop gain at every corner and end
 proc ::decor::vco::holds_swing {context design code target} {
-    variable pi
     set plan [dict get $context plan]
     lassign [lindex [dict get $plan bands] [expr {[band_of $code] - 1}]] f_low f_high
     set load [expr {[dict get $plan load_max] / 2.0}]

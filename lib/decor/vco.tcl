@@ -1543,7 +1543,6 @@ proc ::decor::vco::command {args} {
     set plan [read_plan [dict get $options plan]]
     if {[dict get $options parasitics] ne ""} {
         dict set plan parasitics [::decor::calibrate::load [dict get $options parasitics]]
-        dict set plan parasitics_path [dict get $options parasitics]
     }
     set out [dict get $options out]
     if {$out eq ""} {
