@@ -17,6 +17,7 @@ CI must end within 60 minutes on a 2-core machine (*DECOR architecture*, section
 |---|---|---|---|
 | build | 283 | 34 | `decor size vco` with the device characterisation at seven corners and the MIM corners, the describing-function tables (201.9 s), the schematics, the LVS netlists and the four cells drawn in Magic |
 | spiral-extracted | 1 | 1 | `signoff extract` of the spiral alone |
+| calibrate-check | 3 | | extraction of the core, varactor pair and bank, and the refit against the committed parasitic table. It now runs before test-tcl, so that `tests/calibrate.test` holds the committed table against the same extraction; the times in this table are of the run before that move |
 | test-tcl | 499 | 217 | `tests/all.tcl`, table below |
 | structure | 1 | 1 | `checks/structure.py` on the core, bank and spiral |
 | magic-drc | 5 | 3 | Magic's full rules on the varactor pair |
@@ -24,7 +25,6 @@ CI must end within 60 minutes on a 2-core machine (*DECOR architecture*, section
 | bank-off | 5 | 4 | extraction of the bank and its off-state bench |
 | core-op | 15 | 14 | the core's operating point at seven corners, in all four tail states |
 | core-op-extracted | 23 | 19 | the same on the extracted core |
-| calibrate-check | 3 | | extraction of the core, varactor pair and bank, and the refit against the committed parasitic table |
 | size-check | 71 | 67 | the schematic check at eight points and two binding points |
 | study | 165 | 144 | the second review's decks, the sized block's large-signal admittance, and the schematic check again, which the target depends on |
 | signoff | 41 | 37 | `signoff run signoff/lo4band.toml`: DRC, LVS and extraction of four cells, the lock, and the two faults |
