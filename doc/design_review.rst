@@ -127,7 +127,7 @@ Findings 15 to 21 were raised against the plan as it was changed for those five 
      - cap_var_lvt tunes over the whole 0.4 V to 1.4 V only with its n-well on the tank and its gate on vtune. With the gate on the tank, Cmax/Cmin falls to 1.27 at ss and 125 C. The well then loads each tank node with 0.12 fF/um2 of area capacitance in Magic's extraction, and with substrate loss that no model holds. An always-on varactor of about 750 um per side, enough for band 1 on its own, adds tens of fF at band 4 on top of its Cmin.
      - Eats band 4's budget and band 1's swing
      - Every varactor is drawn at L 0.18 um, where the worst Q at 1.6 GHz and 125 C is 9.8, against 3.1 at 0.5 um, with its n-well on vtune, so no well sits on the tank. The first fix spread the tuning range over varactors in the branches to keep the always-on varactor small. Finding 25 replaces it: no branch holds a varactor (finding 22), the always-on pair does all of the tuning, and its Cmin counts in band 4's fixed capacitance, which the solve bounds per band.
-     - The budget report of ``decor size vco``, which sizes the always-on pair with its n-well on vtune for band 1's window on the kit's ss Cmax and ff Cmin, and gives band 4's fixed capacitance with its parts against its bound (guide *decor size vco*, ``tests/size_vco.test``). The band-4 edge rows on the extracted block (``lo4band:spec:b4_low_edge``, ``lo4band:spec:b4_high_edge``, ``unbuilt:cell:lo4band``). The tank Q of the pnoise bench (``lo4band:spec:phase_noise``).
+     - The budget report of ``decor size vco``, which sizes the always-on pair with its n-well on vtune toward band 1's window on the kit's ss Cmax and ff Cmin, and gives band 4's fixed capacitance with its parts against its bound (guide *decor size vco*, ``tests/size_vco.test``). The band-4 edge rows on the extracted block (``lo4band:spec:b4_low_edge``, ``lo4band:spec:b4_high_edge``, ``unbuilt:cell:lo4band``). The tank Q of the pnoise bench (``lo4band:spec:phase_noise``).
 
 Findings after the tank cells
 -----------------------------
@@ -188,7 +188,7 @@ The osc bench, ``benches/run.tcl``, the pnoise bench, the solve's describing fun
      - At 1.6 GHz a 5 um by 0.18 um cap_var_lvt finger gives a Cmax (Vgw +0.6 V) of 8.74 fF at tt, 7.20 fF at ss and 10.18 fF at ff, and a Cmin (Vgw -0.4 V) of 3.06 fF, 2.80 fF and 3.35 fF, while the bank's MIMs do not move with the process. Band 1 must reach its lower edge on the ss Cmax and its upper edge on the ff Cmin, which leaves 0.68 of the tt range. At 4.07 nH, r 2.5 and a 2 % guard, the thermometer bank's bound on X falls from 0.663 pF (tt only) to 0.450 pF, and to about 0.34 pF to 0.43 pF at the bands' amplitudes, against 0.50 pF to 0.63 pF of X. Sized at tt, band 1 reaches only 1619 MHz to 1625 MHz at ss and vtune_lo, against a limit of 1585 MHz.
      - Misses b1_low_edge at ss or b4_high_edge at ff
      - The bound table and the solve take the kit's ss and ff varactor at each band's amplitude. The plan lists the levers: the coupling ratio, a guard taken from measured error, a gate bias of its own from a replica that tracks the kit, a tail that steps down in band 4 and a somewhat smaller L. If the calibrated solve still cannot hold both edges, the rows stay open with their best figures, and a process trim of the bank is the next lever, weighed against the specification before anything is built.
-     - The budget report of ``decor size vco``, which sizes the always-on pair for band 1's window on the kit's ss Cmax and ff Cmin and gives, per band at its worst corner, X with its parts, the bound and the margin (guide *decor size vco*, ``tests/size_vco.test``). b1_low_edge at ss_cold and ss_hot and b4_high_edge at ff_cold and ff_hot on the extracted block (``lo4band:spec:b1_low_edge``, ``lo4band:spec:b4_high_edge``), which also hold the amplitude part until the describing functions of finding 23 exist.
+     - The budget report of ``decor size vco``, which sizes the always-on pair toward band 1's window on the kit's ss Cmax and ff Cmin and gives, per band at its worst corner, X with its parts, the bound and the margin (guide *decor size vco*, ``tests/size_vco.test``). b1_low_edge at ss_cold and ss_hot and b4_high_edge at ff_cold and ff_hot on the extracted block (``lo4band:spec:b1_low_edge``, ``lo4band:spec:b4_high_edge``), which also hold the amplitude part until the describing functions of finding 23 exist.
    * - 30
      - Each varactor gate sits behind its coupling MIM on 100 kohm, about 7.7 pF, a time constant of about 0.8 us against an 8 ns run. In band 1 at tt, vtune_lo and 0.5 V a side, a tank started at a peak with the gates at their bias leaves the gate means about 0.3 V off. The differential varactor capacitance falls from 0.727 pF to 0.646 pF, and band 1's lower edge reads 1609 MHz instead of 1583 MHz. The 50 mV check of finding 18 covers only the switch nodes. The start-up bench's shift of vtune by the common-mode drop (finding 6) is wrong too once the gates are AC-coupled, since it moves the gate-to-well voltage one for one: a 0.5 V shift at vtune_hi raises C by 20 % and halves its Q.
      - About 26 MHz of false edge
@@ -299,3 +299,8 @@ Drawing and extracting the varactor, bank and spiral cells found these. The guid
      - Misses the band-edge rows by more than the quasi-static solve showed
      - The solve sizes on the tables and the table. Each band runs on its own tail step, and the schematic check now agrees with the solve within 1.6 % in frequency and 5 % in swing at all ten points, where it missed at six before. The capacitance beside each MIM (T-6) is in the solve through the table's side fractions. The levers of the plan's table were tried one at a time in the solve. The tail steps are drawn, and the rest buy too little or need a circuit that is not drawn yet (guide *decor size vco*, section Levers).
      - ``make size-check`` at 2 % and 10 %, ``make calibrate-check`` at 5 %, ``make levers`` outside CI, and the band-edge rows on the extracted block. ``solve-not-additive`` in ``tests/size_vco.test`` is a listed miss.
+   * - T-8
+     - b3_high_edge holds by the solve but fails at ff_cold on a transient of the extracted cells.
+     - Misses b3_high_edge
+     - None yet. The schematic check runs only at tt and the two binding points.
+     - ``lo4band:spec:b3_high_edge``

@@ -1,8 +1,8 @@
 # DECOR
 
-DECOR sizes a switched-bank LC VCO on SKY130 1.8 V devices from a band plan. It returns sizes, xschem schematics, testbenches and a CACE datasheet, and you call it from tclsh or from the xschem console. Its product is lo4band, a four-band LO core from 1.6 GHz to 2.5 GHz that is laid out whole in Magic Tcl and signed off. The 50 uA charge pump cp50 is the second proof.
+DECOR sizes a switched-bank LC VCO on SKY130 1.8 V devices from a band plan. It returns sizes, xschem schematics, testbenches and a CACE datasheet, and you call it from tclsh or from the xschem console. Its product is lo4band, a four-band LO core from 1.6 GHz to 2.5 GHz that is to be laid out whole in Magic Tcl and signed off. The 50 uA charge pump cp50 is the second proof.
 
-This release holds the four cells of lo4band that have their own layout, the core `lo4band_core`, the always-on varactor pair `lo4band_varactor`, the bank of three thermometer MIM branches `lo4band_bank` and the met5 spiral `lo4band_spiral`, each drawn in Magic Tcl and run through DRC, LVS and extraction. It also holds the DECOR commands `decor tank`, `decor fom`, `decor spiral`, `decor size vco` and `decor calibrate`. `decor size vco` sizes the whole block from its band plan on describing functions of its core and varactor pair, with the parasitics that `decor calibrate` fits to the extracted cells, and writes the schematics of its cells. The whole block's layout follows. What is still open is listed in `signoff/pending`.
+This release holds the four cells of lo4band, the core `lo4band_core`, the always-on varactor pair `lo4band_varactor`, the bank of three thermometer MIM branches `lo4band_bank` and the met5 spiral `lo4band_spiral`, each drawn in Magic Tcl and run through DRC, LVS and extraction. It also holds the DECOR commands `decor tank`, `decor fom`, `decor spiral`, `decor size vco` and `decor calibrate`. `decor size vco` sizes the whole block from its band plan on describing functions of its core and varactor pair, with the parasitics that `decor calibrate` fits to the extracted cells, and writes the schematics of its cells. The whole block's layout follows. What is still open is listed in `signoff/pending`.
 
 ## What you need
 

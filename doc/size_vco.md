@@ -1,6 +1,6 @@
 # decor size vco
 
-`decor size vco` turns lo4band's band plan into device sizes, a budget report and the xschem schematics of the block. It characterises the kit's devices at every corner of the plan, searches spirals, core sizes and switch sizes on small-signal figures, and then sizes the chosen design again on large-signal figures: describing functions of the core and of the varactor pair, the amplitude of each band from the amplitude loop, a tail current of each band's own, and the parasitics that `decor calibrate` fits to the extracted cells. It sizes the always-on varactor pair for band 1's whole window and each of the three thermometer branches from its own band's window, and checks every row of the locked limits at every corner. This guide describes the circuit it sizes, how you run it, how the solve works, and what it found for lo4band.
+`decor size vco` turns lo4band's band plan into device sizes, a budget report and the xschem schematics of the block. It characterises the kit's devices at every corner of the plan, searches spirals, core sizes and switch sizes on small-signal figures, and then sizes the chosen design again on large-signal figures: describing functions of the core and of the varactor pair, the amplitude of each band from the amplitude loop, a tail current of each band's own, and the parasitics that `decor calibrate` fits to the extracted cells. It sizes the always-on varactor pair toward band 1's whole window and each of the three thermometer branches from its own band's window, and checks every row of the locked limits at every corner. For lo4band the pair's range falls short of band 1's window (What it found for lo4band). This guide describes the circuit it sizes, how you run it, how the solve works, and what it found for lo4band.
 
 ## The circuit
 
@@ -192,7 +192,7 @@ These figures come from `make sizes`, which ran `bin/decor size vco -plan plans/
 | b2_low_edge | at most 1865 MHz | 1891.7 MHz | ss_cold | fails |
 | b2_high_edge | at least 1995 MHz | 1925.5 MHz | ff_cold | fails |
 | b3_low_edge | at most 2085 MHz | 2165.5 MHz | ss_cold | fails |
-| b3_high_edge | at least 2215 MHz | 2227.2 MHz | ff_hot | holds |
+| b3_high_edge | at least 2215 MHz | 2227.2 MHz | ff_hot | holds by the solve, fails at ff_cold on the extracted cells |
 | b4_low_edge | at most 2385 MHz | 2347.5 MHz | ss_cold | holds |
 | b4_high_edge | at least 2515 MHz | 2427.9 MHz | ff_hot | fails by 87.1 MHz |
 | swing | at least 0.8 V | 0.881 V | ff_hot, band 1, vtune_lo | holds |
