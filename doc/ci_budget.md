@@ -4,33 +4,36 @@ CI must end within 60 minutes on a 2-core machine (*DECOR architecture*, section
 
 ## How the figures were made
 
-`make test` runs its steps one after another and prints `make test: STEP took N s` after each, so CI's own log holds this table. The figures come from a clean clone of main with a copy of the shared folder beside it, run with PDK_ROOT and PYTHON_EXE unset as `env -u PDK_ROOT -u PYTHON_EXE CI=true taskset -c 0,1 bash .ci/run` on an 8-core machine with no other run of the project on cores 0 and 1. It ended with exit 0, `926 passed, 3 failed` (the three failures are the listed misses `describing-core-op`, `magic_drc-uncontacted-tap` and `solve-not-additive`) and `SIGNOFF OPEN lo4band (not signed off): 4 passed; open: drc, spec`.
+`make test` runs its steps one after another and prints `make test: STEP took N s` after each, so CI's own log holds this table. The figures in the column "now" come from a clean clone of main at 9defb8a with a copy of the shared folder beside it, run with PDK_ROOT and PYTHON_EXE unset as `env -u PDK_ROOT -u PYTHON_EXE CI=true taskset -c 0,1 bash .ci/run` on an 8-core machine with no other run of the project on cores 0 and 1. It ended with exit 0, `928 passed, 3 failed` (the three failures are the listed misses `describing-core-op`, `magic_drc-uncontacted-tap` and `solve-not-additive`) and `SIGNOFF OPEN lo4band (not signed off): 4 passed; open: drc, spec`. The two earlier runs were made the same way.
 
 | run | wall time |
 |---|---|
-| `.ci/run` on 2 cores, with the large-signal solve, the tail steps and the parasitic table | 18 min 43 s |
-| `.ci/run` on 2 cores, the change before it | 9 min 11 s |
+| `.ci/run` on 2 cores at 9defb8a, with calibrate-check before test-tcl | 21 min 45 s |
+| `.ci/run` on 2 cores, with the large-signal solve, the tail steps and the parasitic table, calibrate-check after test-tcl | 18 min 43 s |
+| `.ci/run` on 2 cores, the change before the large-signal solve | 9 min 11 s |
+
+The run at 9defb8a holds the same steps as the 18 min 43 s run apart from the move of calibrate-check and the longer `tests/calibrate.test`. Its build and test-tcl steps took 57 s and 85 s longer, and no run has split that difference between the code and the machine.
 
 ## Steps of make test
 
-| step | now, 2 cores (s) | before, 2 cores (s) | what runs |
-|---|---|---|---|
-| build | 283 | 34 | `decor size vco` with the device characterisation at seven corners and the MIM corners, the describing-function tables (201.9 s), the schematics, the LVS netlists and the four cells drawn in Magic |
-| spiral-extracted | 1 | 1 | `signoff extract` of the spiral alone |
-| calibrate-check | 3 | | extraction of the core, varactor pair and bank, and the refit against the committed parasitic table. It now runs before test-tcl, so that `tests/calibrate.test` holds the committed table against the same extraction; the times in this table are of the run before that move |
-| test-tcl | 499 | 217 | `tests/all.tcl`, table below |
-| structure | 1 | 1 | `checks/structure.py` on the core, bank and spiral |
-| magic-drc | 5 | 3 | Magic's full rules on the varactor pair |
-| bank-op | 10 | 10 | the decoder's operating point at seven corners |
-| bank-off | 5 | 4 | extraction of the bank and its off-state bench |
-| core-op | 15 | 14 | the core's operating point at seven corners, in all four tail states |
-| core-op-extracted | 23 | 19 | the same on the extracted core |
-| size-check | 71 | 67 | the schematic check at eight points and two binding points |
-| study | 165 | 144 | the second review's decks, the sized block's large-signal admittance, and the schematic check again, which the target depends on |
-| signoff | 41 | 37 | `signoff run signoff/lo4band.toml`: DRC, LVS and extraction of four cells, the lock, and the two faults |
-| in all | 1122 | 551 | |
+| step | now, 2 cores (s) | 18 min 43 s run (s) | before the large-signal solve (s) | what runs |
+|---|---|---|---|---|
+| build | 340 | 283 | 34 | `decor size vco` with the device characterisation at seven corners and the MIM corners, the describing-function tables (242.8 s now, 201.9 s in the 18 min 43 s run), the schematics, the LVS netlists and the four cells drawn in Magic |
+| spiral-extracted | 2 | 1 | 1 | `signoff extract` of the spiral alone |
+| calibrate-check | 10 | 3 | | extraction of the core, varactor pair and bank, and the refit against the committed parasitic table. It runs before test-tcl, so that `tests/calibrate.test` holds the committed table against the same extraction. In the 18 min 43 s run it still ran after test-tcl |
+| test-tcl | 584 | 499 | 217 | `tests/all.tcl`, table below |
+| structure | 1 | 1 | 1 | `checks/structure.py` on the core, bank and spiral |
+| magic-drc | 5 | 5 | 3 | Magic's full rules on the varactor pair |
+| bank-op | 10 | 10 | 10 | the decoder's operating point at seven corners |
+| bank-off | 5 | 5 | 4 | extraction of the bank and its off-state bench |
+| core-op | 17 | 15 | 14 | the core's operating point at seven corners, in all four tail states |
+| core-op-extracted | 24 | 23 | 19 | the same on the extracted core |
+| size-check | 82 | 71 | 67 | the schematic check at eight points and two binding points |
+| study | 175 | 165 | 144 | the second review's decks, the sized block's large-signal admittance, and the schematic check again, which the target depends on |
+| signoff | 50 | 41 | 37 | `signoff run signoff/lo4band.toml`: DRC, LVS and extraction of four cells, the lock, and the two faults |
+| in all | 1305 | 1122 | 551 | |
 
-The files of `tests/all.tcl` that this change added or made longer, each timed alone on 2 cores in the CI clone after its run (`taskset -c 0,1 tclsh tests/all.tcl FILE`, with the test plans' describing-function tables removed first so that they are built as in CI):
+The files of `tests/all.tcl` that this change added or made longer, each timed alone on 2 cores in the CI clone after the 18 min 43 s run (`taskset -c 0,1 tclsh tests/all.tcl FILE`, with the test plans' describing-function tables removed first so that they are built as in CI):
 
 | file | s | what takes the time |
 |---|---|---|
@@ -48,7 +51,7 @@ The steps run one at a time, and inside a step at most two ngspice runs go at on
 
 ## What is still to come
 
-The whole block's benches (osc, startup and pnoise at seven corners, the short Monte Carlo and five faults) are not built yet. The architecture gives `signoff run` on lo4band 40 minutes of the 60, at per-run budgets of 45 s, 30 s and 40 s. With CI at about 19 minutes before them, the build and tests take about 18 minutes where the architecture plans 5, so the block's benches have about 41 minutes. The describing-function tables of the two test plans (about 4 minutes) and the study's second schematic check (about 70 s) are the first candidates to make cheaper if the block's benches need the time.
+The whole block's benches (osc, startup and pnoise at seven corners, the short Monte Carlo and five faults) are not built yet. The architecture gives `signoff run` on lo4band 40 minutes of the 60, at per-run budgets of 45 s, 30 s and 40 s. With CI at about 22 minutes before them, the build and tests take about 21 minutes where the architecture plans 5, so the block's benches have about 38 minutes. The describing-function tables of the two test plans (about 4 minutes) and the study's second schematic check (about 70 s) are the first candidates to make cheaper if the block's benches need the time.
 
 ## History
 

@@ -118,7 +118,7 @@ The kit's MIM corners, 2.231 fF/um2 at cap high and 1.778 at cap low, move every
 
 ### Two stages
 
-The search above ranks spirals, cores and switches on small-signal figures: the core's capacitance from the device tables, the varactor pair's quasi-static capacitance at the plan's swing, and 4/pi x Itail x Rp for the swing. It then builds describing-function tables for the core and coupling that it chose, and sizes that design again on them. Neither table depends on the spiral, so the second stage also ranks the six best spirals again with the same tables at no cost in simulation, and keeps the one with the most margin. The second stage takes about 10 s. The fourteen tables took 201.9 s to build in `make build` of the clean-clone CI run on 2 cores (guide *CI time budget*), and a second `make sizes` reads them back in under a second.
+The search above ranks spirals, cores and switches on small-signal figures: the core's capacitance from the device tables, the varactor pair's quasi-static capacitance at the plan's swing, and 4/pi x Itail x Rp for the swing. It then builds describing-function tables for the core and coupling that it chose, and sizes that design again on them. Neither table depends on the spiral, so the second stage also ranks the six best spirals again with the same tables at no cost in simulation, and keeps the one with the most margin. The second stage takes about 10 s. The fourteen tables took 242.8 s to build in `make build` of the clean-clone CI run at 9defb8a on 2 cores (guide *CI time budget*), and a second `make sizes` reads them back in under a second.
 
 ### Describing-function tables
 
@@ -302,7 +302,7 @@ A measured run passes when every varactor gate's mean over the measured periods 
 
 ### What it found for lo4band
 
-These figures come from `make size-check` on the sizes of the large-signal solve (`make sizes` with the parasitic table), run in the work tree and again in the clean-clone CI run named in the guide *CI time budget*, which gave the same figures. The measured run's lead was raised from 5 to 8 periods, because ss_cold's point drifted 0.136 % in frequency over the 3 periods before the measured ones with 5. The check took 71 s on 2 cores in that CI run, against 79 s for the eight points of the earlier check.
+These figures come from `make size-check` on the sizes of the large-signal solve (`make sizes` with the parasitic table), run in the work tree and again in the two latest clean-clone CI runs of the guide *CI time budget*, which gave the same figures. The measured run's lead was raised from 5 to 8 periods, because ss_cold's point drifted 0.136 % in frequency over the 3 periods before the measured ones with 5. The check took 71 s and 81.5 s on 2 cores in those CI runs, against 79 s for the eight points of the earlier check.
 
 | point | predicted (MHz) | simulated (MHz) | difference | predicted swing (V) | swing (V) | swing difference | Idd (mA) | gate mean (mV) | switch-node mean (mV) |
 |---|---|---|---|---|---|---|---|---|---|
