@@ -12,7 +12,7 @@ CI must end within 60 minutes on a 2-core machine (*DECOR architecture*, section
 | `.ci/run` on 2 cores, with the large-signal solve, the tail steps and the parasitic table, calibrate-check after test-tcl | 18 min 43 s |
 | `.ci/run` on 2 cores, the change before the large-signal solve | 9 min 11 s |
 
-The run at 9defb8a holds the same steps as the 18 min 43 s run apart from the move of calibrate-check and the longer `tests/calibrate.test`. Its build and test-tcl steps took 57 s and 85 s longer, and no run has split that difference between the code and the machine.
+The run at 9defb8a holds the same steps as the 18 min 43 s run apart from the move of calibrate-check and the longer `tests/calibrate.test`. Its build and test-tcl steps took 57 s and 85 s longer. A second clean-clone run at 0cb847b, which changed only documents, took 18 min 14 s, with build at 277 s and test-tcl at 482 s, so the difference came from the machine on that run and not from the code. This guide keeps the slower run's figures for the budget.
 
 ## Steps of make test
 
